@@ -1,0 +1,35 @@
+SHELL := /bin/bash
+# Coprail build and design runs. `make` builds what the benches load.
+
+PYTHON ?= python3
+COSIM_DIR := build/cosim
+RTL := rtl/coprail_ctrl.sv rtl/coprail_cosim.sv
+
+.PHONY: all cosim tables test signoff regulator refresh-step clean
+
+all: cosim
+
+cosim: $(COSIM_DIR)/coprail_cosim.so
+
+# vlnggen names the library after the first .v source, and ours are .sv, so it is renamed here.
+$(COSIM_DIR)/coprail_cosim.so: $(RTL)
+	rm -rf $(COSIM_DIR) && mkdir -p $(COSIM_DIR)
+	cp $(RTL) $(COSIM_DIR)/
+	cd $(COSIM_DIR) && ngspice -b $$(dirname $$(command -v ngspice))/../share/ngspice/scripts/vlnggen -- \
+		-Wno-fatal --top-module coprail_cosim coprail_ctrl.sv coprail_cosim.sv > vlnggen.log 2>&1
+	grep -qx 'VL_DATA(16,ins,8,0)' $(COSIM_DIR)/_obj_dir/inputs.h
+	printf '%s\n' 'VL_DATA(,outs_a,31,0)' 'VL_DATA(,outs_b,31,0)' 'VL_DATA(,outs_c,31,0)' 'VL_DATA(,outs_d,19,0)' \
+		| diff - <(grep VL_DATA $(COSIM_DIR)/_obj_dir/outputs.h)
+	mv $(COSIM_DIR)/.so $@
+
+tables:
+	$(PYTHON) tools/gmid_tables.py
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+signoff: cosim
+	signoff run signoff/coprail.toml
+
+clean:
+	rm -rf build

@@ -1,0 +1,50 @@
+Coprail regulator: start-up at 1 mA, locked window, 1 to 20 mA and 20 to 1 mA steps
+
+.include $ROOT/cells/coprail_core.spice
+.include $ROOT/benches/macro.inc
+.model coprail_ctrl_model d_cosim simulation="$ROOT/build/cosim/coprail_cosim.so"
+
+.param t_enable=20n t_up=2.0u t_down=2.6u t_stop=3.0u edge=1n
+.param tune_lo0=0 tune_lo1=0 tune_lo2=0 tune_hi0=0 tune_hi1=0 tune_hi2=0
+
+* supply, reference and clock, each through its source impedance
+Vsupply vdd_source 0 {vdd}
+Rsupply vdd_source vdd 0.1
+Vref_source vref_source 0 {vref}
+Rref vref_source vref 500
+Cref vref 0 1p
+Vclock clk_source 0 PULSE(0 {vdd} 2n 50p 50p 1.95n 4n)
+Rclock clk_source clk 50
+Vreset rst_source 0 PULSE(0 {vdd} 5n 100p 100p 1 2)
+Rreset rst_source rst_n 1k
+Venable en_source 0 PULSE(0 {vdd} {t_enable} 100p 100p 1 2)
+Renable en_source en 1k
+
+* static tuning code
+Vtl0 tune_lo0 0 {tune_lo0*vdd}
+Vtl1 tune_lo1 0 {tune_lo1*vdd}
+Vtl2 tune_lo2 0 {tune_lo2*vdd}
+Vth0 tune_hi0 0 {tune_hi0*vdd}
+Vth1 tune_hi1 0 {tune_hi1*vdd}
+Vth2 tune_hi2 0 {tune_hi2*vdd}
+
+Xdut vdd 0 vreg vref clk en rst_n tune_lo0 tune_lo1 tune_lo2 tune_hi0 tune_hi1 tune_hi2 lock coprail_macro
+
+* domain and load
+* The load follows the programmed current above about 0.2 V and collapses towards 0 V,
+* as a logic domain does, so the rail is never pulled below ground before start-up.
+Cdomain vreg 0 200p
+Vprogram iload 0 PWL(0 1 {t_up} 1 {t_up+edge} 20 {t_down} 20 {t_down+edge} 1)
+Vload_sense vreg load_node 0
+Bload load_node 0 I = {1m} * v(iload) * (1 - exp(-v(load_node)/0.05))
+
+.control
+set num_threads=1
+save v(vreg) v(iload) v(xdut.lock) v(xdut.rst_x) v(xdut.src1) v(xdut.src2) v(xdut.snk1) v(xdut.snk2) i(vsupply) i(vload_sense)
+tran 20p 3u
+set wr_singlescale
+set wr_vecnames
+wrdata regulator.dat v(vreg) v(iload) v(xdut.lock) v(xdut.rst_x) v(xdut.src1) v(xdut.src2) v(xdut.snk1) v(xdut.snk2) i(vsupply) i(vload_sense)
+echo "regulator_points = $&length(time)"
+.endc
+.end

@@ -1,0 +1,65 @@
+* LTTC comparator: starved centre inverter on X, its reset switch and the shared bias
+.subckt lttc x rst arm in_range ud pbias nbias vdd vss
+
+* bias reference
+* The reference is a resistor from vdd into an NMOS diode, so the stage current follows vdd - Vgs and moves about 20% over the corners; the window does not depend on it to first order.
+XR1 vdd nbias vss rhigh w=0.5u l=31u
+XMB1 nbias nbias vss vss sg13_lv_nmos w=1u l=0.5u ng=1
+XMB2 pbias nbias vss vss sg13_lv_nmos w=1u l=0.5u ng=1
+XMB3 pbias pbias vdd vdd sg13_lv_pmos w=2u l=1u ng=1
+* bias decoupling, so that switching stages do not kick each other through the bias rails
+XCP pbias vdd cap_cmim w=8u l=8u
+XCN nbias vss cap_cmim w=8u l=8u
+
+* centre inverter
+* The sense device is the detector's unit (1.1 um2) so that the trip points match; its tail at nbias only caps the current when X leaves the window far upward.
+XMC c1 x vss vss sg13_lv_nmos w=4u l=0.28u ng=1
+XMCL c1 pbias vdd vdd sg13_lv_pmos w=3u l=1u ng=1
+
+* reset switch
+XMSN c1 close x vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMSP c1 closeb x vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
+
+* gain stages, replicas of the centre
+* Replicas rest at the centre's own trip point in reset, so they answer at full gain the moment the switch opens.
+XMA c2 c1 vss vss sg13_lv_nmos w=4u l=0.28u ng=1
+XMAL c2 pbias vdd vdd sg13_lv_pmos w=3u l=1u ng=1
+XMG c3 c2 vss vss sg13_lv_nmos w=4u l=0.28u ng=1
+XMGL c3 pbias vdd vdd sg13_lv_pmos w=3u l=1u ng=1
+
+* release latch
+* Set by the fall of in_range while arm is high and cleared when rst falls; it opens the switch and ungates ud while rst is still high.
+XMI1 irb in_range vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+XMI2 irb in_range vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
+XMS1 setb arm ns1 vss sg13_lv_nmos w=0.6u l=0.13u ng=1
+XMS2 ns1 irb vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1
+XMS3 setb arm vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
+XMS4 setb irb vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
+XMS5 set setb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+XMS6 set setb vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
+XML1 qb set nl1 vss sg13_lv_nmos w=0.6u l=0.13u ng=1
+XML2 qb q nl1 vss sg13_lv_nmos w=0.6u l=0.13u ng=1
+XML3 nl1 rst vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1
+XML4 qb rst vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
+XML5 pl1 set vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1
+XML6 qb q pl1 vdd sg13_lv_pmos w=1.2u l=0.13u ng=1
+XML7 q qb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+XML8 q qb vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
+
+* switch drive
+XMD1 closeb rst nd1 vss sg13_lv_nmos w=0.6u l=0.13u ng=1
+XMD2 nd1 qb vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1
+XMD3 closeb rst vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
+XMD4 closeb qb vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
+XMD5 close closeb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+XMD6 close closeb vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
+
+* ud output, gated while the switch is closed
+* The gate device is in series, so the mid-rail c3 draws no current through it in reset.
+XMU1 u1 c3 nu1 vss sg13_lv_nmos w=0.6u l=0.13u ng=1
+XMU2 nu1 closeb vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1
+XMU3 u1 c3 vdd vdd sg13_lv_pmos w=0.3u l=0.5u ng=1
+XMU4 u1 closeb vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
+XMU5 ud u1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMU6 ud u1 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+.ends lttc

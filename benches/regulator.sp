@@ -4,8 +4,8 @@ Coprail regulator: start-up at 1 mA, locked window, 1 to 20 mA and 20 to 1 mA st
 .include $ROOT/benches/macro.inc
 .model coprail_ctrl_model d_cosim simulation="$ROOT/build/cosim/coprail_cosim.so"
 
-.param t_enable=20n t_up=2.0u t_down=2.6u t_stop=3.0u edge=1n
-.param tune_lo0=0 tune_lo1=0 tune_lo2=0 tune_hi0=0 tune_hi1=0 tune_hi2=0
+.param t_enable=20n t_up=2.0u t_down=2.45u edge=1n
+.param tune_lo0=0 tune_lo1=0 tune_lo2=1 tune_hi0=0 tune_hi1=0 tune_hi2=1
 
 * supply, reference and clock, each through its source impedance
 Vsupply vdd_source 0 {vdd}
@@ -20,7 +20,7 @@ Rreset rst_source rst_n 1k
 Venable en_source 0 PULSE(0 {vdd} {t_enable} 100p 100p 1 2)
 Renable en_source en 1k
 
-* static tuning code
+* static tuning code, the default 100 on both sides
 Vtl0 tune_lo0 0 {tune_lo0*vdd}
 Vtl1 tune_lo1 0 {tune_lo1*vdd}
 Vtl2 tune_lo2 0 {tune_lo2*vdd}
@@ -34,17 +34,34 @@ Xdut vdd 0 vreg vref clk en rst_n tune_lo0 tune_lo1 tune_lo2 tune_hi0 tune_hi1 t
 * The load follows the programmed current above about 0.2 V and collapses towards 0 V,
 * as a logic domain does, so the rail is never pulled below ground before start-up.
 Cdomain vreg 0 200p
-Vprogram iload 0 PWL(0 1 {t_up} 1 {t_up+edge} 20 {t_down} 20 {t_down+edge} 1)
+Vprogram iload_ma 0 PWL(0 1 {t_up} 1 {t_up+edge} 20 {t_down} 20 {t_down+edge} 1)
 Vload_sense vreg load_node 0
-Bload load_node 0 I = {1m} * v(iload) * (1 - exp(-v(load_node)/0.05))
+Bload load_node 0 I = {1m} * v(iload_ma) * (1 - exp(-v(load_node)/0.05))
 
 .control
 set num_threads=1
-save v(vreg) v(iload) v(xdut.lock) v(xdut.rst_x) v(xdut.src1) v(xdut.src2) v(xdut.snk1) v(xdut.snk2) i(vsupply) i(vload_sense)
-tran 20p 3u
+save v(vreg) v(vref) v(iload_ma) v(en) v(lock) v(xdut.src1) v(xdut.src2) v(xdut.snk1) v(xdut.snk2) v(xdut.rst_x) i(vsupply) i(vload_sense)
+
+* Without TMAX ngspice caps the step at TSTEP. The clock edges and the load's 1 ns ramps
+* force finer steps where they are needed.
+tran 0.1n 2.9u 0 0.2n
+rusage all > cpu.txt
+
+let vreg = v(vreg)
+let vref = v(vref)
+let iload_ma = v(iload_ma)
+let en = v(en)
+let lock = v(lock)
+let src1 = v(xdut.src1)
+let src2 = v(xdut.src2)
+let snk1 = v(xdut.snk1)
+let snk2 = v(xdut.snk2)
+let rst_x = v(xdut.rst_x)
+let isupply = -i(vsupply)
+let iload = i(vload_sense)
 set wr_singlescale
 set wr_vecnames
-wrdata regulator.dat v(vreg) v(iload) v(xdut.lock) v(xdut.rst_x) v(xdut.src1) v(xdut.src2) v(xdut.snk1) v(xdut.snk2) i(vsupply) i(vload_sense)
+wrdata regulator.dat vreg vref iload_ma en lock src1 src2 snk1 snk2 rst_x isupply iload
 echo "regulator_points = $&length(time)"
 .endc
 .end

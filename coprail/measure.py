@@ -1,119 +1,161 @@
-"""Waveform measures of the regulator: droop, recovery, ripple, start-up and currents.
-
-Every measure works on a time list and a value list of equal length, sorted in time.
-A measure that finds no event raises MeasureError, never returns 0.
-"""
-import math
+"""Waveform measures of the regulator benches, on numpy arrays of time and value."""
+import numpy
 
 
 class MeasureError(ValueError):
     pass
 
 
-def _check(time, value):
-    if len(time) != len(value):
-        raise MeasureError("time and value differ in length")
-    if len(time) < 2:
-        raise MeasureError("fewer than two samples")
-    for sample in value:
-        if math.isnan(sample) or math.isinf(sample):
-            raise MeasureError("waveform holds a value that is not finite")
-    for earlier, later in zip(time, time[1:]):
-        if later < earlier:
-            raise MeasureError("time goes backwards")
-
-
-def _span(time, value, start, stop):
-    _check(time, value)
+def check_interval(time, start, stop):
     if not start < stop:
-        raise MeasureError(f"empty interval {start} to {stop}")
+        raise MeasureError(f"empty interval {start:.4g} to {stop:.4g} s")
     if start < time[0] or stop > time[-1]:
-        raise MeasureError(f"interval {start} to {stop} leaves the waveform {time[0]} to {time[-1]}")
-    points = [(t, v) for t, v in zip(time, value) if start <= t <= stop]
-    if len(points) < 2:
-        raise MeasureError(f"fewer than two samples in {start} to {stop}")
-    return points
+        raise MeasureError(f"interval {start:.4g} to {stop:.4g} s leaves the waveform ({time[0]:.4g} to {time[-1]:.4g} s)")
+
+
+def window(time, value, start, stop):
+    """Samples from start to stop, both ends interpolated."""
+    check_interval(time, start, stop)
+    inside = (time > start) & (time < stop)
+    ends = numpy.interp([start, stop], time, value)
+    return (numpy.concatenate(([start], time[inside], [stop])),
+            numpy.concatenate((ends[:1], value[inside], ends[1:])))
 
 
 def mean(time, value, start, stop):
-    """Time average over start to stop (trapezoids)."""
-    points = _span(time, value, start, stop)
-    area = sum((t1 - t0) * (v0 + v1) / 2 for (t0, v0), (t1, v1) in zip(points, points[1:]))
-    return area / (points[-1][0] - points[0][0])
+    """Time-weighted average over start to stop (trapezoids)."""
+    time, value = window(time, value, start, stop)
+    return numpy.sum(numpy.diff(time) * (value[1:] + value[:-1]) / 2) / (stop - start)
+
+
+def lowest(time, value, start, stop):
+    return window(time, value, start, stop)[1].min()
+
+
+def highest(time, value, start, stop):
+    return window(time, value, start, stop)[1].max()
 
 
 def peak_to_peak(time, value, start, stop):
-    values = [v for _, v in _span(time, value, start, stop)]
-    return max(values) - min(values)
+    value = window(time, value, start, stop)[1]
+    return value.max() - value.min()
 
 
-def undershoot(time, value, step_time, stop, settled_before):
-    """Depth of the dip below the level held before a rising load step."""
-    lowest = min(v for _, v in _span(time, value, step_time, stop))
-    if lowest >= settled_before:
-        raise MeasureError("no dip below the settled level after the step")
-    return settled_before - lowest
+def undershoot(time, value, start, stop, settled):
+    """Depth of the dip below the settled level between start and stop."""
+    depth = settled - lowest(time, value, start, stop)
+    if depth <= 0:
+        raise MeasureError(f"no dip below the settled level {settled:.4f} V")
+    return depth
 
 
-def overshoot(time, value, step_time, stop, settled_before):
-    """Height of the peak above the level held before a falling load step."""
-    highest = max(v for _, v in _span(time, value, step_time, stop))
-    if highest <= settled_before:
-        raise MeasureError("no peak above the settled level after the step")
-    return highest - settled_before
-
-
-def recovery(time, value, step_time, stop, settled_after, band):
-    """Time from the step until the waveform stays within band of its settled level."""
-    points = _span(time, value, step_time, stop)
-    last_out = None
-    for t, v in points:
-        if abs(v - settled_after) > band:
-            last_out = t
-    if last_out is None:
-        raise MeasureError("the waveform never left the band after the step")
-    if last_out >= points[-1][0]:
-        raise MeasureError("the waveform is still outside the band at the end")
-    return last_out - step_time
-
-
-def settle_time(time, value, start, stop, target, band):
-    """Time from start until the waveform enters target +- band and stays there up to stop."""
-    points = _span(time, value, start, stop)
-    last_out = None
-    for t, v in points:
-        if abs(v - target) > band:
-            last_out = t
-    if last_out is None:
-        raise MeasureError("the waveform was inside the band from the start")
-    if last_out >= points[-1][0]:
-        raise MeasureError("the waveform never settles inside the band")
-    return last_out - start
+def overshoot(time, value, start, stop, settled):
+    """Height of the peak above the settled level between start and stop."""
+    height = highest(time, value, start, stop) - settled
+    if height <= 0:
+        raise MeasureError(f"no peak above the settled level {settled:.4f} V")
+    return height
 
 
 def crossing(time, value, level, start, rising=True):
     """First time after start that the waveform crosses level in the given direction."""
-    _check(time, value)
-    for (t0, v0), (t1, v1) in zip(zip(time, value), zip(time[1:], value[1:])):
-        if t1 < start:
-            continue
-        crossed = (v0 < level <= v1) if rising else (v0 > level >= v1)
-        if crossed:
-            return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
-    raise MeasureError(f"no {'rising' if rising else 'falling'} crossing of {level} after {start}")
+    sign = 1 if rising else -1
+    offset = sign * (value - level)
+    index = numpy.nonzero((offset[:-1] < 0) & (offset[1:] >= 0))[0]
+    times = time[index] - offset[index] * (time[index + 1] - time[index]) / (offset[index + 1] - offset[index])
+    times = times[times >= start]
+    if not len(times):
+        raise MeasureError(f"no {'rising' if rising else 'falling'} crossing of {level:.4g} after {start:.4g} s")
+    return times[0]
 
 
-def time_high(time, value, level, start, stop):
-    """Total time that the waveform spends above level between start and stop."""
-    points = _span(time, value, start, stop)
-    total = 0.0
-    for (t0, v0), (t1, v1) in zip(points, points[1:]):
-        if v0 > level and v1 > level:
-            total += t1 - t0
-        elif v0 > level or v1 > level:
-            cross = t0 + (level - v0) * (t1 - t0) / (v1 - v0)
-            total += (cross - t0) if v0 > level else (t1 - cross)
-    return total
+def step_start(time, value, at):
+    """Corner where the edge through the crossing at time 'at' leaves its earlier level."""
+    index = numpy.searchsorted(time, at)
+    sign = numpy.sign(value[index] - value[index - 1])
+    if sign == 0:
+        raise MeasureError(f"no edge through {at:.4g} s")
+    while index > 1 and sign * (value[index - 1] - value[index - 2]) > 0:
+        index -= 1
+    return time[index - 1]
+
+
+def settle_time(time, value, start, stop, target, band, hold=0.0):
+    """Time from start until the waveform enters target +- band and stays there up to stop, for hold at least."""
+    time, value = window(time, value, start, stop)
+    error = numpy.abs(value - target) - band
+    outside = numpy.nonzero(error > 0)[0]
+    if not len(outside):
+        raise MeasureError(f"never leaves {target:.4f} +- {band:.4f} V after {start:.4g} s")
+    last = outside[-1]
+    if last == len(time) - 1:
+        raise MeasureError(f"never settles within {target:.4f} +- {band:.4f} V before {stop:.4g} s")
+    edge = target + band * numpy.sign(value[last] - target)
+    entry = time[last] + (edge - value[last]) * (time[last + 1] - time[last]) / (value[last + 1] - value[last])
+    if stop - entry < hold:
+        raise MeasureError(f"settles within {target:.4f} +- {band:.4f} V only {(stop - entry) * 1e9:.1f} ns before {stop:.4g} s")
+    return entry - start
+
+
+def high_intervals(time, value, level):
+    """Intervals (start, stop) in which the waveform is above level."""
+    above = value > level
+    edges = numpy.nonzero(above[1:] != above[:-1])[0]
+    times = time[edges] + (level - value[edges]) * (time[edges + 1] - time[edges]) / (value[edges + 1] - value[edges])
+    bounds = list(times)
+    if above[0]:
+        bounds.insert(0, time[0])
+    if above[-1]:
+        bounds.append(time[-1])
+    return list(zip(bounds[0::2], bounds[1::2]))
+
+
+def union(*interval_lists):
+    merged = []
+    for start, stop in sorted(interval for intervals in interval_lists for interval in intervals):
+        if merged and start <= merged[-1][1]:
+            merged[-1] = (merged[-1][0], max(merged[-1][1], stop))
+        else:
+            merged.append((start, stop))
+    return merged
+
+
+def intersection(first, second):
+    return [(max(a, c), min(b, d)) for a, b in first for c, d in second if max(a, c) < min(b, d)]
+
+
+def duration(intervals):
+    return sum(stop - start for start, stop in intervals)
+
+
+def time_any_high(time, signals, level, start, stop):
+    """Total time from start to stop that any of the signals is above level."""
+    check_interval(time, start, stop)
+    high = union(*(high_intervals(time, signal, level) for signal in signals))
+    return duration(intersection(high, [(start, stop)]))
+
+
+def logic_high(level, name):
+    """The high level of a logic signal, checked against the lowest supply (1.14 V) with a wide margin."""
+    if level < 0.5:
+        raise MeasureError(f"{name} never goes high ({level:.3f} V)")
+    return level
+
+
+def plateaus(time, value, minimum):
+    """Intervals at least minimum long over which the waveform holds one level."""
+    flat = numpy.abs(numpy.diff(value)) <= 1e-6 * max(numpy.ptp(value), 1e-12)
+    found = []
+    start = None
+    for index, still in enumerate(flat):
+        if still and start is None:
+            start = index
+        if not still and start is not None:
+            found.append((time[start], time[index]))
+            start = None
+    if start is not None:
+        found.append((time[start], time[-1]))
+    return [(a, b) for a, b in found if b - a >= minimum]
 
 
 def worst(*figures):

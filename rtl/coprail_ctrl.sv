@@ -1,22 +1,23 @@
 // Coarse/fine controller of the Coprail regulator.
-// It keeps one supply code as coarse units (24 fine steps each) plus fine units, mapped onto the
-// two arrays with hysteresis, and walks it from the StrongARM decision cmp: a paced soft start, a
-// coarse search, a halving tracker to settle, and a PI loop in lock (fine integral every second
-// cycle, fine_p proportional). It also times the reset of the LTTC node X and hands the load over
-// from the clockless proportional path after a step (recover).
+// We keep one supply code as coarse units plus fine units (a coarse unit is worth 24 fine steps),
+// mapped onto the two PMOS arrays with hysteresis, and walk it from the StrongARM decision cmp:
+// a paced soft start, a coarse search, a halving tracker to settle, and a PI loop in lock (fine
+// integral every second cycle, fine_p proportional). The controller also times the reset of the
+// LTTC node X and takes the load over from the clockless proportional path after a step.
 module coprail_ctrl #(
-    parameter int COARSE_UNITS = 48,
-    parameter int FINE_UNITS = 64,
+    parameter int COARSE_UNITS    = 48,
+    parameter int FINE_UNITS      = 64,
     parameter int FINE_PER_COARSE = 24,
-    parameter int CARRY_AT = 56,
-    parameter int BORROW_AT = 7,
-    parameter int REFRESH_CYCLES = 128,
-    parameter int SOFT_PACE = 3,
-    parameter int ACCEL_AFTER = 160,
-    parameter int ACCEL_EVERY = 32,
-    parameter int ACCEL_MAX = 16,
-    parameter int PERSIST_CYCLES = 4,
-    parameter int STUCK_CYCLES = 32
+    parameter int CARRY_AT        = 56,
+    parameter int BORROW_AT       = 7,
+    parameter int REFRESH_CYCLES  = 128,
+    parameter int SOFT_PACE       = 3,
+    parameter int ACCEL_AFTER     = 160,
+    parameter int ACCEL_EVERY     = 32,
+    parameter int ACCEL_MAX       = 16,
+    parameter int SETTLE_STEP     = 12,
+    parameter int RECOVER_MAX     = 8,
+    parameter int BLANK_CYCLES    = 3
 ) (
     input  logic                    clk,
     input  logic                    rst_n,
@@ -47,48 +48,79 @@ module coprail_ctrl #(
     localparam int CW = $clog2(COARSE_UNITS + 1);
     localparam int FW = $clog2(FINE_UNITS + 1);
 
-    state_t        state;
-    logic [CW-1:0] coarse_count;
-    logic [FW-1:0] fine_count;
+    // asynchronous inputs, two flops each
+    logic [1:0] en_sync, in_range_sync, src1_sync, src2_sync, snk1_sync, snk2_sync;
 
-    // synchronisers
-    logic [1:0] src1_sync, snk1_sync, src2_sync, snk2_sync;
-    logic       src1_seen, snk1_seen;
-    wire        src1_s = src1_sync[1];
-    wire        snk1_s = snk1_sync[1];
-    wire        any_prop = src1_s | snk1_s | src2_sync[1] | snk2_sync[1];
-    wire        src1_rise = src1_s & ~src1_seen;
-    wire        snk1_rise = snk1_s & ~snk1_seen;
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            en_sync       <= '0;
+            in_range_sync <= '0;
+            src1_sync     <= '0;
+            src2_sync     <= '0;
+            snk1_sync     <= '0;
+            snk2_sync     <= '0;
+        end else begin
+            en_sync       <= {en_sync[0], en};
+            in_range_sync <= {in_range_sync[0], in_range};
+            src1_sync     <= {src1_sync[0], src1};
+            src2_sync     <= {src2_sync[0], src2};
+            snk1_sync     <= {snk1_sync[0], snk1};
+            snk2_sync     <= {snk2_sync[0], snk2};
+        end
+    end
 
-    logic       cmp_last;
-    wire        cmp_change = cmp ^ cmp_last;
+    wire enabled  = en_sync[1];
+    wire x_inside   = in_range_sync[1];
+    wire src1_s   = src1_sync[1];
+    wire src2_s   = src2_sync[1];
+    wire snk1_s   = snk1_sync[1];
+    wire snk2_s   = snk2_sync[1];
+    wire source_s = src1_s | src2_s;
+    wire sink_s   = snk1_s | snk2_s;
+    wire any_command = source_s | sink_s;
 
-    // tracker
-    logic [4:0] step;
-    logic       up_last;
-    logic [2:0] reversals;
-    logic       from_recover;
+    // state
+    state_t        state, state_next;
+    logic [CW-1:0] coarse_count, coarse_next;
+    logic [FW-1:0] fine_count, fine_next;
+    logic [4:0]    step, step_next;
+    logic          up_last, up_next;
+    logic [1:0]    reversals, reversals_next;
+    logic [1:0]    pace, pace_next;
+    logic [8:0]    soft_cycles, soft_cycles_next;
+    logic [4:0]    soft_increment, soft_increment_next;
+    logic          integrate_phase, integrate_phase_next;
+    logic          released, released_next;
+    logic          release_due, release_due_next;
+    logic [6:0]    refresh_count, refresh_count_next;
+    logic          refresh_due, refresh_due_next;
+    logic [1:0]    disagree_count, disagree_count_next;
+    logic [1:0]    blank, blank_next;
+    logic          cmp_last;
+    logic          rst_x_next, arm_next, fine_p_next;
+    logic          src1_seen, snk1_seen;
 
-    // soft start pacing
-    logic [1:0] pace;
-    logic [8:0] soft_cycles;
-    logic [4:0] soft_increment;
+    wire cmp_change = cmp ^ cmp_last;
+    wire reversal   = cmp ^ up_last;
+    wire src1_rise  = src1_s & ~src1_seen;
+    wire snk1_rise  = snk1_s & ~snk1_seen;
 
-    // lock timing
-    logic       integrate_phase;
-    logic       released;
-    logic       release_due;
-    logic [6:0] refresh_count;
-    logic       refresh_due;
-    logic       refresh_pulse;
-    logic [5:0] prop_persist;
-    logic [5:0] stuck_count;
+    // Commands against cmp, once armed. Agreement is a real load error; disagreement means the
+    // window is centred off VREF. Both are blanked for a few cycles after any reset of X, while the
+    // synchronisers still carry what the detector said before it.
+    wire watching    = released && blank == 0;
+    wire agrees      = watching && ((source_s && cmp) || (sink_s && !cmp));
+    wire disagrees   = watching && ((source_s && !cmp) || (sink_s && cmp));
+    wire edge_agrees = watching && ((src1_rise && cmp) || (snk1_rise && !cmp));
+    wire force_refresh = disagrees && disagree_count != 0;
 
-    // code arithmetic, in fine steps, with the carry hysteresis
-    function automatic logic [CW+FW-1:0] moved(input int delta_fine, input int delta_coarse);
+    // code arithmetic in fine steps, with the carry hysteresis
+    function automatic logic [CW+FW-1:0] moved(input logic [CW-1:0] coarse_in,
+                                               input logic [FW-1:0] fine_in,
+                                               input int delta_fine, input int delta_coarse);
         int c, f;
-        c = int'(coarse_count) + delta_coarse;
-        f = int'(fine_count) + delta_fine;
+        c = int'(coarse_in) + delta_coarse;
+        f = int'(fine_in) + delta_fine;
         if (c > COARSE_UNITS) c = COARSE_UNITS;
         if (c < 0) c = 0;
         if (f >= CARRY_AT && c < COARSE_UNITS) begin
@@ -103,22 +135,214 @@ module coprail_ctrl #(
         return {CW'(c), FW'(f)};
     endfunction
 
-    wire       reversal = (cmp != up_last);
-    wire [4:0] settle_step = (reversal && step > 1) ? step >> 1 : step;
-    wire [4:0] halved_step = step >> 1;
-    wire [4:0] doubled_step = (step >= 4) ? 5'd8 : step << 1;
+    function automatic int signed_step(input logic up, input logic [4:0] amount);
+        return up ? int'(amount) : -int'(amount);
+    endfunction
 
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) begin
-            src1_sync <= '0;
-            snk1_sync <= '0;
-            src2_sync <= '0;
-            snk2_sync <= '0;
-        end else begin
-            src1_sync <= {src1_sync[0], src1};
-            snk1_sync <= {snk1_sync[0], snk1};
-            src2_sync <= {src2_sync[0], src2};
-            snk2_sync <= {snk2_sync[0], snk2};
+    // Recover and the forced refresh are asked for in the case below and taken after it.
+    logic go_recover, recover_up, second_on, go_refresh;
+
+    always_comb begin
+        go_recover           = 1'b0;
+        recover_up           = 1'b0;
+        go_refresh           = 1'b0;
+        state_next           = state;
+        coarse_next          = coarse_count;
+        fine_next            = fine_count;
+        step_next            = step;
+        up_next              = up_last;
+        reversals_next       = reversals;
+        pace_next            = pace;
+        soft_cycles_next     = soft_cycles;
+        soft_increment_next  = soft_increment;
+        integrate_phase_next = integrate_phase;
+        released_next        = released;
+        release_due_next     = release_due;
+        refresh_count_next   = refresh_count;
+        refresh_due_next     = refresh_due;
+        disagree_count_next  = disagrees ? 2'(disagree_count + (disagree_count != '1)) : '0;
+        blank_next           = (blank != 0) ? blank - 1'b1 : blank;
+        fine_p_next          = 1'b0;
+        arm_next             = released;
+        rst_x_next           = !released;
+
+        case (state)
+            OFF: begin
+                if (enabled) state_next = SOFT_START;
+            end
+
+            // Paced ramp, slow enough that the code exceeds a light load by little when VREG
+            // first passes VREF. A heavy load keeps cmp high past the light-load crossing time,
+            // and the increment then doubles every ACCEL_EVERY cycles.
+            SOFT_START: begin
+                if (!cmp) begin
+                    if (coarse_count == 0) state_next = SETTLE;
+                    else state_next = SEARCH;
+                    step_next      = 5'(SETTLE_STEP);
+                    up_next        = 1'b0;
+                    reversals_next = '0;
+                end else begin
+                    if (soft_cycles != '1) soft_cycles_next = soft_cycles + 1'b1;
+                    if (soft_cycles >= 9'(ACCEL_AFTER) && soft_increment < 5'(ACCEL_MAX) &&
+                        (soft_cycles - 9'(ACCEL_AFTER)) % 9'(ACCEL_EVERY) == 9'(ACCEL_EVERY - 1))
+                        soft_increment_next = soft_increment << 1;
+                    if (pace == 2'(SOFT_PACE - 1)) begin
+                        pace_next = '0;
+                        {coarse_next, fine_next} = moved(coarse_count, fine_count, int'(soft_increment), 0);
+                    end else begin
+                        pace_next = pace + 1'b1;
+                    end
+                end
+            end
+
+            // one coarse unit a cycle by cmp, until the first reversal
+            SEARCH: begin
+                if (cmp || coarse_count == 0) begin
+                    state_next     = SETTLE;
+                    step_next      = 5'(SETTLE_STEP);
+                    up_next        = cmp;
+                    reversals_next = '0;
+                end else begin
+                    coarse_next = coarse_count - 1'b1;
+                end
+            end
+
+            // Halving tracker on fine; lock after four reversals at a step of one. Once armed, a
+            // command that agrees with cmp sends it back to recover.
+            SETTLE: begin
+                if (agrees) begin
+                    go_recover = 1'b1;
+                    recover_up = source_s;
+                end else if (force_refresh) begin
+                    go_refresh = 1'b1;
+                end else begin
+                    if (reversal && step > 1) step_next = step >> 1;
+                    up_next = cmp;
+                    {coarse_next, fine_next} = moved(coarse_count, fine_count,
+                                                     signed_step(cmp, (reversal && step > 1) ? step >> 1 : step), 0);
+                    if (reversal && step == 1) begin
+                        reversals_next = reversals + 1'b1;
+                        if (reversals == 2'd3) begin
+                            state_next           = LOCKED;
+                            integrate_phase_next = 1'b0;
+                            refresh_count_next   = '0;
+                            refresh_due_next     = 1'b0;
+                            release_due_next     = 1'b0;
+                        end
+                    end
+                end
+            end
+
+            LOCKED: begin
+                fine_p_next          = cmp;
+                integrate_phase_next = ~integrate_phase;
+                if (integrate_phase)
+                    {coarse_next, fine_next} = moved(coarse_count, fine_count, cmp ? 1 : -1, 0);
+                refresh_count_next = refresh_count + 1'b1;
+                if (refresh_count == 7'(REFRESH_CYCLES - 1)) refresh_due_next = 1'b1;
+
+                if (!released) begin
+                    // first release, and arm, one cycle after a cmp change with X inside the window
+                    if (release_due) begin
+                        released_next    = 1'b1;
+                        rst_x_next       = 1'b0;
+                        arm_next         = 1'b1;
+                        release_due_next = 1'b0;
+                        blank_next       = 2'(BLANK_CYCLES);
+                    end else if (cmp_change && x_inside) begin
+                        release_due_next = 1'b1;
+                    end
+                end else if (edge_agrees) begin
+                    go_recover = 1'b1;
+                    recover_up = src1_rise;
+                end else if (force_refresh) begin
+                    go_refresh = 1'b1;
+                end else if (release_due) begin
+                    // the ordinary refresh, one cycle long, skipped while a command is high
+                    release_due_next = 1'b0;
+                    if (!any_command) begin
+                        rst_x_next = 1'b1;
+                        blank_next = 2'(BLANK_CYCLES);
+                    end
+                end else if (refresh_due && cmp_change) begin
+                    release_due_next = 1'b1;
+                    refresh_due_next = 1'b0;
+                end
+            end
+
+            // Coarse tracker after a proportional edge: the step doubles while cmp holds until the
+            // first reversal, then halves at each reversal; a reversal at one unit hands over to the
+            // fine tracker with X released. Commands are ignored here.
+            RECOVER: begin
+                up_next = cmp;
+                if ((!cmp && coarse_count == 0) || (cmp && coarse_count == CW'(COARSE_UNITS))) begin
+                    // the coarse array is at its end, so the rest is fine's
+                    state_next     = SETTLE;
+                    step_next      = 5'(SETTLE_STEP);
+                    reversals_next = '0;
+                    blank_next     = 2'(BLANK_CYCLES);
+                end else if (!reversal) begin
+                    if (reversals == 0)
+                        step_next = (step >= 5'(RECOVER_MAX / 2)) ? 5'(RECOVER_MAX) : step << 1;
+                    {coarse_next, fine_next} = moved(coarse_count, fine_count, 0, signed_step(cmp, step_next));
+                end else if (step == 1) begin
+                    state_next     = SETTLE;
+                    step_next      = 5'(SETTLE_STEP);
+                    reversals_next = '0;
+                    blank_next     = 2'(BLANK_CYCLES);
+                end else begin
+                    step_next      = step >> 1;
+                    reversals_next = 2'd1;
+                    {coarse_next, fine_next} = moved(coarse_count, fine_count, 0, signed_step(cmp, step >> 1));
+                end
+            end
+
+            default: state_next = OFF;
+        endcase
+
+        // entry into recover, in the command's direction, from 4 units when the second segment is on
+        second_on = recover_up ? src2_s : snk2_s;
+        if (go_recover) begin
+            state_next       = RECOVER;
+            reversals_next   = '0;
+            up_next          = recover_up;
+            step_next        = second_on ? 5'd4 : 5'd2;
+            fine_p_next      = 1'b0;
+            release_due_next = 1'b0;
+            refresh_due_next = 1'b0;
+            {coarse_next, fine_next} = moved(coarse_count, fine_count, 0, signed_step(recover_up, step_next));
+        end
+
+        // one cycle of reset with arm low, so that the switch closes and X is centred at the present VREG
+        if (go_refresh) begin
+            rst_x_next          = 1'b1;
+            arm_next            = 1'b0;
+            blank_next          = 2'(BLANK_CYCLES);
+            disagree_count_next = '0;
+            release_due_next    = 1'b0;
+            refresh_due_next    = 1'b0;
+            refresh_count_next  = '0;
+        end
+
+        // enable low: everything off, X held
+        if (!enabled) begin
+            state_next          = OFF;
+            coarse_next         = '0;
+            fine_next           = '0;
+            fine_p_next         = 1'b0;
+            rst_x_next          = 1'b1;
+            arm_next            = 1'b0;
+            released_next       = 1'b0;
+            release_due_next    = 1'b0;
+            refresh_due_next    = 1'b0;
+            refresh_count_next  = '0;
+            soft_cycles_next    = '0;
+            soft_increment_next = 5'd1;
+            pace_next           = '0;
+            step_next           = '0;
+            reversals_next      = '0;
+            disagree_count_next = '0;
+            blank_next          = '0;
         end
     end
 
@@ -127,14 +351,9 @@ module coprail_ctrl #(
             state           <= OFF;
             coarse_count    <= '0;
             fine_count      <= '0;
-            fine_p          <= 1'b0;
-            rst_x           <= 1'b1;
-            arm             <= 1'b0;
-            cmp_last        <= 1'b0;
             step            <= '0;
             up_last         <= 1'b0;
             reversals       <= '0;
-            from_recover    <= 1'b0;
             pace            <= '0;
             soft_cycles     <= '0;
             soft_increment  <= 5'd1;
@@ -143,206 +362,45 @@ module coprail_ctrl #(
             release_due     <= 1'b0;
             refresh_count   <= '0;
             refresh_due     <= 1'b0;
-            refresh_pulse   <= 1'b0;
-            prop_persist    <= '0;
-            stuck_count     <= '0;
+            disagree_count  <= '0;
+            blank           <= '0;
+            cmp_last        <= 1'b0;
             src1_seen       <= 1'b0;
             snk1_seen       <= 1'b0;
-        end else if (!en) begin
-            state          <= OFF;
-            coarse_count   <= '0;
-            fine_count     <= '0;
-            fine_p         <= 1'b0;
-            rst_x          <= 1'b1;
-            arm            <= 1'b0;
-            released       <= 1'b0;
-            release_due    <= 1'b0;
-            refresh_pulse  <= 1'b0;
-            from_recover   <= 1'b0;
-            soft_cycles    <= '0;
-            soft_increment <= 5'd1;
-            pace           <= '0;
-            cmp_last       <= cmp;
-            src1_seen      <= src1_s;
-            snk1_seen      <= snk1_s;
+            fine_p          <= 1'b0;
+            rst_x           <= 1'b1;
+            arm             <= 1'b0;
+            lock            <= 1'b0;
+            coarse          <= '0;
+            fine            <= '0;
         end else begin
-            cmp_last  <= cmp;
-            src1_seen <= src1_s;
-            snk1_seen <= snk1_s;
-
-            case (state)
-                OFF: begin
-                    state <= SOFT_START;
-                end
-
-                // Paced ramp. The pace is kept slow for light loads so that the code exceeds the
-                // load by little when VREG first passes VREF; a heavy load that keeps cmp high past
-                // the light-load crossing time gets a doubling increment instead.
-                SOFT_START: begin
-                    if (!cmp) begin
-                        if (coarse_count == 0) begin
-                            state <= SETTLE;
-                            step  <= 5'd12;
-                            up_last <= 1'b0;
-                            reversals <= '0;
-                        end else begin
-                            state <= SEARCH;
-                        end
-                    end else begin
-                        if (soft_cycles != '1) soft_cycles <= soft_cycles + 1'b1;
-                        if (soft_cycles >= ACCEL_AFTER &&
-                            ((soft_cycles - ACCEL_AFTER) % ACCEL_EVERY) == ACCEL_EVERY - 1 &&
-                            soft_increment < ACCEL_MAX)
-                            soft_increment <= soft_increment << 1;
-                        if (pace == SOFT_PACE - 1) begin
-                            pace <= '0;
-                            {coarse_count, fine_count} <= moved(int'(soft_increment), 0);
-                        end else begin
-                            pace <= pace + 1'b1;
-                        end
-                    end
-                end
-
-                // One coarse unit a cycle by cmp, until the first reversal.
-                SEARCH: begin
-                    if (!cmp && coarse_count == 0) begin
-                        state     <= SETTLE;
-                        step      <= 5'd12;
-                        up_last   <= 1'b0;
-                        reversals <= '0;
-                    end else if (!cmp) begin
-                        coarse_count <= coarse_count - 1'b1;
-                        up_last      <= 1'b0;
-                        state        <= SETTLE;
-                        step         <= 5'd12;
-                        reversals    <= '0;
-                    end else begin
-                        if (coarse_count < COARSE_UNITS) coarse_count <= coarse_count + 1'b1;
-                        up_last <= 1'b1;
-                    end
-                end
-
-                // Halving tracker on fine. Lock after four reversals at a step of one.
-                SETTLE: begin
-                    step <= settle_step;
-                    if (reversal && step == 1) reversals <= reversals + 1'b1;
-                    up_last <= cmp;
-                    {coarse_count, fine_count} <= moved(cmp ? int'(settle_step) : -int'(settle_step), 0);
-                    if (arm && any_prop) prop_persist <= prop_persist + 1'b1;
-                    else prop_persist <= '0;
-
-                    // A proportional command that stays on means a new load step: hand it
-                    // back to the coarse tracker, which is far faster than single fine steps.
-                    if (arm && prop_persist >= PERSIST_CYCLES - 1 && any_prop) begin
-                        state        <= RECOVER;
-                        up_last      <= src1_s | src2_sync[1];
-                        step         <= 5'd2;
-                        prop_persist <= '0;
-                        {coarse_count, fine_count} <= moved(0, (src1_s | src2_sync[1]) ? 2 : -2);
-                    end else if (reversal && step == 1 && reversals == 3) begin
-                        state           <= LOCKED;
-                        integrate_phase <= 1'b0;
-                        refresh_count   <= '0;
-                        refresh_due     <= 1'b0;
-                        stuck_count     <= '0;
-                        release_due     <= 1'b0;
-                    end
-                end
-
-                LOCKED: begin
-                    fine_p <= cmp;
-                    integrate_phase <= ~integrate_phase;
-                    if (integrate_phase) begin
-                        {coarse_count, fine_count} <= moved(cmp ? 1 : -1, 0);
-                    end
-
-                    // first release of X, one cycle after a cmp change
-                    if (!released) begin
-                        if (release_due) begin
-                            rst_x    <= 1'b0;
-                            arm      <= 1'b1;
-                            released <= 1'b1;
-                            release_due <= 1'b0;
-                        end else if (cmp_change) begin
-                            release_due <= 1'b1;
-                        end
-                    end else begin
-                        // refresh, one cycle long, one cycle after a cmp change
-                        if (refresh_pulse) begin
-                            rst_x         <= 1'b0;
-                            refresh_pulse <= 1'b0;
-                        end else if (release_due) begin
-                            release_due <= 1'b0;
-                            if (!any_prop || stuck_count >= STUCK_CYCLES - 1) begin
-                                rst_x         <= 1'b1;
-                                refresh_pulse <= 1'b1;
-                                stuck_count   <= '0;
-                            end
-                        end else if (refresh_due && cmp_change) begin
-                            release_due <= 1'b1;
-                            refresh_due <= 1'b0;
-                        end
-
-                        if (refresh_count == 7'(REFRESH_CYCLES - 1)) refresh_due <= 1'b1;
-                        refresh_count <= refresh_count + 1'b1;
-
-                        // A command that stays on while cmp keeps changing means X was centred
-                        // off VREF: re-centre it at the next change despite the skip rule.
-                        if (any_prop && !refresh_pulse) begin
-                            if (stuck_count != '1) stuck_count <= stuck_count + 1'b1;
-                            if (stuck_count >= STUCK_CYCLES - 1) refresh_due <= 1'b1;
-                        end else if (!any_prop) begin
-                            stuck_count <= '0;
-                        end
-
-                        if ((src1_rise || snk1_rise) && stuck_count < STUCK_CYCLES - 1) begin
-                            state        <= RECOVER;
-                            fine_p       <= 1'b0;
-                            up_last      <= src1_rise;
-                            step         <= 5'd2;
-                            {coarse_count, fine_count} <= moved(0, src1_rise ? 2 : -2);
-                            release_due  <= 1'b0;
-                            refresh_due  <= 1'b0;
-                            refresh_pulse <= 1'b0;
-                            rst_x        <= 1'b0;
-                        end
-                    end
-                end
-
-                // Coarse tracker after a proportional edge: doubling while cmp holds, halving at
-                // each reversal, then the fine tracker with X kept released.
-                RECOVER: begin
-                    fine_p <= 1'b0;
-                    if (reversal) begin
-                        if (step == 1) begin
-                            state        <= SETTLE;
-                            step         <= 5'd12;
-                            reversals    <= '0;
-                            from_recover <= 1'b1;
-                            prop_persist <= '0;
-                            up_last      <= cmp;
-                        end else begin
-                            step    <= step >> 1;
-                            up_last <= cmp;
-                            {coarse_count, fine_count} <= moved(0, cmp ? int'(halved_step) : -int'(halved_step));
-                        end
-                    end else begin
-                        step <= doubled_step;
-                        {coarse_count, fine_count} <= moved(0, cmp ? int'(doubled_step) : -int'(doubled_step));
-                    end
-                end
-
-                default: state <= OFF;
-            endcase
+            state           <= state_next;
+            coarse_count    <= coarse_next;
+            fine_count      <= fine_next;
+            step            <= step_next;
+            up_last         <= up_next;
+            reversals       <= reversals_next;
+            pace            <= pace_next;
+            soft_cycles     <= soft_cycles_next;
+            soft_increment  <= soft_increment_next;
+            integrate_phase <= integrate_phase_next;
+            released        <= released_next;
+            release_due     <= release_due_next;
+            refresh_count   <= refresh_count_next;
+            refresh_due     <= refresh_due_next;
+            disagree_count  <= disagree_count_next;
+            blank           <= blank_next;
+            cmp_last        <= cmp;
+            src1_seen       <= src1_s;
+            snk1_seen       <= snk1_s;
+            fine_p          <= fine_p_next;
+            rst_x           <= rst_x_next;
+            arm             <= arm_next;
+            lock            <= (state_next == LOCKED);
+            // registered thermometer outputs, so that no unit glitches while a count carries
+            for (int i = 0; i < COARSE_UNITS; i++) coarse[i] <= (i < int'(coarse_next));
+            for (int i = 0; i < FINE_UNITS; i++) fine[i] <= (i < int'(fine_next));
         end
     end
-
-    // thermometer outputs
-    always_comb begin
-        for (int i = 0; i < COARSE_UNITS; i++) coarse[i] = (i < int'(coarse_count));
-        for (int i = 0; i < FINE_UNITS; i++) fine[i] = (i < int'(fine_count));
-    end
-
-    assign lock = (state == LOCKED);
 
 endmodule

@@ -1,0 +1,72 @@
+"""Figures of the regulation bench: settled error at each load plateau after lock."""
+import sys
+
+from coprail import measure
+from coprail.measure import MeasureError
+from coprail.post import SETTLED_SPAN, main, once, tail
+from coprail.waveform import read_cpu_time, read_table
+
+COLUMNS = "time vreg vref iload_ma lock src1 src2 snk1 snk2".split()
+COMMANDS = ("src1", "src2", "snk1", "snk2")
+LOADS_MA = (1, 10, 20)
+
+
+class Regulation:
+    def __init__(self, folder):
+        self.folder = folder
+
+    @once
+    def table(self):
+        return read_table(self.folder / "regulation.dat", COLUMNS)
+
+    @once
+    def vdd(self):
+        return measure.logic_high(self.table["lock"].max(), "lock")
+
+    @once
+    def lock_rise(self):
+        return measure.crossing(self.table["time"], self.table["lock"], self.vdd / 2, self.table["time"][0])
+
+    @once
+    def plateaus(self):
+        """Load plateaus after the first lock, as (load in mA, interval)."""
+        time, load = self.table["time"], self.table["iload_ma"]
+        found = []
+        for start, stop in measure.plateaus(time, load, SETTLED_SPAN):
+            start = max(start, self.lock_rise)
+            if start < stop:
+                found.append((load[time.searchsorted(stop) - 1], tail(start, stop)))
+        if len(found) != len(LOADS_MA):
+            levels = ", ".join(f"{level:g}" for level, _ in found) or "none"
+            raise MeasureError(f"{len(found)} load plateaus after the first lock ({levels} mA) where {len(LOADS_MA)} are expected")
+        return found
+
+    def error(self, interval):
+        time = self.table["time"]
+        return abs(measure.mean(time, self.table["vreg"], *interval) - measure.mean(time, self.table["vref"], *interval))
+
+    def plateau_error(self, load):
+        for level, interval in self.plateaus:
+            if abs(level - load) < 0.5:
+                return self.error(interval)
+        raise MeasureError(f"no plateau at {load} mA after the first lock")
+
+    def prop_on_lock(self):
+        time = self.table["time"]
+        level = self.vdd / 2
+        locked = measure.intersection(measure.high_intervals(time, self.table["lock"], level),
+                                      [(self.lock_rise, time[-1])])
+        commands = measure.union(*(measure.high_intervals(time, self.table[name], level) for name in COMMANDS))
+        return measure.duration(measure.intersection(commands, locked))
+
+    def figures(self):
+        figures = {"error_mv": lambda: 1e3 * max(self.plateau_error(load) for load in LOADS_MA)}
+        for load in LOADS_MA:
+            figures[f"error_{load}ma_mv"] = lambda load=load: 1e3 * self.plateau_error(load)
+        figures["prop_on_lock_ns"] = lambda: 1e9 * self.prop_on_lock()
+        figures["cpu_s"] = lambda: read_cpu_time(self.folder / "cpu.txt")
+        return figures
+
+
+if __name__ == "__main__":
+    sys.exit(main(lambda folder: Regulation(folder).figures()))

@@ -4,8 +4,9 @@ SHELL := /bin/bash
 PYTHON ?= python3
 COSIM_DIR := build/cosim
 RTL := rtl/coprail_ctrl.sv rtl/coprail_cosim.sv
+REGULATOR_RUN := build/signoff/coprail.sim.regulator/spec/regulator/typical
 
-.PHONY: all cosim tables test signoff regulator refresh-step clean
+.PHONY: all cosim tables test signoff check regulator clean
 
 all: cosim
 
@@ -30,6 +31,17 @@ test:
 
 signoff: cosim
 	signoff run signoff/coprail.toml
+
+# What CI runs: the tests, then sign-off, then the open items.
+check: cosim test
+	@echo "== signoff/pending"; cat signoff/pending
+	signoff run signoff/coprail.toml
+
+# The main job: the whole regulator at typical, and a plot of VREG and the load.
+regulator: cosim
+	signoff sim signoff/coprail.toml regulator --corner typical
+	SIGNOFF_CORNER=typical $(PYTHON) -m coprail.plot $(REGULATOR_RUN) build/regulator_typical.png
+	@echo "plot: build/regulator_typical.png"
 
 clean:
 	rm -rf build

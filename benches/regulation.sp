@@ -1,10 +1,14 @@
 Coprail regulation: start-up at 1 mA, then 1, 10 and 20 mA settled in turn
 
+* The whole-regulator runs take reltol 1e-3, half the work of the blocks' 1e-4; the pair of runs
+* that shows what this moves is kept in the failure notes.
+.options reltol=1e-3
+
 .include $ROOT/cells/coprail_core.spice
 .include $ROOT/benches/macro.inc
 .model coprail_ctrl_model d_cosim simulation="$ROOT/build/cosim/coprail_cosim.so"
 
-.param t_enable=20n t_10=1.5u t_20=1.8u edge=1n
+.param t_enable=20n lock_10=0.3 lock_20=0.6
 .param tune_lo0=0 tune_lo1=0 tune_lo2=1 tune_hi0=0 tune_hi1=0 tune_hi2=1
 
 * supply, reference and clock, each through its source impedance
@@ -32,14 +36,18 @@ Xdut vdd 0 vreg vref clk en rst_n tune_lo0 tune_lo1 tune_lo2 tune_hi0 tune_hi1 t
 
 * domain and load, as in the regulator bench
 Cdomain vreg 0 200p
-Vprogram iload_ma 0 PWL(0 1 {t_10} 1 {t_10+edge} 10 {t_20} 10 {t_20+edge} 20)
+* the bench's timer runs at 1 V/us while lock is high; each load is held for 300 ns of lock
+Btimer 0 timer I = 1u * min(max((v(lock) - 0.4*{vdd}) / (0.2*{vdd}), 0), 1)
+Ctimer timer 0 1p
+Bprogram iload_ma 0 V = 1 + 9*min(max((v(timer) - {lock_10})/1m, 0), 1) + 10*min(max((v(timer) - {lock_20})/1m, 0), 1)
 Vload_sense vreg load_node 0
 Bload load_node 0 I = {1m} * v(iload_ma) * (1 - exp(-v(load_node)/0.05))
 
 .control
 set num_threads=1
 save v(vreg) v(vref) v(iload_ma) v(lock) v(xdut.src1) v(xdut.src2) v(xdut.snk1) v(xdut.snk2)
-tran 0.1n 2.1u 0 0.2n
+stop when v(timer) > 0.9
+tran 0.1n 3.5u 0 0.2n
 rusage all > cpu.txt
 
 let vreg = v(vreg)

@@ -1,10 +1,14 @@
 Coprail regulator: start-up at 1 mA, locked window, 1 to 20 mA and 20 to 1 mA steps
 
+* The whole-regulator runs take reltol 1e-3, half the work of the blocks' 1e-4; the pair of runs
+* that shows what this moves is kept in the failure notes.
+.options reltol=1e-3
+
 .include $ROOT/cells/coprail_core.spice
 .include $ROOT/benches/macro.inc
 .model coprail_ctrl_model d_cosim simulation="$ROOT/build/cosim/coprail_cosim.so"
 
-.param t_enable=20n t_up=2.0u t_down=2.45u edge=1n
+.param t_enable=20n lock_up=0.78 lock_down=1.23
 .param tune_lo0=0 tune_lo1=0 tune_lo2=1 tune_hi0=0 tune_hi1=0 tune_hi2=1
 
 * supply, reference and clock, each through its source impedance
@@ -34,7 +38,13 @@ Xdut vdd 0 vreg vref clk en rst_n tune_lo0 tune_lo1 tune_lo2 tune_hi0 tune_hi1 t
 * The load follows the programmed current above about 0.2 V and collapses towards 0 V,
 * as a logic domain does, so the rail is never pulled below ground before start-up.
 Cdomain vreg 0 200p
-Vprogram iload_ma 0 PWL(0 1 {t_up} 1 {t_up+edge} 20 {t_down} 20 {t_down+edge} 1)
+* The bench's timer runs at 1 V/us while lock is high, so that the steps land at the same point
+* after the first lock at every corner: 1 to 20 mA after 780 ns of lock (64 cycles, then a locked
+* window of 128 cycles with its refresh), back to 1 mA 450 ns of lock later. A 1 mV ramp of the
+* timer is the 1 ns edge.
+Btimer 0 timer I = 1u * min(max((v(lock) - 0.4*{vdd}) / (0.2*{vdd}), 0), 1)
+Ctimer timer 0 1p
+Bprogram iload_ma 0 V = 1 + 19*min(max((v(timer) - {lock_up})/1m, 0), 1) - 19*min(max((v(timer) - {lock_down})/1m, 0), 1)
 Vload_sense vreg load_node 0
 Bload load_node 0 I = {1m} * v(iload_ma) * (1 - exp(-v(load_node)/0.05))
 
@@ -44,7 +54,8 @@ save v(vreg) v(vref) v(iload_ma) v(en) v(lock) v(xdut.src1) v(xdut.src2) v(xdut.
 
 * Without TMAX ngspice caps the step at TSTEP. The clock edges and the load's 1 ns ramps
 * force finer steps where they are needed.
-tran 0.1n 2.9u 0 0.2n
+stop when v(timer) > 1.68
+tran 0.1n 4.5u 0 0.2n
 rusage all > cpu.txt
 
 let vreg = v(vreg)

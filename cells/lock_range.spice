@@ -1,47 +1,57 @@
 * Lock-range detector: skewed starved inverters on X and the proportional command gates
 .subckt lock_range x ud arm tune_lo0 tune_lo1 tune_lo2 tune_hi0 tune_hi1 tune_hi2 pbias nbias src1 src2 snk1 snk2 in_range vdd vss
 
-* lo1
-XMlo1S0 dlo1 x vss vss sg13_lv_nmos w=4u l=0.28u ng=1
-XMlo1S1 dlo1 x vss vss sg13_lv_nmos w=4u l=0.28u ng=1
-XMlo1L dlo1 pbias vdd vdd sg13_lv_pmos w=4.3u l=1u ng=1
+* Each detector is the centre inverter with n sense units fed by m unit currents, so it trips
+* about ln(n/m) / (gm/ID) away from the centre. The lower detectors have n > m, the upper ones
+* n = 1 < m. A tuning leg adds current, a lower one while its bit is low and an upper one while its
+* bit is high, so a higher code widens both sides.
+
+* lo1, two sense units
+XMlo1S vlo1 pbias vdd vdd sg13_lv_pmos w=3.41u l=1u ng=1
 XMlo1W0 slo10 tune_lo0 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
-XMlo1K0 dlo1 pbias slo10 vdd sg13_lv_pmos w=0.2u l=1u ng=1
+XMlo1K0 vlo1 pbias slo10 vdd sg13_lv_pmos w=0.22u l=1u ng=1
 XMlo1W1 slo11 tune_lo1 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
-XMlo1K1 dlo1 pbias slo11 vdd sg13_lv_pmos w=0.4u l=1u ng=1
+XMlo1K1 vlo1 pbias slo11 vdd sg13_lv_pmos w=0.43u l=1u ng=1
 XMlo1W2 slo12 tune_lo2 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
-XMlo1K2 dlo1 pbias slo12 vdd sg13_lv_pmos w=0.8u l=1u ng=1
+XMlo1K2 vlo1 pbias slo12 vdd sg13_lv_pmos w=0.86u l=1u ng=1
+XMlo1P dlo1 x vlo1 vdd sg13_lv_pmos w=1u l=0.13u ng=1
+XMlo1N0 dlo1 x vss vss sg13_lv_nmos w=4u l=0.28u ng=1
+XMlo1N1 dlo1 x vss vss sg13_lv_nmos w=4u l=0.28u ng=1
 
-* lo2
-XMlo2S0 dlo2 x vss vss sg13_lv_nmos w=4u l=0.28u ng=1
-XMlo2S1 dlo2 x vss vss sg13_lv_nmos w=4u l=0.28u ng=1
-XMlo2L dlo2 pbias vdd vdd sg13_lv_pmos w=3u l=1u ng=1
+* lo2, three sense units
+XMlo2S vlo2 pbias vdd vdd sg13_lv_pmos w=2.99u l=1u ng=1
 XMlo2W0 slo20 tune_lo0 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
-XMlo2K0 dlo2 pbias slo20 vdd sg13_lv_pmos w=0.15u l=1u ng=1
+XMlo2K0 vlo2 pbias slo20 vdd sg13_lv_pmos w=0.47u l=1u ng=1
 XMlo2W1 slo21 tune_lo1 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
-XMlo2K1 dlo2 pbias slo21 vdd sg13_lv_pmos w=0.3u l=1u ng=1
+XMlo2K1 vlo2 pbias slo21 vdd sg13_lv_pmos w=0.95u l=1u ng=1
 XMlo2W2 slo22 tune_lo2 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
-XMlo2K2 dlo2 pbias slo22 vdd sg13_lv_pmos w=0.6u l=1u ng=1
+XMlo2K2 vlo2 pbias slo22 vdd sg13_lv_pmos w=1.89u l=1u ng=1
+XMlo2P dlo2 x vlo2 vdd sg13_lv_pmos w=1u l=0.13u ng=1
+XMlo2N0 dlo2 x vss vss sg13_lv_nmos w=4u l=0.28u ng=1
+XMlo2N1 dlo2 x vss vss sg13_lv_nmos w=4u l=0.28u ng=1
+XMlo2N2 dlo2 x vss vss sg13_lv_nmos w=4u l=0.28u ng=1
 
-* hi1
-XMhi1S0 dhi1 x vss vss sg13_lv_nmos w=4u l=0.28u ng=1
-XMhi1L dhi1 pbias vdd vdd sg13_lv_pmos w=3.7u l=1u ng=1
+* hi1, one sense unit
+XMhi1S vhi1 pbias vdd vdd sg13_lv_pmos w=2.81u l=1u ng=1
 XMhi1W0 shi10 thb0 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
-XMhi1K0 dhi1 pbias shi10 vdd sg13_lv_pmos w=0.2u l=1u ng=1
+XMhi1K0 vhi1 pbias shi10 vdd sg13_lv_pmos w=0.18u l=1u ng=1
 XMhi1W1 shi11 thb1 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
-XMhi1K1 dhi1 pbias shi11 vdd sg13_lv_pmos w=0.4u l=1u ng=1
+XMhi1K1 vhi1 pbias shi11 vdd sg13_lv_pmos w=0.37u l=1u ng=1
 XMhi1W2 shi12 thb2 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
-XMhi1K2 dhi1 pbias shi12 vdd sg13_lv_pmos w=0.8u l=1u ng=1
+XMhi1K2 vhi1 pbias shi12 vdd sg13_lv_pmos w=0.74u l=1u ng=1
+XMhi1P dhi1 x vhi1 vdd sg13_lv_pmos w=1u l=0.13u ng=1
+XMhi1N0 dhi1 x vss vss sg13_lv_nmos w=4u l=0.28u ng=1
 
-* hi2
-XMhi2S0 dhi2 x vss vss sg13_lv_nmos w=4u l=0.28u ng=1
-XMhi2L dhi2 pbias vdd vdd sg13_lv_pmos w=4.3u l=1u ng=1
+* hi2, one sense unit
+XMhi2S vhi2 pbias vdd vdd sg13_lv_pmos w=4.7u l=1u ng=1
 XMhi2W0 shi20 thb0 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
-XMhi2K0 dhi2 pbias shi20 vdd sg13_lv_pmos w=0.6u l=1u ng=1
+XMhi2K0 vhi2 pbias shi20 vdd sg13_lv_pmos w=0.48u l=1u ng=1
 XMhi2W1 shi21 thb1 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
-XMhi2K1 dhi2 pbias shi21 vdd sg13_lv_pmos w=1.2u l=1u ng=1
+XMhi2K1 vhi2 pbias shi21 vdd sg13_lv_pmos w=0.965u l=1u ng=1
 XMhi2W2 shi22 thb2 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
-XMhi2K2 dhi2 pbias shi22 vdd sg13_lv_pmos w=2.4u l=1u ng=1
+XMhi2K2 vhi2 pbias shi22 vdd sg13_lv_pmos w=1.925u l=1u ng=1
+XMhi2P dhi2 x vhi2 vdd sg13_lv_pmos w=1u l=0.13u ng=1
+XMhi2N0 dhi2 x vss vss sg13_lv_nmos w=4u l=0.28u ng=1
 
 * tune_hi inverters
 XMTH0N thb0 tune_hi0 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
@@ -51,59 +61,62 @@ XMTH1P thb1 tune_hi1 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
 XMTH2N thb2 tune_hi2 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 XMTH2P thb2 tune_hi2 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
 
-* edge sensing
-XMElo1N elo1 dlo1 vss vss sg13_lv_nmos w=1u l=0.13u ng=1
-XMElo1P elo1 dlo1 vdd vdd sg13_lv_pmos w=0.3u l=0.5u ng=1
-XMElo2N elo2 dlo2 vss vss sg13_lv_nmos w=1u l=0.13u ng=1
-XMElo2P elo2 dlo2 vdd vdd sg13_lv_pmos w=0.3u l=0.5u ng=1
-XMEhi1N ehi1 dhi1 vss vss sg13_lv_nmos w=1u l=0.13u ng=1
-XMEhi1P ehi1 dhi1 vdd vdd sg13_lv_pmos w=0.3u l=0.5u ng=1
-XMEhi2N ehi2 dhi2 vss vss sg13_lv_nmos w=1u l=0.13u ng=1
-XMEhi2P ehi2 dhi2 vdd vdd sg13_lv_pmos w=0.3u l=0.5u ng=1
-XMBlo1N below1 elo1 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
-XMBlo1P below1 elo1 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
-XMBlo2N below2 elo2 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
-XMBlo2P below2 elo2 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
+* direction enables, settled before X reaches an edge
+XMUBN udb ud vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+XMUBP udb ud vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
+XMSE1 srcen_b ud nse vss sg13_lv_nmos w=0.6u l=0.13u ng=1
+XMSE2 nse arm vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1
+XMSE3 srcen_b ud vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
+XMSE4 srcen_b arm vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
+XMKE1 snken_b udb nke vss sg13_lv_nmos w=0.6u l=0.13u ng=1
+XMKE2 nke arm vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1
+XMKE3 snken_b udb vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
+XMKE4 snken_b arm vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
+XMKE5 snken snken_b vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1
+XMKE6 snken snken_b vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1
 
-* commands
-XMUDBN udb ud vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
-XMUDBP udb ud vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
-XMNsrc1N1 nsrc1 below1 Nsrc1a vss sg13_lv_nmos w=0.9u l=0.13u ng=1
-XMNsrc1N2 Nsrc1a ud Nsrc1b vss sg13_lv_nmos w=0.9u l=0.13u ng=1
-XMNsrc1N3 Nsrc1b arm vss vss sg13_lv_nmos w=0.9u l=0.13u ng=1
-XMNsrc1P1 nsrc1 below1 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
-XMNsrc1P2 nsrc1 ud vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
-XMNsrc1P3 nsrc1 arm vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
-XMOsrc1N src1 nsrc1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-XMOsrc1P src1 nsrc1 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
-XMNsrc2N1 nsrc2 below2 Nsrc2a vss sg13_lv_nmos w=0.9u l=0.13u ng=1
-XMNsrc2N2 Nsrc2a ud Nsrc2b vss sg13_lv_nmos w=0.9u l=0.13u ng=1
-XMNsrc2N3 Nsrc2b arm vss vss sg13_lv_nmos w=0.9u l=0.13u ng=1
-XMNsrc2P1 nsrc2 below2 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
-XMNsrc2P2 nsrc2 ud vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
-XMNsrc2P3 nsrc2 arm vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
-XMOsrc2N src2 nsrc2 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-XMOsrc2P src2 nsrc2 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
-XMNsnk1N1 nsnk1 ehi1 Nsnk1a vss sg13_lv_nmos w=0.9u l=0.13u ng=1
-XMNsnk1N2 Nsnk1a udb Nsnk1b vss sg13_lv_nmos w=0.9u l=0.13u ng=1
-XMNsnk1N3 Nsnk1b arm vss vss sg13_lv_nmos w=0.9u l=0.13u ng=1
-XMNsnk1P1 nsnk1 ehi1 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
-XMNsnk1P2 nsnk1 udb vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
-XMNsnk1P3 nsnk1 arm vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
-XMOsnk1N snk1 nsnk1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-XMOsnk1P snk1 nsnk1 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
-XMNsnk2N1 nsnk2 ehi2 Nsnk2a vss sg13_lv_nmos w=0.9u l=0.13u ng=1
-XMNsnk2N2 Nsnk2a udb Nsnk2b vss sg13_lv_nmos w=0.9u l=0.13u ng=1
-XMNsnk2N3 Nsnk2b arm vss vss sg13_lv_nmos w=0.9u l=0.13u ng=1
-XMNsnk2P1 nsnk2 ehi2 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
-XMNsnk2P2 nsnk2 udb vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
-XMNsnk2P3 nsnk2 arm vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
-XMOsnk2N snk2 nsnk2 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-XMOsnk2P snk2 nsnk2 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+* Every detector output goes first into the same inverter, whose threshold sits near the centre's
+* rest level, so every trip point is taken at about the same drain voltage as the centre's.
 
-* in_range
-XMRN1 in_range below1 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
-XMRN2 in_range ehi1 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
-XMRP1 nr below1 vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1
-XMRP2 in_range ehi1 nr vdd sg13_lv_pmos w=1.2u l=0.13u ng=1
+* source commands
+XMBlo1N blo1 dlo1 vss vss sg13_lv_nmos w=2u l=0.13u ng=1
+XMBlo1P blo1 dlo1 vdd vdd sg13_lv_pmos w=0.25u l=0.13u ng=1
+XMS1P1 ns1 srcen_b vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
+XMS1P2 src1 blo1 ns1 vdd sg13_lv_pmos w=4u l=0.13u ng=2
+XMS1N1 src1 srcen_b vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1
+XMS1N2 src1 blo1 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1
+XMBlo2N blo2 dlo2 vss vss sg13_lv_nmos w=2u l=0.13u ng=1
+XMBlo2P blo2 dlo2 vdd vdd sg13_lv_pmos w=0.25u l=0.13u ng=1
+XMS2P1 ns2 srcen_b vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
+XMS2P2 src2 blo2 ns2 vdd sg13_lv_pmos w=4u l=0.13u ng=2
+XMS2N1 src2 srcen_b vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1
+XMS2N2 src2 blo2 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1
+
+* sink commands
+XMAhi1N ahi1 dhi1 vss vss sg13_lv_nmos w=2u l=0.13u ng=1
+XMAhi1P ahi1 dhi1 vdd vdd sg13_lv_pmos w=0.25u l=0.13u ng=1
+XMK1N1 nk1 ahi1 nk1s vss sg13_lv_nmos w=2u l=0.13u ng=2
+XMK1N2 nk1s snken vss vss sg13_lv_nmos w=2u l=0.13u ng=2
+XMK1P1 nk1 ahi1 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+XMK1P2 nk1 snken vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+XMK1ON snk1 nk1 vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+XMK1OP snk1 nk1 vdd vdd sg13_lv_pmos w=3u l=0.13u ng=3
+XMAhi2N ahi2 dhi2 vss vss sg13_lv_nmos w=2u l=0.13u ng=1
+XMAhi2P ahi2 dhi2 vdd vdd sg13_lv_pmos w=0.25u l=0.13u ng=1
+XMK2N1 nk2 ahi2 nk2s vss sg13_lv_nmos w=2u l=0.13u ng=2
+XMK2N2 nk2s snken vss vss sg13_lv_nmos w=2u l=0.13u ng=2
+XMK2P1 nk2 ahi2 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+XMK2P2 nk2 snken vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+XMK2ON snk2 nk2 vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+XMK2OP snk2 nk2 vdd vdd sg13_lv_pmos w=3u l=0.13u ng=3
+
+* in_range, high while neither first detector has tripped
+XMRIN ahb1 ahi1 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+XMRIP ahb1 ahi1 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
+XMRN1 nr blo1 nrn vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+XMRN2 nrn ahb1 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+XMRP1 nr blo1 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
+XMRP2 nr ahb1 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
+XMRON in_range nr vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+XMROP in_range nr vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
 .ends lock_range

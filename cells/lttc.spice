@@ -2,33 +2,38 @@
 .subckt lttc x rst arm in_range ud pbias nbias vdd vss
 
 * bias reference
-* The reference is a resistor from vdd into an NMOS diode, so the stage current follows vdd - Vgs and moves about 20% over the corners; the window does not depend on it to first order.
+* The reference is a resistor from vdd into an NMOS diode, so the stage current follows vdd - Vgs
+* and moves with the corner. The window is a ratio of currents and does not depend on it to first order.
 XR1 vdd nbias vss rhigh w=0.5u l=31u
-XMB1 nbias nbias vss vss sg13_lv_nmos w=1u l=0.5u ng=1
-XMB2 pbias nbias vss vss sg13_lv_nmos w=1u l=0.5u ng=1
+XMB1 nbias nbias vss vss sg13_lv_nmos w=2u l=0.5u ng=1
+* 1:2 into the PMOS diode, which sets the unit stage current
+XMB2 pbias nbias vss vss sg13_lv_nmos w=4u l=0.5u ng=1
 XMB3 pbias pbias vdd vdd sg13_lv_pmos w=2u l=1u ng=1
-* bias decoupling, so that switching stages do not kick each other through the bias rails
 XCP pbias vdd cap_cmim w=8u l=8u
 XCN nbias vss cap_cmim w=8u l=8u
 
 * centre inverter
-* The sense device is the detector's unit (1.1 um2) so that the trip points match; its tail at nbias only caps the current when X leaves the window far upward.
-XMC c1 x vss vss sg13_lv_nmos w=4u l=0.28u ng=1
-XMCL c1 pbias vdd vdd sg13_lv_pmos w=3u l=1u ng=1
+* Starved from the top only, so the trip point is where the sense device carries one unit current.
+* The sense device is the detector's unit (1.1 um2) so that the trip points match.
+XMCS vc pbias vdd vdd sg13_lv_pmos w=2u l=1u ng=1
+XMCP c1 x vc vdd sg13_lv_pmos w=1u l=0.13u ng=1
+XMCN c1 x vss vss sg13_lv_nmos w=4u l=0.28u ng=1
 
 * reset switch
 XMSN c1 close x vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 XMSP c1 closeb x vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
 
-* gain stages, replicas of the centre
-* Replicas rest at the centre's own trip point in reset, so they answer at full gain the moment the switch opens.
-XMA c2 c1 vss vss sg13_lv_nmos w=4u l=0.28u ng=1
-XMAL c2 pbias vdd vdd sg13_lv_pmos w=3u l=1u ng=1
-XMG c3 c2 vss vss sg13_lv_nmos w=4u l=0.28u ng=1
-XMGL c3 pbias vdd vdd sg13_lv_pmos w=3u l=1u ng=1
+* gain stage, a replica of the centre
+* Its supply is cut and its output held low while the switch is closed.
+XMGS vg pbias vdd vdd sg13_lv_pmos w=2u l=1u ng=1
+XMGE vg2 close vg vdd sg13_lv_pmos w=1u l=0.13u ng=1
+XMGP c2 c1 vg2 vdd sg13_lv_pmos w=1u l=0.13u ng=1
+XMGN c2 c1 vss vss sg13_lv_nmos w=4u l=0.28u ng=1
+XMGC c2 close vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 
 * release latch
-* Set by the fall of in_range while arm is high and cleared when rst falls; it opens the switch and ungates ud while rst is still high.
+* Set by in_range low while arm is high and cleared when rst falls; it opens the switch and ungates ud
+* while rst is still high.
 XMI1 irb in_range vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 XMI2 irb in_range vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
 XMS1 setb arm ns1 vss sg13_lv_nmos w=0.6u l=0.13u ng=1
@@ -54,12 +59,10 @@ XMD4 closeb qb vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
 XMD5 close closeb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 XMD6 close closeb vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
 
-* ud output, gated while the switch is closed
-* The gate device is in series, so the mid-rail c3 draws no current through it in reset.
-XMU1 u1 c3 nu1 vss sg13_lv_nmos w=0.6u l=0.13u ng=1
-XMU2 nu1 closeb vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1
-XMU3 u1 c3 vdd vdd sg13_lv_pmos w=0.3u l=0.5u ng=1
-XMU4 u1 closeb vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
-XMU5 ud u1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-XMU6 ud u1 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+* ud, low while the switch is closed
+* c2 rests near 0.4 V once released, so the NOR is kept weak to bound its crowbar current.
+XMU1 ud c2 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+XMU2 ud close vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+XMU3 ud c2 nu1 vdd sg13_lv_pmos w=1u l=0.13u ng=1
+XMU4 nu1 close vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 .ends lttc

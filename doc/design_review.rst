@@ -1,0 +1,149 @@
+Design review
+=============
+
+The plan was reviewed three times before and during the first cut: a first round of three
+independent reviews (R and B findings), a second reading of four sequences (S), and a review of the
+changes that those fixes and the first transistor cut made (C). Every finding was worked by hand
+from the specification and the plan; none came from a simulation. The table keeps each failing
+case, its severity, the fix now in the design, and the test or run that covers it. The status
+column says what has been run so far and names the run; "open" means that the covering test is
+not built or has not passed yet, and the item stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 28 20 10
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - R1
+     - Fine array preset to mid-scale exceeds a 1 mA load with coarse at 0, so the search never ends
+       and VREG climbs past 1.08 V.
+     - high
+     - Fine starts at 0 and counts up; search ends at once when coarse is 0 and cmp is low.
+     - regulator bench, 1 mA start-up reaching lock at every corner
+     - see below
+   * - R2
+     - A fine code stepped every cycle by a one-cycle-late cmp limit-cycles over 4 to 6 fine steps,
+       21 to 100 mV peak-to-peak.
+     - high
+     - PI lock loop: fine integrates every second cycle, fine_p follows cmp; fine unit is the coarse
+       unit / 24, at most 0.1 mA at fast.
+     - ripple and stability rows
+     - see below
+   * - R3
+     - Handing over a step with a fixed count of coarse units overshoots at every corner but one.
+     - high
+     - Recovery tracker from 2 coarse units (4 with the second segment on), doubling while cmp
+       holds, halving at each reversal; further edges ignored.
+     - recovery and overshoot rows
+     - see below
+   * - R4
+     - A multi-cycle X reset blinds the proportional path; a step inside it droops about 320 mV.
+     - high
+     - One-cycle refresh in lock, skipped while a command is high; the LTTC's release latch opens the
+       switch when in_range falls with arm high.
+     - the step placed inside a refresh (sequences bench)
+     - open
+   * - R5
+     - At the narrowest tuning code at fast, S1 alone carries VREG across the window and the sink
+       fires.
+     - medium
+     - Sink split in two segments like the source; tuning from 12 to 30 mV; lowest usable code
+       from the fast and cold crossing.
+     - stability row at every corner; crossing runs at the end codes
+     - open
+   * - B1
+     - Residual coarse error left to the slow locked loop takes about 130 ns to clear at fast.
+     - high
+     - Halving tracker on the whole code after a step, coarse then fine; 13 cycles at slow.
+     - recovery row at every corner
+     - see below
+   * - B2
+     - Plain inverter skew moves the window from about 6 mV at slow to 40 mV at fast.
+     - high
+     - Centre and detector inverters current-starved in weak inversion from one bias, so the edge is
+       (n Ut / 2) ln k.
+     - window bench at every corner
+     - see below
+   * - B3
+     - With 0.2 to 0.4 um2 devices the edge sigma is 5 to 8 mV, so an edge falls inside the ripple.
+     - medium
+     - About 1.1 um2 a detector device, 2 pF coupling capacitor.
+     - regulation bench's proportional-on time over 8 samples; a 100-sample window run
+     - open
+   * - B4
+     - X cannot settle from a rail within a 12 ns reset on the LTTC's current budget.
+     - medium
+     - The long reset runs from enable to the first lock; the lock-time refresh only removes drift.
+     - lttc bench, lttc_reset row at every corner
+     - see below
+   * - B5
+     - With 32 coarse units the fine unit and the array's capacity pull apart over the spread.
+     - medium
+     - 48 coarse units at a ratio of 24, spread below 4.4.
+     - units bench at every corner, goal on the spread
+     - see below
+   * - S1
+     - A step inside a refresh finds ud gated, so one direction is missing: about 330 mV down or
+       200 mV up.
+     - high
+     - The fall of in_range with arm high sets a latch that opens the switch and ungates ud until rst
+       falls.
+     - both steps inside a refresh, sequences bench
+     - open
+   * - S2
+     - A 2 mA step during a refresh re-centres the window 22 mV off VREF and snk1 stays on.
+     - high
+     - Commands held against cmp once armed; two cycles of disagreement take a forced refresh with
+       arm low.
+     - 2 mA rise at 1 mA and 2 mA fall at 20 mA inside a refresh, sequences bench
+     - open
+   * - S3
+     - A second step during settle is removed one fine step a cycle, about 1.7 us.
+     - high
+     - Once armed, a command that agrees with cmp in settle returns to recover.
+     - 20 to 1 mA step during the settle after a recovery, sequences bench
+     - open
+   * - S4
+     - Start-up misses 1.5 us above about 2.6 mA at slow.
+     - high
+     - The ramp's increment doubles every 32 cycles once cmp is still high after 160 cycles.
+     - start-up into 20 mA (50 ohm), sequences bench; 4 to 20 mA constant-current record
+     - open
+   * - C1
+     - A refresh that starts just after a step, with the switch closed, blinds one direction for
+       4 ns.
+     - high
+     - With arm high, in_range low during any reset keeps the switch open; only a reset with arm
+       low closes it regardless.
+     - steps one cycle before a refresh, sequences bench
+     - open
+   * - C2
+     - A refresh forced late drops a segment the code relies on, about 170 mV.
+     - high
+     - The window offset is caught within two cycles of disagreement.
+     - both polarities of the S2 case
+     - open
+   * - C3
+     - In the S2 case snk1 sends the controller to recover before any refresh, and lock toggles.
+     - high
+     - Every synchronised command is held against cmp; disagreement forces a refresh.
+     - controller bench case with the window 22 mV off each way; sequences bench
+     - open
+   * - C4
+     - The return from settle takes 70 ns.
+     - high
+     - One cycle of agreement; coarse tracker from 4 units with both segments on.
+     - recovery of the step in settle, sequences bench
+     - open
+   * - C5
+     - The CPU budget sat below the measured simulation rate.
+     - medium
+     - Whole-circuit runs end on the lock pin's timer, print their CPU time, and keep within the
+       plan's total.
+     - cpu_s of every regulator and regulation run
+     - see below

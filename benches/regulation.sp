@@ -39,13 +39,14 @@ Cdomain vreg 0 200p
 * the bench's timer runs at 1 V/us while lock is high; each load is held for 300 ns of lock
 Btimer 0 timer I = 1u * min(max((v(lock) - 0.4*{vdd}) / (0.2*{vdd}), 0), 1)
 Ctimer timer 0 1p
+Rtimer timer 0 1g
 Bprogram iload_ma 0 V = 1 + 9*min(max((v(timer) - {lock_10})/1m, 0), 1) + 10*min(max((v(timer) - {lock_20})/1m, 0), 1)
 Vload_sense vreg load_node 0
 Bload load_node 0 I = {1m} * v(iload_ma) * (1 - exp(-v(load_node)/0.05))
 
 .control
 set num_threads=1
-save v(vreg) v(vref) v(iload_ma) v(lock) v(xdut.src1) v(xdut.src2) v(xdut.snk1) v(xdut.snk2)
+save v(timer) v(vreg) v(vref) v(iload_ma) v(lock) v(xdut.src1) v(xdut.src2) v(xdut.snk1) v(xdut.snk2)
 stop when v(timer) > 0.9
 tran 0.1n 3.5u 0 0.2n
 rusage all > cpu.txt

@@ -44,13 +44,14 @@ Cdomain vreg 0 200p
 * timer is the 1 ns edge.
 Btimer 0 timer I = 1u * min(max((v(lock) - 0.4*{vdd}) / (0.2*{vdd}), 0), 1)
 Ctimer timer 0 1p
+Rtimer timer 0 1g
 Bprogram iload_ma 0 V = 1 + 19*min(max((v(timer) - {lock_up})/1m, 0), 1) - 19*min(max((v(timer) - {lock_down})/1m, 0), 1)
 Vload_sense vreg load_node 0
 Bload load_node 0 I = {1m} * v(iload_ma) * (1 - exp(-v(load_node)/0.05))
 
 .control
 set num_threads=1
-save v(vreg) v(vref) v(iload_ma) v(en) v(lock) v(xdut.src1) v(xdut.src2) v(xdut.snk1) v(xdut.snk2) v(xdut.rst_x) i(vsupply) i(vload_sense)
+save v(timer) v(vreg) v(vref) v(iload_ma) v(en) v(lock) v(xdut.src1) v(xdut.src2) v(xdut.snk1) v(xdut.snk2) v(xdut.rst_x) i(vsupply) i(vload_sense)
 
 * Without TMAX ngspice caps the step at TSTEP. The clock edges and the load's 1 ns ramps
 * force finer steps where they are needed.

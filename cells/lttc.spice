@@ -2,22 +2,22 @@
 .subckt lttc x rst arm in_range ud pbias nbias vdd vss
 
 * bias reference
-* The reference is a resistor from vdd into an NMOS diode, so the stage current follows vdd - Vgs
-* and moves with the corner. The window is a ratio of currents and does not depend on it to first order.
-XR1 vdd nbias vss rhigh w=0.5u l=31u
+* The stage current follows vdd - Vgs over the resistor and moves with the corner. Every trip point
+* on X is a ratio of currents from this one bias, so the window does not depend on it to first order.
+XR1 vdd nbias vss rhigh w=0.5u l=14u
 XMB1 nbias nbias vss vss sg13_lv_nmos w=2u l=0.5u ng=1
-* 1:2 into the PMOS diode, which sets the unit stage current
+* 1:2 into the PMOS diode, which sets the unit current of about 38 uA at typical
 XMB2 pbias nbias vss vss sg13_lv_nmos w=4u l=0.5u ng=1
-XMB3 pbias pbias vdd vdd sg13_lv_pmos w=2u l=1u ng=1
+XMB3 pbias pbias vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1
 XCP pbias vdd cap_cmim w=8u l=8u
 XCN nbias vss cap_cmim w=8u l=8u
 
 * centre inverter
-* Starved from the top only, so the trip point is where the sense device carries one unit current.
-* The sense device is the detector's unit (1.1 um2) so that the trip points match.
-XMCS vc pbias vdd vdd sg13_lv_pmos w=2u l=1u ng=1
-XMCP c1 x vc vdd sg13_lv_pmos w=1u l=0.13u ng=1
-XMCN c1 x vss vss sg13_lv_nmos w=4u l=0.28u ng=1
+* Starved down to its starve device, so X rests where the sense device carries one unit current.
+* The sense device is the detectors' unit: 1.12 um2 for the mismatch budget. At one unit current it
+* sits in moderate inversion (gm/ID about 16 at typical). Four fingers halve its drain junction.
+XMCS c1 pbias vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1
+XMCN c1 x vss vss sg13_lv_nmos w=8u l=0.14u ng=4
 
 * reset switch
 XMSN c1 close x vss sg13_lv_nmos w=0.5u l=0.13u ng=1
@@ -25,10 +25,9 @@ XMSP c1 closeb x vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
 
 * gain stage, a replica of the centre
 * Its supply is cut and its output held low while the switch is closed.
-XMGS vg pbias vdd vdd sg13_lv_pmos w=2u l=1u ng=1
-XMGE vg2 close vg vdd sg13_lv_pmos w=1u l=0.13u ng=1
-XMGP c2 c1 vg2 vdd sg13_lv_pmos w=1u l=0.13u ng=1
-XMGN c2 c1 vss vss sg13_lv_nmos w=4u l=0.28u ng=1
+XMGS vg pbias vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1
+XMGE c2 close vg vdd sg13_lv_pmos w=1u l=0.13u ng=1
+XMGN c2 c1 vss vss sg13_lv_nmos w=8u l=0.14u ng=4
 XMGC c2 close vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 
 * release latch

@@ -30,6 +30,16 @@ module coprail_cosim (
         .lock    (lock)
     );
 
+`ifdef COPRAIL_TRACE
+    // state changes on stdout, for debugging whole-circuit runs (make cosim-trace)
+    logic [2:0] state_seen = '0;
+    always @(posedge ins[0]) begin
+        if (ctrl.state != state_seen)
+            $display("ctrl: %t state %0d coarse %0d fine %0d", $time, ctrl.state, ctrl.coarse_count, ctrl.fine_count);
+        state_seen <= ctrl.state;
+    end
+`endif
+
     // bit 0 of the whole 116-bit word is coarse[0]
     assign {outs_d, outs_c, outs_b, outs_a} = {lock, arm, rst_x, fine_p, fine, coarse};
 endmodule

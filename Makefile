@@ -6,7 +6,7 @@ COSIM_DIR := build/cosim
 RTL := rtl/coprail_ctrl.sv rtl/coprail_cosim.sv
 REGULATOR_RUN := build/signoff/coprail.sim.regulator/spec/regulator/typical
 
-.PHONY: all cosim tables test signoff check regulator clean
+.PHONY: all cosim cosim-trace tables test signoff check regulator clean
 
 all: cosim
 
@@ -45,3 +45,11 @@ regulator: cosim
 
 clean:
 	rm -rf build
+
+# The controller with its state changes printed, for debugging a whole-circuit run by hand.
+cosim-trace: $(RTL)
+	rm -rf build/cosim_trace && mkdir -p build/cosim_trace
+	cp $(RTL) build/cosim_trace/
+	cd build/cosim_trace && ngspice -b $$(dirname $$(command -v ngspice))/../share/ngspice/scripts/vlnggen -- \
+		-Wno-fatal -DCOPRAIL_TRACE --top-module coprail_cosim coprail_ctrl.sv coprail_cosim.sv > vlnggen.log 2>&1
+	mv build/cosim_trace/.so build/cosim_trace/coprail_cosim.so

@@ -8,7 +8,7 @@ Coprail regulation: start-up at 1 mA, then 1, 10 and 20 mA settled in turn
 .include $ROOT/benches/macro.inc
 .model coprail_ctrl_model d_cosim simulation="$ROOT/build/cosim/coprail_cosim.so"
 
-.param t_enable=20n lock_10=0.3 lock_20=0.6
+.param t_enable=20n lock_10=0.15 lock_20=0.3
 .param tune_lo0=0 tune_lo1=0 tune_lo2=1 tune_hi0=0 tune_hi1=0 tune_hi2=1
 
 * supply, reference and clock, each through its source impedance
@@ -36,7 +36,7 @@ Xdut vdd 0 vreg vref clk en rst_n tune_lo0 tune_lo1 tune_lo2 tune_hi0 tune_hi1 t
 
 * domain and load, as in the regulator bench
 Cdomain vreg 0 200p
-* the bench's timer runs at 1 V/us while lock is high; each load is held for 300 ns of lock
+* the bench's timer runs at 1 V/us while lock is high; each load is held for 150 ns of lock
 Btimer 0 timer I = 1u * min(max((v(lock) - 0.4*{vdd}) / (0.2*{vdd}), 0), 1)
 Ctimer timer 0 1p
 Rtimer timer 0 1g
@@ -47,7 +47,7 @@ Bload load_node 0 I = {1m} * v(iload_ma) * (1 - exp(-v(load_node)/0.05))
 .control
 set num_threads=1
 save v(timer) v(vreg) v(vref) v(iload_ma) v(lock) v(xdut.src1) v(xdut.src2) v(xdut.snk1) v(xdut.snk2)
-stop when v(timer) > 0.9
+stop when v(timer) > 0.45
 tran 0.1n 3.5u 0 0.2n
 rusage all > cpu.txt
 

@@ -31,11 +31,15 @@ module coprail_cosim (
     );
 
 `ifdef COPRAIL_TRACE
-    // state changes on stdout, for debugging whole-circuit runs (make cosim-trace)
-    logic [2:0] state_seen = '0;
+    // state changes on stdout with the cycle count, for debugging whole-circuit runs
+    logic [2:0]  state_seen = '0;
+    logic [15:0] cycle = '0;
     always @(posedge ins[0]) begin
-        if (ctrl.state != state_seen)
-            $display("ctrl: %t state %0d coarse %0d fine %0d", $time, ctrl.state, ctrl.coarse_count, ctrl.fine_count);
+        cycle <= cycle + 1'b1;
+        if (ctrl.state != state_seen) begin
+            $display("ctrl: cycle %0d state %0d coarse %0d fine %0d", cycle, ctrl.state, ctrl.coarse_count, ctrl.fine_count);
+            $fflush;
+        end
         state_seen <= ctrl.state;
     end
 `endif

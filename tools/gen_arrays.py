@@ -11,10 +11,10 @@ FINGER_WIDTH = 0.5
 LENGTH = 0.13
 COARSE_FINGERS = 24
 FINE_FINGERS = 1
-SEGMENT_UNITS = {"src1": 14, "src2": 20}
+SEGMENT_UNITS = {"src1": 4, "src2": 27}
 
 # Segment drivers, widths in um: (nmos, pmos, fingers)
-SEGMENT_DRIVERS = {"src1": (12, 12, 12), "src2": (16, 16, 16)}
+SEGMENT_DRIVERS = {"src1": (6, 6, 6), "src2": (20, 20, 20)}
 
 
 def width(value):
@@ -44,9 +44,9 @@ def coarse_array():
     bits = ["coarse{}".format(index) for index in range(48)]
     lines = header("coarse_array", bits + ["src1", "src2", "vdd", "vreg", "vss"])
 
-    lines.append("* proportional segments, 14 and 20 coarse units")
-    lines.append("* 9.3 and 13.2 mA at the slow corner; S1 is 40% of the pair")
-    lines.append("* drivers of 12 and 16 um pull 240 and 340 fF of gate low; S1 reaches 90% in 90 ps at typical")
+    lines.append("* proportional segments, 4 and 27 coarse units, about 20 mA together at the slow corner")
+    lines.append("* S1 is kept to 4.4 mA at typical so that it carries VREG less than the window in the")
+    lines.append("* detector's delay of about 0.9 ns; S2 carries the rest of the step")
     for segment, units in SEGMENT_UNITS.items():
         nmos_width, pmos_width, fingers = SEGMENT_DRIVERS[segment]
         gate = "g" + segment

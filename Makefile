@@ -6,7 +6,7 @@ COSIM_DIR := build/cosim
 RTL := rtl/coprail_ctrl.sv rtl/coprail_cosim.sv
 REGULATOR_RUN := build/signoff/coprail.sim.regulator/spec/regulator/typical
 
-.PHONY: all cosim cosim-trace tables test signoff check regulator clean
+.PHONY: all deps cosim cosim-trace tables test signoff check regulator refresh-step clean
 
 all: cosim
 
@@ -26,22 +26,29 @@ $(COSIM_DIR)/coprail_cosim.so: $(RTL)
 tables:
 	$(PYTHON) tools/gmid_tables.py
 
-test:
+deps:
+	$(PYTHON) -m pip install -q --disable-pip-version-check pytest numpy matplotlib
+
+test: deps
 	$(PYTHON) -m pytest -q tests
 
 signoff: cosim
-	signoff run signoff/coprail.toml
+	signoff run -j $$(nproc) signoff/coprail.toml
 
 # What CI runs: the tests, then sign-off, then the open items.
 check: cosim test
 	@echo "== signoff/pending"; cat signoff/pending
-	signoff run signoff/coprail.toml
+	signoff run -j $$(nproc) signoff/coprail.toml
 
 # The main job: the whole regulator at typical, and a plot of VREG and the load.
-regulator: cosim
+regulator: deps cosim
 	signoff sim signoff/coprail.toml regulator --corner typical
 	SIGNOFF_CORNER=typical $(PYTHON) -m coprail.plot $(REGULATOR_RUN) build/regulator_typical.png
 	@echo "plot: build/regulator_typical.png"
+
+# The 1 to 20 mA step started inside a refresh of X (review finding R4), outside CI.
+refresh-step: deps cosim
+	signoff sim benches/refresh_step.toml regulator_refresh --corner typical
 
 clean:
 	rm -rf build

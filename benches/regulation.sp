@@ -62,6 +62,5 @@ let snk2 = v(xdut.snk2)
 set wr_singlescale
 set wr_vecnames
 wrdata regulation.dat vreg vref iload_ma lock src1 src2 snk1 snk2
-echo "regulation_points = $&length(time)"
 .endc
 .end

@@ -5,6 +5,7 @@ import sys
 from pathlib import Path
 
 from coprail.measure import MeasureError
+from coprail.waveform import WaveformError
 
 SETTLED_SPAN = 100e-9
 
@@ -42,16 +43,23 @@ def run_folder():
 
 
 def report(figures):
-    """Print each figure as 'name = number' and each failure on stderr; return the exit status."""
+    """Print each figure as 'name = number' and each failure on stderr; return the exit status.
+
+    A figure whose event is missing is left out, so that signoff fails its row as not measured
+    while the other rows keep their figures. A table that can't be read fails the whole run.
+    """
     status = 0
     for name, figure in figures.items():
         try:
             value = figure()
             if not math.isfinite(value):
                 raise MeasureError(f"result is {value}")
-        except ValueError as error:
+        except WaveformError as error:
             print(f"error: {name}: {error}", file=sys.stderr)
             status = 1
+            continue
+        except ValueError as error:
+            print(f"error: {name}: {error}", file=sys.stderr)
             continue
         except Exception as error:
             print(f"error: {name}: {type(error).__name__}: {error}", file=sys.stderr)

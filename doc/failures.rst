@@ -11,6 +11,30 @@ StrongARM decided the same way for either sign
    tail, precharge of both outputs and both inner nodes, NOR set-reset latch, input pair sized for
    the offset budget.
 
+StrongARM offset from kickback onto VREF
+   With VREF filtered by 300 ohm and 1 pF (the regulator bench uses 500 ohm and 1 pF) and VREG on
+   200 pF, the input pair's channel charge pulled VREF down by about 22 mV when the tail fell, a
+   systematic offset of -5.75 to -6.5 mV. A dummy pair switched by the inverted clock overcorrected
+   (trip point beyond +12 mV), and dummies on their own timing gave -7 to -1.25 mV and 8 to 34 uA
+   more. A 2.4 pF MIM reservoir on VREF inside the comparator brings the offset below 0.5 mV at
+   every corner (strongarm bench).
+
+StrongARM random offset above its budget
+   Eight fixed-seed samples at typical give an offset sigma of 5.91 mV against 3 mV (strongarm
+   bench, ``--samples 8``). Sensitivity runs showed the latch NMOS deciding, not the input pair: the
+   tail pulls its node to ground, the pair enters triode, and a latch NMOS Vt shift moves the trip
+   point 1.3 to 1.45 mV per mV (the pair 1.0), while the kit's 2 nm of length mismatch on a
+   0.13 um latch device moves it 2.5 mV. A weaker tail and longer latch devices (8 um / 0.26 um and
+   3 um / 0.2 um) brought sigma from about 10 mV to 5.9 mV, at the cost of 814 ps decision time
+   at slow (about 500 ps aimed) and 55 uA at typical (40 uA budgeted). Open: a larger pair and
+   latch (6 to 8 um2 and 4 to 6 um2), a preamplifier, or trim.
+
+StrongARM's falling output slow, and a wrong 1 mV decision
+   cmp fell 125 ps later than it rose, through four gates and a series PMOS; it is now
+   NOR(sreg, qb), one gate after sreg. A wrong 1 mV decision at typical came from unequal loads on
+   sreg and sref, whose Miller charge fed back onto the latch nodes while both dipped; sref now
+   carries a matching gate load.
+
 Detector slow in the source direction, attempt 1
    The first cut took 1024 ps from X crossing the lower edge to src1 at half swing (window bench,
    typical). Its first stages were NMOS stages on PMOS current-source loads of about 17 uA, so with
@@ -19,8 +43,35 @@ Detector slow in the source direction, attempt 1
    three on the sink side. It measured 978, 1394 and 769 ps from X to 90% of S1's current at
    typical, slow and fast, against 350 ps at typical and 500 ps at slow. The stage is still class A
    in effect: in moderate inversion at about 20 uA its gm is near 0.6 mS, so a 15 fF output moves
-   0.3 V only about 0.6 ns after X passes the edge on a 47.5 mV/ns ramp. Open, with a second attempt
-   on more current in the first-segment detectors.
+   0.3 V only about 0.6 ns after X passes the edge on a 47.5 mV/ns ramp.
+
+Detector slow in the source direction, attempt 2
+   The second attempt found the LTTC's starve device in triode (the series PMOS on X took 0.63 V),
+   removed that PMOS so that the NMOS sense device on X has the starve source as its only pull-up,
+   raised the unit current to about 38 uA at typical, and followed each detector with a small
+   second stage that copies the centre at the same current density. Four versions were measured
+   (replicas off-density, replicas matched, bias 1.6 times higher, recalibrated): the kept one gives
+   918, 1076 and 784 ps from X to 90% of S1's current and 921, 1201 and 721 ps to snk1's, at
+   typical, slow and fast. Extra current bought little, because it moves the devices out of weak
+   inversion, which lowers gm/ID and widens the edges, and that eats the overdrive. The first stage
+   lags its static curve by about its gain times its output capacitance over gm (20 x 30 fF /
+   0.7 mS, about 0.8 ns). The same version brought the window edges and the LTTC reset inside their
+   limits (below), at a detector and LTTC current of 382 uA at typical and 629 uA at fast against
+   the plan's 220 uA. Still open: a low-gain first stage whose load does not move the trip point,
+   bounded positive feedback, and a bias that rises with absolute temperature were not tried.
+
+Source and sink segments fighting after a step
+   With the detector's delay near 0.9 ns instead of the plan's 0.35 ns, S1 at 15 mA (14 coarse
+   units) carried VREG about 70 mV in its turn-off delay, across the whole 37 mV window, so snk1
+   fired and source and sink took turns. In the whole regulator at typical the controller then went
+   between recover and settle every few cycles after the 1 to 20 mA step, with the coarse code
+   wandering between 3 and 12 units against the 17 that the load needs, and never locked. The first
+   segments were cut to what the measured delay allows (S1 4 coarse units, 4.4 mA at typical; snk1
+   11 um, 4.3 mA) and the second segments carry the rest (S2 27 units, snk2 66 um), so that the
+   pair still gives 20.2 mA of source and 20.9 mA of sink at slow (prop_units bench). Two sizes were
+   run whole at typical: S1 5 units with snk1 14 um recovered in 107 ns, S1 4 units with snk1 11 um
+   in 58 ns, both with the same undershoot (108 and 107 mV). The second was kept. S1 is now about
+   13% of the pair instead of the plan's 40%.
 
 Window edge pulled by the next stage's threshold
    The sink side's first gate had a high input threshold, and with a first-stage gain near 20 that
@@ -64,6 +115,53 @@ Whole-regulator runs too slow
    evaluates about 510 PSP devices at about 5.7 us each. The whole-regulator decks now cap the step
    at 0.2 ns, take reltol 1e-3, and time their load steps and their end from the lock pin, so that
    no corner simulates idle time.
+
+Reltol 1e-3 against 1e-4 in the whole regulator
+   The regulator bench was run at typical at both settings with the same netlist and controller
+   (ngspice run directly on the deck that ``signoff sim`` writes, the 1e-4 run with the deck's
+   reltol line removed). Every figure moved by less than a tenth of its row's margin but one:
+   settle error 1.65 and 1.62 mV, undershoot 107.1 and 107.4 mV, overshoot 90.26 and 90.28 mV, ripple
+   5.41 and 5.41 mV, start-up 838.6 and 838.6 ns, peak 1.0669 and 1.0669 V, quiescent 432.7 and
+   433.6 uA, efficiency 97.86 and 97.85%, at 1e-3 and 1e-4. The recovery went from 58.2 ns to
+   104.5 ns: after the 20 to 1 mA step the 1e-4 run had one more excursion past 20 mV at 104 ns,
+   where the 1e-3 run had its last at 57.5 ns. The recovery is that sensitive because the
+   proportional path is still active then; it is listed as unmet with the 1e-4 figure. The 1e-4
+   run took 2127 s of CPU against 913 s, and at 1e-4 the whole-regulator runs would not fit CI's
+   time limit, so the decks keep 1e-3 although this one figure moved by more than a tenth of its
+   margin.
+
+Proportional path oscillating at the fast corner
+   The regulator bench at fast (run before the decks' load-step timers were reworked, figures taken
+   by the post script from its table) gave 165.5 mV of undershoot, 102.7 mV of overshoot, 251 ns of
+   recovery and 12.2 mV of ripple. After the up step the source and sink segments take turns with
+   a period near 8 ns: at fast S2 gives about 47 mA (27 units) and the detector's delay is 0.78 ns,
+   so S2 carries VREG about 100 mV past the upper edges, both sink segments fire, and VREG falls
+   back past the lower second edge. While this lasts cmp is of little use to the tracker, and lock
+   falls for over 100 ns. The segment currents spread 2.6 times from slow to fast, which a switched
+   segment sized for 19 mA at slow cannot avoid. Open: the next attempts are a faster detector, or
+   segments whose gate drive limits their current at the fast corner while keeping full drive at
+   slow.
+
+Deep undershoot when a reset of X follows the step
+   With the load steps retimed (the up step's edge now comes from a latch node and lands about 1 ns
+   later against the clock, the down step 450 ns after it), the regulator at typical gave 325 mV of
+   undershoot. For 15 ns after the
+   1 to 20 mA step the source and sink segments took turns every 4 ns while lock stayed high; then
+   rst_x was high for one cycle, every command stayed low through it, and VREG fell from 1.04 V to
+   0.68 V in 4 ns before the segments came back. The earlier run, whose step landed 1 ns earlier
+   against the clock, had entered recover 12 ns after the step and gave 107 mV, so the outcome
+   hangs on where the step falls in the cycle. A controller change
+   that enters recover on any cycle of agreement, counts a disagreement only while the other
+   direction is quiet, and refreshes only after 4 quiet cycles gave the very same figures, so the
+   reset is not the one that change addresses, and the change was not kept. Open: the reset's
+   origin is to be traced with ``make cosim-trace``, and the oscillation that precedes it is the
+   proportional path's, below.
+
+A post script voided the whole run for one figure
+   The post scripts first exited with an error whenever any figure could not be measured, and
+   signoff then dropped every figure of that run. They now leave out only a figure whose event is
+   missing (signoff fails that row as not measured) and exit with an error only when a table can't
+   be read.
 
 Bench timer left floating
    The lock-timed decks first charged their timer capacitor from a current source with no DC path,

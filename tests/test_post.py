@@ -147,6 +147,26 @@ def test_post_script_fails_on_a_truncated_table(tmp_path):
     assert all(line.startswith("error: ") and f"regulator.dat:{lines}: 12 fields" in line for line in errors)
 
 
+def test_post_script_leaves_out_a_figure_whose_event_is_missing(tmp_path):
+    folder = regulator_case(tmp_path)
+    path = folder / "regulator.dat"
+    lines = path.read_text().splitlines()
+    header = next(index for index, line in enumerate(lines) if not line.startswith("#"))
+    names = lines[header].split()
+    rows = [line.split() for line in lines[header + 1:]]
+    end = float(rows[-1][0])
+    for row in rows:
+        if float(row[0]) > end - 30e-9:
+            row[names.index("vreg")] = repr(float(row[names.index("vreg")]) + 0.03)
+    path.write_text("\n".join(lines[:header + 1] + [" ".join(row) for row in rows]) + "\n")
+    result = run("coprail.post_regulator", folder)
+    assert result.returncode == 0
+    figures = printed(result.stdout)
+    assert "recovery_ns" not in figures
+    assert "undershoot_mv" in figures
+    assert result.stderr.startswith("error: recovery_ns: ")
+
+
 def test_post_script_fails_on_a_missing_file(tmp_path):
     folder = regulator_case(tmp_path)
     (folder / "cpu.txt").unlink()

@@ -48,7 +48,7 @@ Bload load_node 0 I = {1m} * v(iload_ma) * (1 - exp(-v(load_node)/0.05))
 set num_threads=1
 save v(timer) v(vreg) v(vref) v(iload_ma) v(lock) v(xdut.src1) v(xdut.src2) v(xdut.snk1) v(xdut.snk2)
 stop when v(timer) > 0.45
-tran 0.1n 3.5u 0 0.2n
+tran 0.1n 2.2u 0 0.2n
 rusage all > cpu.txt
 
 let vreg = v(vreg)

@@ -131,16 +131,16 @@ Reltol 1e-3 against 1e-4 in the whole regulator
    margin.
 
 Proportional path oscillating at the fast corner
-   The regulator bench at fast (run before the decks' load-step timers were reworked, figures taken
-   by the post script from its table) gave 165.5 mV of undershoot, 102.7 mV of overshoot, 251 ns of
-   recovery and 12.2 mV of ripple. After the up step the source and sink segments take turns with
-   a period near 8 ns: at fast S2 gives about 47 mA (27 units) and the detector's delay is 0.78 ns,
-   so S2 carries VREG about 100 mV past the upper edges, both sink segments fire, and VREG falls
-   back past the lower second edge. While this lasts cmp is of little use to the tracker, and lock
-   falls for over 100 ns. The segment currents spread 2.6 times from slow to fast, which a switched
-   segment sized for 19 mA at slow cannot avoid. Open: the next attempts are a faster detector, or
-   segments whose gate drive limits their current at the fast corner while keeping full drive at
-   slow.
+   At fast the source and sink segments take turns with a period near 8 ns after the 1 to 20 mA
+   step: S2 gives about 47 mA (27 units) and the detector's delay is 0.78 ns, so S2 carries VREG
+   about 100 mV past the upper edges, both sink segments fire, and VREG falls back past the lower
+   second edge. While this lasts cmp is of little use to the tracker. In the CI run on a clean
+   clone of 2253b81 the rail never settled: 66.8 mV of settle error, 381 mV of undershoot, 56.7%
+   current efficiency at 20 mA (the sink burns the rest), and 12.2 mV of locked ripple. An earlier
+   run with the step 1 ns earlier against the clock gave 165.5 mV and recovered in 251 ns. The
+   segment currents spread 2.6 times from slow to fast, which a switched segment sized for 19 mA at
+   slow cannot avoid. Open: the next attempts are a faster detector, or segments whose gate drive
+   limits their current at the fast corner while keeping full drive at slow.
 
 Deep undershoot when a reset of X follows the step
    With the load steps retimed (the up step's edge now comes from a latch node and lands about 1 ns

@@ -61,7 +61,53 @@ Verilator (`make cosim`). The plan behind the design and its review are summaris
 
 Every row of the specification's limits file, with its figure at each corner. All figures are from
 the schematic (no block is drawn yet), with the estimated wire loads of `cells/coprail_core.spice`.
-RESULTS_PLACEHOLDER
+Whole-regulator figures (function to efficiency) are from the CI script run on a clean clone of
+commit 2253b81, read from each run's post log; that run was stopped after 37 minutes, before its
+verdict, so its regulation samples are incomplete. Block figures (prop_source to lttc_reset, and the
+block figures below) are from `signoff sim signoff/coprail.toml BENCH --corner C` on the same
+netlists. "Pending" rows stand in `signoff/pending` with their reasons.
+
+| Row | Limit | Typical | Slow | Fast | Status |
+| --- | --- | --- | --- | --- | --- |
+| function_typical (settled error) | 20 mV max | 4.9 | | | met |
+| function (settled error) | 20 mV max | 4.9 | 0.9 | 66.8 | pending |
+| undershoot, 1 to 20 mA in 1 ns | 120 mV max | 325 | 114 | 381 | pending |
+| overshoot, 20 to 1 mA | 100 mV max | 91.4 | 88.7 | 73.0 | met |
+| recovery, worse step | 60 ns max | not settled | 248 | not settled | pending |
+| regulation, 8 samples a corner | 20 mV max | 0.7 to 5.2 (7 of 8) | 5.2 (1 of 8) | none finished | pending |
+| ripple, locked at 1 mA | 12 mV max | 5.41 | 2.15 | 12.20 | pending |
+| stability (proportional path on in lock) | 0 ns | 0 | 0 | 0 | met |
+| startup_time | 1500 ns max | 839 | 735 | 841 | met |
+| startup_peak | 1.08 V max | 1.067 | 1.044 | 1.064 | met |
+| quiescent, 1 mA | 800 uA max | 433 | | | met |
+| prop_source | 19 mA min | | 20.2 | | met |
+| prop_sink | 19 mA min | | 20.9 | | met |
+| lttc_reset | 100 ns max | 38.4 | 93.9 | 19.6 | met |
+| undershoot_slow (stretch) | 90 mV max | | 114 | | missed |
+| efficiency at 20 mA (stretch) | 98% min | 97.9 | | | missed |
+| model_undershoot | 15% max | | | | pending, not built |
+| logic_bench, logic_reset | 0 | | | | pending, not built |
+| flow_route, flow_setup, flow_hold, flow_power | | | | | pending, not built |
+
+Block figures that the plan bounds, held by `[[goal]]` entries:
+
+| Figure | Bound | Typical | Slow | Fast |
+| --- | --- | --- | --- | --- |
+| X to 90% of S1's current | 350 ps typical, 500 ps slow | 853 | 994 | 725 |
+| X to 90% of snk1's current | 350 ps typical, 500 ps slow | 898 | 1174 | 703 |
+| lower window edge at VREG | 14 to 24 mV | 19.9 | 17.5 | 23.0 |
+| upper window edge at VREG | 14 to 24 mV | 16.9 | 14.1 | 21.4 |
+| StrongARM decision at 1 mV | | 624 ps | 814 ps | 523 ps |
+| StrongARM offset sigma, 8 samples | 3 mV max | 5.91 | | |
+| 48 coarse units at ss, 1.14 V, 100 C | 26 mA min | | 28.1 | |
+| fine unit | 0.1 mA max at fast | 0.046 | 0.028 | 0.073 |
+| coarse unit spread, fast to slow-hot | 4.4 max | | | 2.91 |
+
+The whole-regulator runs take 13 to 20 CPU minutes each (860 s at typical, 887 s at slow and
+1209 s at fast for the regulator bench), about 5.5 to 9 minutes a simulated microsecond against the
+plan's 2. The proportional path is the main open problem: its detector takes about 0.9 ns from X
+to segment current against the plan's 0.35 ns, so after a step the source and sink segments take
+turns, and at fast they never stop. `doc/failures.rst` has the attempts so far.
 
 ## Running it
 
@@ -79,7 +125,7 @@ On a fresh machine, two commands do all the set-up:
 - `make test` installs the Python packages and runs the tests of the measurement code.
 
 CI runs `.ci/run`, which installs what the project uses and calls `make check`: the tests, then
-`signoff run signoff/coprail.toml`, after printing `signoff/pending`. CI_TIME_PLACEHOLDER
+`signoff run signoff/coprail.toml`, after printing `signoff/pending`. No complete CI run has been timed yet: the last one, on a clean clone of 2253b81 on 8 cores, was stopped after 37 minutes with its regulation samples still running, and the regulation deck now ends at 2.2 us so that a sample that loses lock cannot hold CI up.
 
 Other targets: `make tables` regenerates the gm/ID, inverter-delay and unit-current tables in
 `doc/tables/`; `make refresh-step` reruns the regulator bench with the up step started inside a

@@ -25,7 +25,7 @@ not built or has not passed yet, and the item stands in ``signoff/pending``.
      - high
      - Fine starts at 0 and counts up; search ends at once when coarse is 0 and cmp is low.
      - regulator bench, 1 mA start-up reaching lock at every corner
-     - see below
+     - met at every corner: the 1 mA start-up locks with coarse at 0 and reaches VREF in 839, 735 and 841 ns at typical, slow and fast (CI script on a clean clone of 2253b81)
    * - R2
      - A fine code stepped every cycle by a one-cycle-late cmp limit-cycles over 4 to 6 fine steps,
        21 to 100 mV peak-to-peak.
@@ -33,14 +33,14 @@ not built or has not passed yet, and the item stands in ``signoff/pending``.
      - PI lock loop: fine integrates every second cycle, fine_p follows cmp; fine unit is the coarse
        unit / 24, at most 0.1 mA at fast.
      - ripple and stability rows
-     - see below
+     - ripple 5.41, 2.15 and 12.20 mV at typical, slow and fast, proportional path idle in lock at all three (CI script on a clean clone of 2253b81); fast open
    * - R3
      - Handing over a step with a fixed count of coarse units overshoots at every corner but one.
      - high
      - Recovery tracker from 2 coarse units (4 with the second segment on), doubling while cmp
        holds, halving at each reversal; further edges ignored.
      - recovery and overshoot rows
-     - see below
+     - overshoot 91.4, 88.7 and 73.0 mV; recovery not settled at typical and fast, 248 ns at slow (CI script on a clean clone of 2253b81); open
    * - R4
      - A multi-cycle X reset blinds the proportional path; a step inside it droops about 320 mV.
      - high
@@ -61,32 +61,32 @@ not built or has not passed yet, and the item stands in ``signoff/pending``.
      - high
      - Halving tracker on the whole code after a step, coarse then fine; 13 cycles at slow.
      - recovery row at every corner
-     - see below
+     - open: recovery as for R3
    * - B2
      - Plain inverter skew moves the window from about 6 mV at slow to 40 mV at fast.
      - high
      - Centre and detector inverters current-starved in weak inversion from one bias, so the edge is
        (n Ut / 2) ln k.
      - window bench at every corner
-     - see below
+     - edges 19.9/16.9, 17.5/14.1 and 23.0/21.4 mV (lower/upper) at typical, slow and fast, inside the band (window bench, signoff sim)
    * - B3
      - With 0.2 to 0.4 um2 devices the edge sigma is 5 to 8 mV, so an edge falls inside the ripple.
      - medium
      - About 1.1 um2 a detector device, 2 pF coupling capacitor.
      - regulation bench's proportional-on time over 8 samples; a 100-sample window run
-     - open
+     - open: the seven typical samples that finished show the proportional path on for 21 to 104 ns while locked (CI script on a clean clone of 2253b81)
    * - B4
      - X cannot settle from a rail within a 12 ns reset on the LTTC's current budget.
      - medium
      - The long reset runs from enable to the first lock; the lock-time refresh only removes drift.
      - lttc bench, lttc_reset row at every corner
-     - see below
+     - met: 38.4, 93.9 and 19.6 ns at typical, slow and fast (lttc bench, signoff sim)
    * - B5
      - With 32 coarse units the fine unit and the array's capacity pull apart over the spread.
      - medium
      - 48 coarse units at a ratio of 24, spread below 4.4.
      - units bench at every corner, goal on the spread
-     - see below
+     - met: 28.1 mA for 48 units at ss, 1.14 V, 100 C; spread 2.91; fine unit 0.073 mA at fast (units bench, signoff sim)
    * - S1
      - A step inside a refresh finds ud gated, so one direction is missing: about 330 mV down or
        200 mV up.
@@ -146,4 +146,4 @@ not built or has not passed yet, and the item stands in ``signoff/pending``.
      - Whole-circuit runs end on the lock pin's timer, print their CPU time, and keep within the
        plan's total.
      - cpu_s of every regulator and regulation run
-     - see below
+     - open: the regulator bench took 860, 887 and 1209 s of CPU at typical, slow and fast (CI script on a clean clone of 2253b81), 5.5 to 9 minutes a simulated microsecond against 2

@@ -89,6 +89,13 @@ netlists. "Pending" rows stand in `signoff/pending` with their reasons.
 | logic_bench, logic_reset | 0 | | | | pending, not built |
 | flow_route, flow_setup, flow_hold, flow_power | | | | | pending, not built |
 
+![VREG and the load at typical](doc/regulator_typical.png)
+
+VREG and the load current at typical, from the regulator bench of the CI script's run on a clean
+clone of 2253b81 (plotted by `python3 -m coprail.plot`). The start-up rings for about 300 ns before
+the first lock; after the 1 to 20 mA step the segments take turns and a reset of X drops them for a
+cycle (the dip to 0.68 V); after the step back the rail keeps a 40 mV ripple to the end.
+
 Block figures that the plan bounds, held by `[[goal]]` entries:
 
 | Figure | Bound | Typical | Slow | Fast |

@@ -94,7 +94,7 @@ netlists. "Pending" rows stand in `signoff/pending` with their reasons.
 VREG and the load current at typical, from the regulator bench of the CI script's run on a clean
 clone of 2253b81 (plotted by `python3 -m coprail.plot`). The start-up rings for about 300 ns before
 the first lock; after the 1 to 20 mA step the segments take turns and a reset of X drops them for a
-cycle (the dip to 0.68 V); after the step back the rail keeps a 40 mV ripple to the end.
+cycle (the dip to 0.68 V); after the step back the rail swings between 0.975 and 1.048 V to the end of the run.
 
 Block figures that the plan bounds, held by `[[goal]]` entries:
 

@@ -1,51 +1,12 @@
 * The regulator bench's circuit and run, shared by the plain deck and its refresh variant
 
-* The whole-regulator runs take reltol 1e-3, half the work of the blocks' 1e-4; the pair of runs
-* that shows what this moves is kept in the failure notes.
-.options reltol=1e-3
+.include $ROOT/benches/supplies.inc
+.param lock_up=0.78
 
-.include $ROOT/cells/coprail_core.spice
-.include $ROOT/benches/macro.inc
-.model coprail_ctrl_model d_cosim simulation="$ROOT/build/cosim/coprail_cosim.so"
-
-.param t_enable=20n lock_up=0.78
-.param tune_lo0=0 tune_lo1=0 tune_lo2=1 tune_hi0=0 tune_hi1=0 tune_hi2=1
-
-* supply, reference and clock, each through its source impedance
-Vsupply vdd_source 0 {vdd}
-Rsupply vdd_source vdd 0.1
-Vref_source vref_source 0 {vref}
-Rref vref_source vref 500
-Cref vref 0 1p
-Vclock clk_source 0 PULSE(0 {vdd} 2n 50p 50p 1.95n 4n)
-Rclock clk_source clk 50
-Vreset rst_source 0 PULSE(0 {vdd} 5n 100p 100p 1 2)
-Rreset rst_source rst_n 1k
-Venable en_source 0 PULSE(0 {vdd} {t_enable} 100p 100p 1 2)
-Renable en_source en 1k
-
-* static tuning code, the default 100 on both sides
-Vtl0 tune_lo0 0 {tune_lo0*vdd}
-Vtl1 tune_lo1 0 {tune_lo1*vdd}
-Vtl2 tune_lo2 0 {tune_lo2*vdd}
-Vth0 tune_hi0 0 {tune_hi0*vdd}
-Vth1 tune_hi1 0 {tune_hi1*vdd}
-Vth2 tune_hi2 0 {tune_hi2*vdd}
-
-Xdut vdd 0 vreg vref clk en rst_n tune_lo0 tune_lo1 tune_lo2 tune_hi0 tune_hi1 tune_hi2 lock coprail_macro
-
-* domain and load
-* The load follows the programmed current above about 0.2 V and collapses towards 0 V,
-* as a logic domain does, so the rail is never pulled below ground before start-up.
-Cdomain vreg 0 200p
-* The bench's timer runs at 1 V/us while lock is high, so that the up step lands at the same point
-* after the first lock at every corner: after 780 ns of lock (64 cycles, then a locked window of 128
-* cycles with its refresh). With in_refresh=1 it waits for the next rise of rst_x, so that the step
-* starts inside a refresh. The step node rises at 0.6 V/ns and its 0.2 to 0.8 V span is the 1 ns
-* edge; a second timer then puts the down step and the end 450 ns apart.
-Btimer 0 timer I = 1u * min(max((v(lock) - 0.4*{vdd}) / (0.2*{vdd}), 0), 1)
-Ctimer timer 0 1p
-Rtimer timer 0 1g
+* The up step comes after 780 ns of lock (64 cycles, then a locked window of 128 cycles with its
+* refresh). With in_refresh=1 it waits for the next rise of rst_x, so that the step starts inside
+* a refresh. The step node rises at 0.6 V/ns and its 0.2 to 0.8 V span is the 1 ns edge; a second
+* timer then puts the down step and the end 450 ns apart.
 Bstep 0 step I = 0.6m * min(max((v(timer) - {lock_up})/1m, 0), 1)
 + * ({1 - in_refresh} + {in_refresh} * min(max((v(xdut.rst_x) - 0.4*{vdd}) / (0.2*{vdd}), 0), 1))
 Cstep step 0 1p
@@ -54,8 +15,6 @@ Bafter 0 after I = 1u * min(max((v(step) - 0.8) / 0.1, 0), 1)
 Cafter after 0 1p
 Rafter after 0 1g
 Bprogram iload_ma 0 V = 1 + 19*min(max((v(step) - 0.2)/0.6, 0), 1) - 19*min(max((v(after) - 0.45)/1m, 0), 1)
-Vload_sense vreg load_node 0
-Bload load_node 0 I = {1m} * v(iload_ma) * (1 - exp(-v(load_node)/0.05))
 
 .control
 set num_threads=1

@@ -45,8 +45,9 @@ def run_folder():
 def report(figures):
     """Print each figure as 'name = number' and each failure on stderr; return the exit status.
 
-    A figure whose event is missing is left out, so that signoff fails its row as not measured
-    while the other rows keep their figures. A table that can't be read fails the whole run.
+    A figure whose event is missing is left out with a 'not measured' line, so that signoff fails
+    its row as not measured while the other rows keep their figures (signoff voids every figure
+    of a run whose post prints an error). A table that can't be read fails the whole run.
     """
     status = 0
     for name, figure in figures.items():
@@ -59,7 +60,8 @@ def report(figures):
             status = 1
             continue
         except ValueError as error:
-            print(f"error: {name}: {error}", file=sys.stderr)
+            # not an error of the run: signoff fails this figure's rows as not measured
+            print(f"not measured: {name}: {error}", file=sys.stderr)
             continue
         except Exception as error:
             print(f"error: {name}: {type(error).__name__}: {error}", file=sys.stderr)

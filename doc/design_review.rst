@@ -25,7 +25,7 @@ not built or has not passed yet, and the item stands in ``signoff/pending``.
      - high
      - Fine starts at 0 and counts up; search ends at once when coarse is 0 and cmp is low.
      - regulator bench, 1 mA start-up reaching lock at every corner
-     - met at every corner: the 1 mA start-up locks with coarse at 0 and reaches VREF in 839, 735 and 841 ns at typical, slow and fast (CI script on a clean clone of 2253b81)
+     - met at every corner: the 1 mA start-up locks with coarse at 0 and reaches VREF in 839, 735 and 841 ns at typical, slow and fast (``signoff sim signoff/coprail.toml regulator --corner C`` at each corner, on the commit that brought these statuses)
    * - R2
      - A fine code stepped every cycle by a one-cycle-late cmp limit-cycles over 4 to 6 fine steps,
        21 to 100 mV peak-to-peak.
@@ -33,21 +33,22 @@ not built or has not passed yet, and the item stands in ``signoff/pending``.
      - PI lock loop: fine integrates every second cycle, fine_p follows cmp; fine unit is the coarse
        unit / 24, at most 0.1 mA at fast.
      - ripple and stability rows
-     - ripple 5.41, 2.15 and 12.20 mV at typical, slow and fast, proportional path idle in lock at all three (CI script on a clean clone of 2253b81); fast open
+     - ripple 5.40, 2.26 and 13.61 mV at typical, slow and fast, proportional path idle in lock at all three (``signoff sim signoff/coprail.toml regulator --corner C`` at each corner, on the commit that brought these statuses); fast open
    * - R3
      - Handing over a step with a fixed count of coarse units overshoots at every corner but one.
      - high
      - Recovery tracker from 2 coarse units (4 with the second segment on), doubling while cmp
        holds, halving at each reversal; further edges ignored.
      - recovery and overshoot rows
-     - overshoot 91.4, 88.7 and 73.0 mV; recovery not settled at typical and fast, 248 ns at slow (CI script on a clean clone of 2253b81); open
+     - overshoot 94.5, 88.7 and 93.9 mV, met; recovery not settled at typical, 111.4 ns at slow and 246.6 ns at fast (``signoff sim signoff/coprail.toml regulator --corner C`` at each corner, on the commit that brought these statuses); open: the segments take turns after each step
    * - R4
      - A multi-cycle X reset blinds the proportional path; a step inside it droops about 320 mV.
      - high
      - One-cycle refresh in lock, skipped while a command is high; the LTTC's release latch opens the
        switch when in_range falls with arm high.
-     - the step placed inside a refresh (sequences bench)
-     - open
+     - the step placed inside a refresh: ``make refresh-step`` now, the sequences bench later
+     - open: ``make refresh-step`` at typical gives 148.3 mV of undershoot against 120 mV (333 mV
+       before the controller's change recorded under C3); S1 turns on 1.9 ns after the step begins
    * - R5
      - At the narrowest tuning code at fast, S1 alone carries VREG across the window and the sink
        fires.
@@ -131,9 +132,17 @@ not built or has not passed yet, and the item stands in ``signoff/pending``.
    * - C3
      - In the S2 case snk1 sends the controller to recover before any refresh, and lock toggles.
      - high
-     - Every synchronised command is held against cmp; disagreement forces a refresh.
+     - Every synchronised command is held against cmp; disagreement forces a refresh. Changed
+       after the first whole-circuit runs: after a real step the synchroniser's 8 ns let the
+       segments carry VREG past VREF, a first-segment edge was taken for a window offset, and the
+       forced refresh that followed dropped every command (325 mV of undershoot at typical). A
+       second segment on, which needs twice the window edge and so a real excursion, now enters
+       recover whatever cmp says and is never counted as disagreement; a first segment alone is
+       still held against cmp, so the S2 case's window offset is still caught.
      - controller bench case with the window 22 mV off each way; sequences bench
-     - open
+     - open: not benched yet; after the change the undershoot is 107.2 mV at typical (``signoff
+       sim signoff/coprail.toml regulator --corner typical``) and the step inside a refresh gives
+       148.3 mV at typical (``make refresh-step``)
    * - C4
      - The return from settle takes 70 ns.
      - high
@@ -146,4 +155,4 @@ not built or has not passed yet, and the item stands in ``signoff/pending``.
      - Whole-circuit runs end on the lock pin's timer, print their CPU time, and keep within the
        plan's total.
      - cpu_s of every regulator and regulation run
-     - open: the regulator bench took 860, 887 and 1209 s of CPU at typical, slow and fast (CI script on a clean clone of 2253b81), 5.5 to 9 minutes a simulated microsecond against 2
+     - open: the regulator bench took 655, 622 and 563 s of CPU at typical, slow and fast with the cores shared (``signoff sim signoff/coprail.toml regulator --corner C`` at each corner, on the commit that brought these statuses), 4 to 5 minutes a simulated microsecond against 2

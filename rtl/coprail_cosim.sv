@@ -31,13 +31,21 @@ module coprail_cosim (
     );
 
 `ifdef COPRAIL_TRACE
-    // state changes on stdout with the cycle count, for debugging whole-circuit runs
+    // state changes on stdout with the cycle count, and the values that the controller sees in
+    // every cycle with a command, a reset of X or a pending refresh, for debugging whole-circuit runs
     logic [2:0]  state_seen = '0;
     logic [15:0] cycle = '0;
     always @(posedge ins[0]) begin
         cycle <= cycle + 1'b1;
         if (ctrl.state != state_seen) begin
             $display("ctrl: cycle %0d state %0d coarse %0d fine %0d", cycle, ctrl.state, ctrl.coarse_count, ctrl.fine_count);
+            $fflush;
+        end
+        if (ctrl.released && (ctrl.any_command || ctrl.rst_x || ctrl.release_due)) begin
+            $display("cyc: %0d rel %0d en %0d st %0d cmp %0d src %0d%0d snk %0d%0d rst_x %0d arm %0d due %0d/%0d dis %0d blank %0d code %0d/%0d",
+                     cycle, ctrl.released, ctrl.enabled, ctrl.state, ctrl.cmp, ctrl.src1_s, ctrl.src2_s, ctrl.snk1_s, ctrl.snk2_s,
+                     ctrl.rst_x, ctrl.arm, ctrl.refresh_due, ctrl.release_due, ctrl.disagree_count,
+                     ctrl.blank, ctrl.coarse_count, ctrl.fine_count);
             $fflush;
         end
         state_seen <= ctrl.state;

@@ -98,20 +98,23 @@ module coprail_ctrl #(
     logic [1:0]    blank, blank_next;
     logic          cmp_last;
     logic          rst_x_next, arm_next, fine_p_next;
-    logic          src1_seen, snk1_seen;
 
     wire cmp_change = cmp ^ cmp_last;
     wire reversal   = cmp ^ up_last;
-    wire src1_rise  = src1_s & ~src1_seen;
-    wire snk1_rise  = snk1_s & ~snk1_seen;
 
     // Commands against cmp, once armed. Agreement is a real load error; disagreement means the
     // window is centred off VREF. Both are blanked for a few cycles after any reset of X, while the
     // synchronisers still carry what the detector said before it.
+    // A second segment on is a large excursion (twice the window edge), which a window centred
+    // off VREF cannot give: a load step, whatever cmp says by the time the synchroniser passes it
+    // on, since the segments may already have carried VREG past VREF. It is never counted as a
+    // disagreement. A first segment alone is held against cmp.
+    wire any_second  = src2_s | snk2_s;
     wire watching    = released && blank == 0;
     wire agrees      = watching && ((source_s && cmp) || (sink_s && !cmp));
-    wire disagrees   = watching && ((source_s && !cmp) || (sink_s && cmp));
-    wire edge_agrees = watching && ((src1_rise && cmp) || (snk1_rise && !cmp));
+    wire disagrees   = watching && !any_second && ((source_s && !cmp) || (sink_s && cmp));
+    wire big_excursion    = watching && any_second;
+    wire big_up      = src2_s && !(snk2_s && !cmp);
     wire force_refresh = disagrees && disagree_count != 0;
 
     // code arithmetic in fine steps, with the carry hysteresis
@@ -252,9 +255,9 @@ module coprail_ctrl #(
                     end else if (cmp_change && x_inside) begin
                         release_due_next = 1'b1;
                     end
-                end else if (edge_agrees) begin
+                end else if (big_excursion || agrees) begin
                     go_recover = 1'b1;
-                    recover_up = src1_rise;
+                    recover_up = big_excursion ? big_up : source_s;
                 end else if (force_refresh) begin
                     go_refresh = 1'b1;
                 end else if (release_due) begin
@@ -365,8 +368,6 @@ module coprail_ctrl #(
             disagree_count  <= '0;
             blank           <= '0;
             cmp_last        <= 1'b0;
-            src1_seen       <= 1'b0;
-            snk1_seen       <= 1'b0;
             fine_p          <= 1'b0;
             rst_x           <= 1'b1;
             arm             <= 1'b0;
@@ -391,8 +392,6 @@ module coprail_ctrl #(
             disagree_count  <= disagree_count_next;
             blank           <= blank_next;
             cmp_last        <= cmp;
-            src1_seen       <= src1_s;
-            snk1_seen       <= snk1_s;
             fine_p          <= fine_p_next;
             rst_x           <= rst_x_next;
             arm             <= arm_next;

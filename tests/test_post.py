@@ -164,7 +164,8 @@ def test_post_script_leaves_out_a_figure_whose_event_is_missing(tmp_path):
     figures = printed(result.stdout)
     assert "recovery_ns" not in figures
     assert "undershoot_mv" in figures
-    assert result.stderr.startswith("error: recovery_ns: ")
+    assert result.stderr.startswith("not measured: recovery_ns: ")
+    assert "error" not in result.stderr.replace("_error", "")
 
 
 def test_post_script_fails_on_a_missing_file(tmp_path):

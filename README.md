@@ -61,29 +61,32 @@ Verilator (`make cosim`). The plan behind the design and its review are summaris
 
 Every row of the specification's limits file, with its figure at each corner. All figures are from
 the schematic (no block is drawn yet), with the estimated wire loads of `cells/coprail_core.spice`.
-Whole-regulator figures (function to efficiency) are from the CI script run on a clean clone of
-commit 2253b81, read from each run's post log; that run was stopped after 37 minutes, before its
-verdict, so its regulation samples are incomplete. Block figures (prop_source to lttc_reset, and the
-block figures below) are from `signoff sim signoff/coprail.toml BENCH --corner C` on the same
-netlists. "Pending" rows stand in `signoff/pending` with their reasons.
+Whole-regulator figures (function to efficiency, and regulation) are from `signoff sim
+signoff/coprail.toml regulator --corner C` and `signoff sim signoff/coprail.toml regulation --corner
+C --samples 8`, one run folder a corner, on the netlists, decks and controller of the commit that
+brought this table, except the slow and fast regulator runs and the typical regulation samples,
+which ran with the first attempt at the controller's fix in `doc/failures.rst` (the regulator at
+typical gave the same figures with both); samples that never held lock after a step have no figure. Block figures (prop_source to lttc_reset, and the block
+figures below) are from `signoff sim signoff/coprail.toml BENCH --corner C` on the same netlists.
+"Pending" rows stand in `signoff/pending` with their reasons.
 
 | Row | Limit | Typical | Slow | Fast | Status |
 | --- | --- | --- | --- | --- | --- |
-| function_typical (settled error) | 20 mV max | 4.9 | | | met |
-| function (settled error) | 20 mV max | 4.9 | 0.9 | 66.8 | pending |
-| undershoot, 1 to 20 mA in 1 ns | 120 mV max | 325 | 114 | 381 | pending |
-| overshoot, 20 to 1 mA | 100 mV max | 91.4 | 88.7 | 73.0 | met |
-| recovery, worse step | 60 ns max | not settled | 248 | not settled | pending |
-| regulation, 8 samples a corner | 20 mV max | 0.7 to 5.2 (7 of 8) | 5.2 (1 of 8) | none finished | pending |
-| ripple, locked at 1 mA | 12 mV max | 5.41 | 2.15 | 12.20 | pending |
+| function_typical (settled error) | 20 mV max | 7.8 | | | met |
+| function (settled error) | 20 mV max | 7.8 | 0.9 | 1.9 | met |
+| undershoot, 1 to 20 mA in 1 ns | 120 mV max | 107.2 | 113.8 | 105.5 | met |
+| overshoot, 20 to 1 mA | 100 mV max | 94.5 | 88.7 | 93.9 | met |
+| recovery, worse step | 60 ns max | not settled | 111.4 | 246.6 | pending |
+| regulation, 8 samples a corner | 20 mV max | 2.0 to 4.9 (5 of 8) | 5.2 (1 of 4) | not run | pending |
+| ripple, locked at 1 mA | 12 mV max | 5.40 | 2.26 | 13.61 | pending |
 | stability (proportional path on in lock) | 0 ns | 0 | 0 | 0 | met |
 | startup_time | 1500 ns max | 839 | 735 | 841 | met |
 | startup_peak | 1.08 V max | 1.067 | 1.044 | 1.064 | met |
-| quiescent, 1 mA | 800 uA max | 433 | | | met |
+| quiescent, 1 mA | 800 uA max | 430 | | | met |
 | prop_source | 19 mA min | | 20.2 | | met |
 | prop_sink | 19 mA min | | 20.9 | | met |
 | lttc_reset | 100 ns max | 38.4 | 93.9 | 19.6 | met |
-| undershoot_slow (stretch) | 90 mV max | | 114 | | missed |
+| undershoot_slow (stretch) | 90 mV max | | 113.8 | | missed |
 | efficiency at 20 mA (stretch) | 98% min | 97.9 | | | missed |
 | model_undershoot | 15% max | | | | pending, not built |
 | logic_bench, logic_reset | 0 | | | | pending, not built |
@@ -91,10 +94,11 @@ netlists. "Pending" rows stand in `signoff/pending` with their reasons.
 
 ![VREG and the load at typical](doc/regulator_typical.png)
 
-VREG and the load current at typical, from the regulator bench of the CI script's run on a clean
-clone of 2253b81 (plotted by `python3 -m coprail.plot`). The start-up rings for about 300 ns before
-the first lock; after the 1 to 20 mA step the segments take turns and a reset of X drops them for a
-cycle (the dip to 0.68 V); after the step back the rail swings between 0.975 and 1.048 V to the end of the run.
+VREG and the load current at typical, from the regulator run above at typical (plotted by
+`python3 -m coprail.plot`). The start-up rings for about 300 ns before the first lock. After the 1
+to 20 mA step the rail dips 107 mV and then chatters for about 100 ns while the source and sink
+segments take turns and the coarse tracker takes the current over; after the step back it swings
+by about 40 mV to the end of the run, so the recovery is not met.
 
 Block figures that the plan bounds, held by `[[goal]]` entries:
 
@@ -110,11 +114,12 @@ Block figures that the plan bounds, held by `[[goal]]` entries:
 | fine unit | 0.1 mA max at fast | 0.046 | 0.028 | 0.073 |
 | coarse unit spread, fast to slow-hot | 4.4 max | | | 2.91 |
 
-The whole-regulator runs take 13 to 20 CPU minutes each (860 s at typical, 887 s at slow and
-1209 s at fast for the regulator bench), about 5.5 to 9 minutes a simulated microsecond against the
-plan's 2. The proportional path is the main open problem: its detector takes about 0.9 ns from X
-to segment current against the plan's 0.35 ns, so after a step the source and sink segments take
-turns, and at fast they never stop. `doc/failures.rst` has the attempts so far.
+The regulator bench took 655, 622 and 563 s of CPU at typical, slow and fast in the runs above,
+which shared the eight cores with one another and with other runs, about 4 to 5 minutes a simulated
+microsecond against the plan's 2. The proportional path is the main open problem: its detector
+takes about 0.9 ns from X to segment current against the plan's 0.35 ns, so after a step the source
+and sink segments take turns before the integral loop has taken the current over.
+`doc/failures.rst` has the attempts so far.
 
 ## Running it
 
@@ -136,5 +141,6 @@ CI runs `.ci/run`, which installs what the project uses and calls `make check`: 
 
 Other targets: `make tables` regenerates the gm/ID, inverter-delay and unit-current tables in
 `doc/tables/`; `make refresh-step` reruns the regulator bench with the up step started inside a
-refresh of X; `make cosim-trace` builds a controller model that prints its state changes, for
-debugging a whole-circuit run by hand.
+refresh of X; `make cosim-trace` builds a controller model that prints its state changes and
+what it sees in every cycle with a command or a reset of X, for debugging a whole-circuit run by
+hand.

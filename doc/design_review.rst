@@ -75,7 +75,7 @@ not built or has not passed yet, and the item stands in ``signoff/pending``.
      - medium
      - About 1.1 um2 a detector device, 2 pF coupling capacitor.
      - regulation bench's proportional-on time over 8 samples; a 100-sample window run
-     - open: the seven typical samples that finished show the proportional path on for 21 to 104 ns while locked (CI script on a clean clone of 2253b81)
+     - open: the proportional path is on for 11 to 48, 11 to 61 and 21 to 86 ns while locked in the regulation samples at typical, slow and fast (CI script on a clean clone of f5b189d)
    * - B4
      - X cannot settle from a rail within a 12 ns reset on the LTTC's current budget.
      - medium

@@ -61,13 +61,9 @@ Verilator (`make cosim`). The plan behind the design and its review are summaris
 
 Every row of the specification's limits file, with its figure at each corner. All figures are from
 the schematic (no block is drawn yet), with the estimated wire loads of `cells/coprail_core.spice`.
-Whole-regulator figures (function to efficiency, and regulation) are from `signoff sim
-signoff/coprail.toml regulator --corner C` and `signoff sim signoff/coprail.toml regulation --corner
-C --samples 8`, one run folder a corner, on the netlists, decks and controller of the commit that
-brought this table, except the slow and fast regulator runs and the typical regulation samples,
-which ran with the first attempt at the controller's fix in `doc/failures.rst` (the regulator at
-typical gave the same figures with both); samples that never held lock after a step have no figure. Block figures (prop_source to lttc_reset, and the block
-figures below) are from `signoff sim signoff/coprail.toml BENCH --corner C` on the same netlists.
+They are from the CI script (`.ci/run`) run on a clean clone of commit f5b189d, read from the run
+folders that `signoff run` left (each run's post log) and from its verdict, SIGNOFF OPEN. A
+regulation sample that never held lock after a step, or ran out of its 25 minutes, has no figure.
 "Pending" rows stand in `signoff/pending` with their reasons.
 
 | Row | Limit | Typical | Slow | Fast | Status |
@@ -77,7 +73,7 @@ figures below) are from `signoff sim signoff/coprail.toml BENCH --corner C` on t
 | undershoot, 1 to 20 mA in 1 ns | 120 mV max | 107.2 | 113.8 | 105.5 | met |
 | overshoot, 20 to 1 mA | 100 mV max | 94.5 | 88.7 | 93.9 | met |
 | recovery, worse step | 60 ns max | not settled | 111.4 | 246.6 | pending |
-| regulation, 8 samples a corner | 20 mV max | 2.0 to 4.9 (5 of 8) | 5.2 (1 of 4) | not run | pending |
+| regulation, 8 samples a corner | 20 mV max | 2.0 to 4.9 (5 of 8) | 5.2 (1 of 8) | 1.4 to 8.3 (5 of 8) | pending |
 | ripple, locked at 1 mA | 12 mV max | 5.40 | 2.26 | 13.61 | pending |
 | stability (proportional path on in lock) | 0 ns | 0 | 0 | 0 | met |
 | startup_time | 1500 ns max | 839 | 735 | 841 | met |
@@ -94,7 +90,7 @@ figures below) are from `signoff sim signoff/coprail.toml BENCH --corner C` on t
 
 ![VREG and the load at typical](doc/regulator_typical.png)
 
-VREG and the load current at typical, from the regulator run above at typical (plotted by
+VREG and the load current at typical, from the regulator run of that CI run (plotted by
 `python3 -m coprail.plot`). The start-up rings for about 300 ns before the first lock. After the 1
 to 20 mA step the rail dips 107 mV and then chatters for about 100 ns while the source and sink
 segments take turns and the coarse tracker takes the current over; after the step back it swings
@@ -114,12 +110,13 @@ Block figures that the plan bounds, held by `[[goal]]` entries:
 | fine unit | 0.1 mA max at fast | 0.046 | 0.028 | 0.073 |
 | coarse unit spread, fast to slow-hot | 4.4 max | | | 2.91 |
 
-The regulator bench took 655, 622 and 563 s of CPU at typical, slow and fast in the runs above,
-which shared the eight cores with one another and with other runs, about 4 to 5 minutes a simulated
-microsecond against the plan's 2. The proportional path is the main open problem: its detector
-takes about 0.9 ns from X to segment current against the plan's 0.35 ns, so after a step the source
-and sink segments take turns before the integral loop has taken the current over.
-`doc/failures.rst` has the attempts so far.
+In that CI run the regulator bench took 954, 940 and 812 s of CPU at typical, slow and fast, and a
+regulation sample 466 to 1422 s, about 4 to 6 minutes a simulated microsecond against the plan's 2;
+three regulation samples (two at slow, one at fast) ran past their 25 minutes. The proportional
+path is the main open problem: its detector takes about 0.9 ns from X to segment current against
+the plan's 0.35 ns, so after a step the second segments carry VREG past the opposite edge and the
+source and sink segments take turns, at worst oscillating on their own. `doc/failures.rst` has the
+attempts so far.
 
 ## Running it
 
@@ -137,7 +134,10 @@ On a fresh machine, two commands do all the set-up:
 - `make test` installs the Python packages and runs the tests of the measurement code.
 
 CI runs `.ci/run`, which installs what the project uses and calls `make check`: the tests, then
-`signoff run signoff/coprail.toml`, after printing `signoff/pending`. No complete CI run has been timed yet: the last one, on a clean clone of 2253b81 on 8 cores, was stopped after 37 minutes with its regulation samples still running, and the regulation deck now ends at 2.2 us so that a sample that loses lock cannot hold CI up.
+`signoff run signoff/coprail.toml`, after printing `signoff/pending`. The last run, on a clean
+clone of f5b189d on 8 cores with an empty HOME, ended SIGNOFF OPEN and exited 0; `make check` took
+3311 s (55 minutes), against the plan's aim of 30 minutes, almost all of it in the 24 regulation
+samples.
 
 Other targets: `make tables` regenerates the gm/ID, inverter-delay and unit-current tables in
 `doc/tables/`; `make refresh-step` reruns the regulator bench with the up step started inside a

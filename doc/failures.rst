@@ -132,21 +132,21 @@ Reltol 1e-3 against 1e-4 in the whole regulator
 
 Trapezoidal rule and the logic input delay
    The whole-regulator decks now share one include (``benches/supplies.inc``) that takes the
-   trapezoidal rule in place of the header's gear, and the controller's input bridge delay went
-   from 1 ps to 20 ps, a standard cell's input buffer. On 500 ns of start-up at typical, run
-   directly with ngspice on the deck that ``signoff sim`` writes, gear took 57097 iterations and
-   17758 time points, the trapezoidal rule 44981 and 13807; trtol 14 and 50, TMAX 0.5 ns, KLU and
-   slower clock edges (100 and 150 ps) changed the counts by under 6%; a sine clock with no edges
-   took 36974 iterations and was not kept, the specification's clock having real edges. The whole
-   regulator bench at typical, both runs with the 20 ps delay and the controller as it was before
-   the fix in the entry on deep undershoot below, gear against trapezoidal: settle error 1.564 and 1.564 mV, undershoot 325.7 and 326.4 mV,
-   overshoot 91.63 and 91.63 mV, recovery 186.0 and 186.1 ns, ripple 5.393 and 5.396 mV, start-up
-   838.6 and 838.6 ns, peak 1.0669 and 1.0669 V, quiescent 429.6 and 430.2 uA, efficiency 97.876 and
-   97.872%: every figure moved by less than a tenth of its row's margin. The CPU times of that pair,
-   825 and 755 s, were taken with nine runs sharing eight cores, so they only bound the gain. The
-   delay change itself moved the chaotic figures (settle error 4.9 to 1.6 mV and recovery from
-   unsettled to 186 ns at typical, against the clean-clone run of 2253b81 with 1 ps), because it
-   moves where the controller samples its inputs against the clock.
+   trapezoidal rule in place of the header's gear, and the controller's input bridge delay went from
+   1 ps to 20 ps, a standard cell's input buffer. On 500 ns of start-up at typical, run directly
+   with ngspice on the deck that ``signoff sim`` writes, gear took 57097 iterations and 17758 time
+   points, the trapezoidal rule 44981 and 13807; trtol 14 and 50, TMAX 0.5 ns, KLU and slower clock
+   edges (100 and 150 ps) changed the counts by under 6%; a sine clock with no edges took 36974
+   iterations and was not kept, the specification's clock having real edges. The whole regulator
+   bench at typical, both runs with the 20 ps delay and the controller as it was before the fix in
+   the entry on deep undershoot below, gear against trapezoidal: settle error 1.564 and 1.564 mV,
+   undershoot 325.7 and 326.4 mV, overshoot 91.63 and 91.63 mV, recovery 186.0 and 186.1 ns, ripple
+   5.393 and 5.396 mV, start-up 838.6 and 838.6 ns, peak 1.0669 and 1.0669 V, quiescent 429.6 and
+   430.2 uA, efficiency 97.876 and 97.872%: every figure moved by less than a tenth of its row's
+   margin. The CPU times of that pair, 825 and 755 s, were taken with nine runs sharing eight cores,
+   so they only bound the gain. The delay change itself moved the chaotic figures (settle error 4.9
+   to 1.6 mV and recovery from unsettled to 186 ns at typical, against the clean-clone run of
+   2253b81 with 1 ps), because it moves where the controller samples its inputs against the clock.
 
 Proportional path oscillating at the fast corner
    At fast the source and sink segments take turns with a period near 8 ns after the 1 to 20 mA
@@ -166,21 +166,21 @@ Proportional path oscillating at the fast corner
 
 Segments oscillating on their own after a 9 or 10 mA step
    In ``signoff sim signoff/coprail.toml regulation --corner typical --samples 8``, with the first
-   attempt at the controller fix of the next entry, three of the eight samples never held lock at 20 mA before the
-   deck's end at 2.2 us. In sample 2 the rail swung from 0.897 to 1.122 V for the last 1.2 us at
-   10 mA: over its last 200 ns src1, src2, snk1 and snk2 each switched about 40 times, a period
-   near 5 ns, with the mean still within 2 mV of VREF. Each second segment carries VREG past the
-   opposite second edge within the detector's 0.9 ns, so the source and sink drive one another and
-   the oscillation needs no load error to go on; the controller can only watch it. Before that
-   controller fix two samples of eight failed, sample 2 the same way. Open, with the recovery: the next
-   attempts are the faster detector, and second segments sized so that their net current times the
-   detector delay stays inside the window at every corner (about 8 mA at 0.9 ns into 200 pF).
+   attempt at the controller fix of the next entry, three of the eight samples never held lock at 20
+   mA before the deck's end at 2.2 us. In sample 2 the rail swung from 0.897 to 1.122 V for the last
+   1.2 us at 10 mA: over its last 200 ns src1, src2, snk1 and snk2 each switched about 40 times, a
+   period near 5 ns, with the mean still within 2 mV of VREF. Each second segment carries VREG past
+   the opposite second edge within the detector's 0.9 ns, so the source and sink drive one another
+   and the oscillation needs no load error to go on; the controller can only watch it. Before that
+   controller fix two samples of eight failed, sample 2 the same way. Open, with the recovery: the
+   next attempts are the faster detector, and second segments sized so that their net current times
+   the detector delay stays inside the window at every corner (about 8 mA at 0.9 ns into 200 pF).
 
 Deep undershoot when a reset of X follows the step
    With the load steps retimed (the up step's edge now comes from a latch node and lands about 1 ns
    later against the clock, the down step 450 ns after it), the regulator at typical gave 325 mV of
-   undershoot. For 15 ns after the 1 to 20 mA step the source and sink segments took turns every
-   4 ns while lock stayed high; then rst_x was high for one cycle, every command stayed low through
+   undershoot. For 15 ns after the 1 to 20 mA step the source and sink segments took turns every 4
+   ns while lock stayed high; then rst_x was high for one cycle, every command stayed low through
    it, and VREG fell from 1.04 V to 0.68 V in 4 ns before the segments came back. A first controller
    change (recover on any cycle of agreement, a disagreement counted only while the other direction
    is quiet, refreshes only after 4 quiet cycles) gave the very same figures and was not kept.
@@ -201,29 +201,31 @@ Deep undershoot when a reset of X follows the step
    sim signoff/coprail.toml regulation --corner slow --samples 8``, five of the six samples that
    finished before the run was stopped never held lock at 10 mA, src1 or snk1 switching every 8 ns
    with VREG within 17 mV of VREF; a variant that took only an edge with its second segment on left
-   four of five failing the same way. The refresh-step variant (``make refresh-step``) still gave 333 mV at typical: the step
-   fell in the blanking after the refresh, its edge was never seen, and a forced refresh came 20 ns
-   later while the segments took turns.
+   four of five failing the same way. The refresh-step variant (``make refresh-step``) still gave
+   333 mV at typical: the step fell in the blanking after the refresh, its edge was never seen, and
+   a forced refresh came 20 ns later while the segments took turns.
 
-   Fix, attempt 2: a second segment on is taken as the mark of a load step, since it needs twice
-   the window edge, which a window centred off VREF cannot give. In lock, a second segment on
-   enters recover in its direction whatever cmp says, a first segment that agrees with cmp enters
-   recover, and a first segment that disagrees with cmp for two cycles, with both second segments
-   off, takes the forced refresh. The regulator bench at typical gave the same figures as attempt 1
-   (107.2 mV of undershoot, 7.8 mV settled), and ``make refresh-step`` at typical 148.3 mV instead
-   of 333 mV, still above 120 mV: the LTTC's release latch let S1 on only 1.9 ns after the step
-   began, when VREG was already 135 mV down. At slow with mismatch three of the four samples that
-   finished before the run was stopped still never held lock at 20 mA: the segments' own
-   oscillation of the previous entry, and a first segment chattering at the window edge, go on
-   whatever lock does. Open, with the detector.
+   Fix, attempt 2: a second segment on is taken as the mark of a load step, since it needs twice the
+   window edge, which a window centred off VREF cannot give. In lock, a second segment on enters
+   recover in its direction whatever cmp says, a first segment that agrees with cmp enters recover,
+   and a first segment that disagrees with cmp for two cycles, with both second segments off, takes
+   the forced refresh. The regulator bench at typical gave the same figures as attempt 1 (107.2 mV
+   of undershoot, 7.8 mV settled), and ``make refresh-step`` at typical 148.3 mV instead of 333 mV,
+   still above 120 mV: the LTTC's release latch let S1 on only 1.9 ns after the step began, when
+   VREG was already 135 mV down. With mismatch the regulation samples still lose lock. In the CI run
+   on a clean clone of f5b189d, 13 of the 24 samples gave no figure (3 at typical, 7 at slow, 3 at
+   fast), because the segments' own oscillation of the previous entry, or a first segment chattering
+   at the window edge, goes on whatever lock does. Open, with the detector.
 
 A post script voided the whole run for one figure
    The post scripts first exited with an error whenever any figure could not be measured, and
    signoff then dropped every figure of that run. They were changed to leave out only the figure
    whose event is missing, but still printed that figure's reason as an ``error:`` line, and
-   signoff reads any such line as a failed post: the CI run of 874a44d failed on spec because the
-   regulator runs at typical and fast, whose recovery never settled, lost every figure, so rows
-   that were met (function_typical, overshoot, stability, start-up) had none. A toy configuration
+   signoff reads any such line as a failed post and drops every figure of the run. The CI run of
+   874a44d failed on spec. Its printed tail does not list the spec items, but the same decks on a
+   clean clone of 2253b81 had printed such a line for the recovery at typical and fast, so those
+   runs would have lost every figure, and rows that were met (function_typical, overshoot,
+   stability, start-up) would have had none. A toy configuration
    outside the project, one deck and a post that prints a figure and such a line, showed the
    behaviour both ways. The line now reads ``not measured: NAME: reason``; signoff then fails that
    figure's rows alone as not measured. An ``error:`` line stays for a table that can't be read.

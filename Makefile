@@ -19,7 +19,7 @@ $(COSIM_DIR)/coprail_cosim.so: $(RTL)
 	cd $(COSIM_DIR) && ngspice -b $$(dirname $$(command -v ngspice))/../share/ngspice/scripts/vlnggen -- \
 		-Wno-fatal --top-module coprail_cosim coprail_ctrl.sv coprail_cosim.sv > vlnggen.log 2>&1
 	grep -qx 'VL_DATA(16,ins,8,0)' $(COSIM_DIR)/_obj_dir/inputs.h
-	printf '%s\n' 'VL_DATA(,outs_a,31,0)' 'VL_DATA(,outs_b,31,0)' 'VL_DATA(,outs_c,31,0)' 'VL_DATA(,outs_d,19,0)' \
+	printf '%s\n' 'VL_DATA(,outs_a,31,0)' 'VL_DATA(,outs_b,31,0)' 'VL_DATA(,outs_c,31,0)' 'VL_DATA(,outs_d,21,0)' \
 		| diff - <(grep VL_DATA $(COSIM_DIR)/_obj_dir/outputs.h)
 	mv $(COSIM_DIR)/.so $@
 

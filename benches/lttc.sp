@@ -28,7 +28,7 @@ Vth2 th2 0 {vdd}
 
 Xcc vreg x coupling_cap
 Xlttc x rst arm in_range ud pbias nbias vdd vss lttc
-Xdet x ud arm tl0 tl1 tl2 th0 th1 th2 pbias nbias src1 src2 snk1 snk2 in_range vdd vss lock_range
+Xdet x ud arm vss vss tl0 tl1 tl2 th0 th1 th2 pbias nbias src1 src2 snk1 snk2 in_range vdd vss lock_range
 
 * estimated wire loads of the core
 Cw_x x 0 5f

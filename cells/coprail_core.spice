@@ -1,6 +1,6 @@
 * Coprail core: the seven analog blocks and their estimated wire loads
 .subckt coprail_core vdd vss vreg vref clk tune_lo0 tune_lo1 tune_lo2 tune_hi0 tune_hi1 tune_hi2
-+ rst_x arm cmp in_range src1 src2 snk1 snk2 fine_p
++ rst_x arm hold_src2 hold_snk2 cmp in_range src1 src2 snk1 snk2 fine_p
 + coarse0 coarse1 coarse2 coarse3 coarse4 coarse5 coarse6 coarse7 coarse8 coarse9 coarse10
 + coarse11 coarse12 coarse13 coarse14 coarse15 coarse16 coarse17 coarse18 coarse19 coarse20
 + coarse21 coarse22 coarse23 coarse24 coarse25 coarse26 coarse27 coarse28 coarse29 coarse30
@@ -15,7 +15,7 @@
 * proportional path
 Xcouple vreg x coupling_cap
 Xlttc x rst_x arm in_range ud pbias nbias vdd vss lttc
-Xwindow x ud arm tune_lo0 tune_lo1 tune_lo2 tune_hi0 tune_hi1 tune_hi2 pbias nbias
+Xwindow x ud arm hold_src2 hold_snk2 tune_lo0 tune_lo1 tune_lo2 tune_hi0 tune_hi1 tune_hi2 pbias nbias
 + src1 src2 snk1 snk2 in_range vdd vss lock_range
 
 * integral loop

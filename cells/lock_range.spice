@@ -1,5 +1,5 @@
 * Lock-range detector: skewed starved inverters on X and the proportional command gates
-.subckt lock_range x ud arm tune_lo0 tune_lo1 tune_lo2 tune_hi0 tune_hi1 tune_hi2 pbias nbias src1 src2 snk1 snk2 in_range vdd vss
+.subckt lock_range x ud arm hold_src2 hold_snk2 tune_lo0 tune_lo1 tune_lo2 tune_hi0 tune_hi1 tune_hi2 pbias nbias src1 src2 snk1 snk2 in_range vdd vss
 
 * Each detector is the centre inverter with n sense units fed by m unit currents, so it trips
 * about ln(n/m) / (gm/ID) away from the centre. The lower detectors have n > m, the upper ones
@@ -86,14 +86,35 @@ XKE4 snken_b arm vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
 XKE5 snken snken_b vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1
 XKE6 snken snken_b vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1
 
+* Second segments' own enables: the controller holds one off for a few cycles after the opposite
+* second segment fired. Static by the time X reaches the second edge, so NAND3s are fast enough.
+XHSI nhs hold_src2 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+XHSP nhs hold_src2 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
+XHKI nhk hold_snk2 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+XHKP nhk hold_snk2 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
+XS2E1 src2en_b ud ns2e1 vss sg13_lv_nmos w=0.9u l=0.13u ng=1
+XS2E2 ns2e1 arm ns2e2 vss sg13_lv_nmos w=0.9u l=0.13u ng=1
+XS2E3 ns2e2 nhs vss vss sg13_lv_nmos w=0.9u l=0.13u ng=1
+XS2E4 src2en_b ud vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
+XS2E5 src2en_b arm vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
+XS2E6 src2en_b nhs vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
+XK2E1 snk2en_b udb nk2e1 vss sg13_lv_nmos w=0.9u l=0.13u ng=1
+XK2E2 nk2e1 arm nk2e2 vss sg13_lv_nmos w=0.9u l=0.13u ng=1
+XK2E3 nk2e2 nhk vss vss sg13_lv_nmos w=0.9u l=0.13u ng=1
+XK2E4 snk2en_b udb vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
+XK2E5 snk2en_b arm vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
+XK2E6 snk2en_b nhk vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
+XK2E7 snk2en snk2en_b vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1
+XK2E8 snk2en snk2en_b vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1
+
 * source commands, src = not elo and not srcen_b
 XS1P1 ns1 srcen_b vdd vdd sg13_lv_pmos w=6u l=0.13u ng=3
 XS1P2 src1 elo1 ns1 vdd sg13_lv_pmos w=6u l=0.13u ng=3
 XS1N1 src1 srcen_b vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1
 XS1N2 src1 elo1 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1
-XS2P1 ns2 srcen_b vdd vdd sg13_lv_pmos w=6u l=0.13u ng=3
+XS2P1 ns2 src2en_b vdd vdd sg13_lv_pmos w=6u l=0.13u ng=3
 XS2P2 src2 elo2 ns2 vdd sg13_lv_pmos w=6u l=0.13u ng=3
-XS2N1 src2 srcen_b vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1
+XS2N1 src2 src2en_b vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1
 XS2N2 src2 elo2 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1
 
 * sink commands, snk = ehi and snken
@@ -104,9 +125,9 @@ XK1P2 nk1 snken vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
 XK1ON snk1 nk1 vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 XK1OP snk1 nk1 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
 XK2N1 nk2 ehi2 nk2s vss sg13_lv_nmos w=2u l=0.13u ng=2
-XK2N2 nk2s snken vss vss sg13_lv_nmos w=2u l=0.13u ng=2
+XK2N2 nk2s snk2en vss vss sg13_lv_nmos w=2u l=0.13u ng=2
 XK2P1 nk2 ehi2 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
-XK2P2 nk2 snken vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
+XK2P2 nk2 snk2en vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
 XK2ON snk2 nk2 vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 XK2OP snk2 nk2 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
 

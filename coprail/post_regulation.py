@@ -59,11 +59,28 @@ class Regulation:
         commands = measure.union(*(measure.high_intervals(time, self.table[name], level) for name in COMMANDS))
         return measure.duration(measure.intersection(commands, locked))
 
+    def settled_windows(self):
+        return [interval for _, interval in self.plateaus]
+
+    def prop_on_settled(self):
+        """Time any command is high in the windows where the error is taken, whatever lock does."""
+        time = self.table["time"]
+        commands = measure.union(*(measure.high_intervals(time, self.table[name], self.vdd / 2) for name in COMMANDS))
+        return measure.duration(measure.intersection(commands, self.settled_windows()))
+
+    def unlocked_settled(self):
+        """Time lock is low in the windows where the error is taken."""
+        locked = measure.high_intervals(self.table["time"], self.table["lock"], self.vdd / 2)
+        windows = self.settled_windows()
+        return measure.duration(windows) - measure.duration(measure.intersection(locked, windows))
+
     def figures(self):
         figures = {"error_mv": lambda: 1e3 * max(self.plateau_error(load) for load in LOADS_MA)}
         for load in LOADS_MA:
             figures[f"error_{load}ma_mv"] = lambda load=load: 1e3 * self.plateau_error(load)
         figures["prop_on_lock_ns"] = lambda: 1e9 * self.prop_on_lock()
+        figures["prop_on_settled_ns"] = lambda: 1e9 * self.prop_on_settled()
+        figures["unlocked_settled_ns"] = lambda: 1e9 * self.unlocked_settled()
         figures["cpu_s"] = lambda: read_cpu_time(self.folder / "cpu.txt")
         return figures
 

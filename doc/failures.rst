@@ -234,3 +234,38 @@ Bench timer left floating
    The lock-timed decks first charged their timer capacitor from a current source with no DC path,
    and the operating point failed (singular matrix at the timer node). A 1 Gohm resistor to ground
    gives it one; its leakage over a microsecond is 0.1%.
+
+Second segments taking turns, and the trackers misled by them
+   The detector's delay of about 0.9 ns lets a second segment carry VREG past the opposite second
+   edge (S2 gives about 30 mA at typical, so 0.9 ns moves 200 pF by about 135 mV against a window
+   of 57 mV from the lower second edge to the upper first one). In ``signoff sim
+   signoff/coprail.toml regulation --corner typical --samples 8`` the two second segments then took
+   turns every 5 ns after the 10 mA step, and the swing hid the rail's mean from cmp, so the coarse
+   tracker wandered. Four attempts were run on the controller, each with the regulator bench at
+   typical and the regulation bench at typical (8 samples, or the first 3 where noted).
+
+   Attempt 1: after a second segment was seen, the opposite second segment was held off for 4
+   cycles, the direction from the same rule as the recovery's. The regulator's up step recovered in
+   about 60 ns, but in regulation sample 2 both second segments were seen in one cycle with cmp
+   low, the source's was held, and VREG fell to 0.34 V at 20 mA. Not kept.
+
+   Attempt 2: the recovery's coarse tracker followed the commands' direction, doubling. A first
+   segment that stayed on while the rail came back drove the code 8 units a cycle past the load
+   (regulation sample 1 at typical: 31 mV of error at 10 mA). Not kept.
+
+   Attempt 3: the hold only for the first 6 cycles of recover, the second segment opposite to the
+   step; a recovery that finds both directions on goes up; in settle only a second segment returns
+   to recover (a first segment alone had sent it back by two coarse units each time, a 100 ns limit
+   cycle at 1 mA after the down step), and the settle tracker follows the commands while they
+   point one way. Regulation at typical (first 3 samples): 5.0, 7.1 and 4.0 mV, every sample with
+   a figure; the regulator at typical recovered the up step in about 60 ns, but the 1 mA limit
+   cycle after the down step remained, with lock taken while a first segment still carried part of
+   the load.
+
+   Attempt 4: lock needs its four reversals with the proportional path quiet, and a command that
+   holds its direction in settle doubles the settle step again. Regulator (typical, slow, fast):
+   recovery 67.5, 241.8 and 94.9 ns, ripple 5.4, 2.3 and 12.2 mV, undershoot 102.4, 113.7 and
+   97.6 mV, overshoot 94.6, 88.5 and 97.5 mV. Regulation at typical, 8 samples: 2.8 to 10.8 mV.
+   At slow both source segments stayed on for 170 ns after the up step: the swing reversed cmp,
+   the coarse tracker halved to one unit and handed over, and the settle tracker climbed the
+   remaining 19 mA at half a coarse unit a cycle.

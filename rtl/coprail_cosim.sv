@@ -6,11 +6,11 @@ module coprail_cosim (
     output logic [31:0] outs_a,
     output logic [31:0] outs_b,
     output logic [31:0] outs_c,
-    output logic [19:0] outs_d
+    output logic [21:0] outs_d
 );
     logic [47:0] coarse;
     logic [63:0] fine;
-    logic        fine_p, rst_x, arm, lock;
+    logic        fine_p, rst_x, arm, hold_src2, hold_snk2, lock;
 
     coprail_ctrl ctrl (
         .clk     (ins[0]),
@@ -27,6 +27,8 @@ module coprail_cosim (
         .fine_p  (fine_p),
         .rst_x   (rst_x),
         .arm     (arm),
+        .hold_src2(hold_src2),
+        .hold_snk2(hold_snk2),
         .lock    (lock)
     );
 
@@ -42,9 +44,9 @@ module coprail_cosim (
             $fflush;
         end
         if (ctrl.released && (ctrl.any_command || ctrl.rst_x || ctrl.release_due)) begin
-            $display("cyc: %0d rel %0d en %0d st %0d cmp %0d src %0d%0d snk %0d%0d rst_x %0d arm %0d due %0d/%0d dis %0d blank %0d code %0d/%0d",
+            $display("cyc: %0d rel %0d en %0d st %0d cmp %0d src %0d%0d snk %0d%0d hold %0d%0d rst_x %0d arm %0d due %0d/%0d dis %0d blank %0d code %0d/%0d",
                      cycle, ctrl.released, ctrl.enabled, ctrl.state, ctrl.cmp, ctrl.src1_s, ctrl.src2_s, ctrl.snk1_s, ctrl.snk2_s,
-                     ctrl.rst_x, ctrl.arm, ctrl.refresh_due, ctrl.release_due, ctrl.disagree_count,
+                     ctrl.hold_src2, ctrl.hold_snk2, ctrl.rst_x, ctrl.arm, ctrl.refresh_due, ctrl.release_due, ctrl.disagree_count,
                      ctrl.blank, ctrl.coarse_count, ctrl.fine_count);
             $fflush;
         end
@@ -52,6 +54,6 @@ module coprail_cosim (
     end
 `endif
 
-    // bit 0 of the whole 116-bit word is coarse[0]
-    assign {outs_d, outs_c, outs_b, outs_a} = {lock, arm, rst_x, fine_p, fine, coarse};
+    // bit 0 of the whole 118-bit word is coarse[0]
+    assign {outs_d, outs_c, outs_b, outs_a} = {lock, hold_snk2, hold_src2, arm, rst_x, fine_p, fine, coarse};
 endmodule

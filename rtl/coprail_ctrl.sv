@@ -3,7 +3,9 @@
 // mapped onto the two PMOS arrays with hysteresis, and walk it from the StrongARM decision cmp:
 // a paced soft start, a coarse search, a halving tracker to settle, and a PI loop in lock (fine
 // integral every second cycle, fine_p proportional). The controller also times the reset of the
-// LTTC node X and takes the load over from the clockless proportional path after a step.
+// LTTC node X and takes the load over from the clockless proportional path after a step. For the
+// first cycles of recover the second segment opposite to the step is held off, because with the
+// detector's delay the two second segments would otherwise carry VREG across the window in turn.
 module coprail_ctrl #(
     parameter int COARSE_UNITS    = 48,
     parameter int FINE_UNITS      = 64,
@@ -17,7 +19,9 @@ module coprail_ctrl #(
     parameter int ACCEL_MAX       = 16,
     parameter int SETTLE_STEP     = 12,
     parameter int RECOVER_MAX     = 8,
-    parameter int BLANK_CYCLES    = 3
+    parameter int BLANK_CYCLES    = 3,
+    parameter int HOLD_CYCLES     = 6,
+    parameter int SECOND_STEP     = 4
 ) (
     input  logic                    clk,
     input  logic                    rst_n,
@@ -33,6 +37,8 @@ module coprail_ctrl #(
     output logic                    fine_p,
     output logic                    rst_x,
     output logic                    arm,
+    output logic                    hold_src2,
+    output logic                    hold_snk2,
     output logic                    lock
 );
 
@@ -70,11 +76,14 @@ module coprail_ctrl #(
     end
 
     wire enabled  = en_sync[1];
-    wire x_inside   = in_range_sync[1];
+    wire x_inside = in_range_sync[1];
     wire src1_s   = src1_sync[1];
-    wire src2_s   = src2_sync[1];
     wire snk1_s   = snk1_sync[1];
-    wire snk2_s   = snk2_sync[1];
+
+    // A held second segment's synchronised command is stale (it was on before the hold reached
+    // it), so the state machine does not see it.
+    wire src2_s   = src2_sync[1] && !hold_src2;
+    wire snk2_s   = snk2_sync[1] && !hold_snk2;
     wire source_s = src1_s | src2_s;
     wire sink_s   = snk1_s | snk2_s;
     wire any_command = source_s | sink_s;
@@ -98,6 +107,8 @@ module coprail_ctrl #(
     logic [1:0]    blank, blank_next;
     logic          cmp_last;
     logic          rst_x_next, arm_next, fine_p_next;
+    logic [2:0]    recover_age, recover_age_next;
+    logic          recover_dir, recover_dir_next;
 
     wire cmp_change = cmp ^ cmp_last;
     wire reversal   = cmp ^ up_last;
@@ -113,9 +124,19 @@ module coprail_ctrl #(
     wire watching    = released && blank == 0;
     wire agrees      = watching && ((source_s && cmp) || (sink_s && !cmp));
     wire disagrees   = watching && !any_second && ((source_s && !cmp) || (sink_s && cmp));
-    wire big_excursion    = watching && any_second;
-    wire big_up      = src2_s && !(snk2_s && !cmp);
+    wire big_excursion = watching && any_second;
     wire force_refresh = disagrees && disagree_count != 0;
+
+    // The direction that the commands ask for, a second segment before a first one, and cmp where
+    // they say nothing. A recovery that finds both directions on goes up: holding the sink's second
+    // segment by mistake costs an overshoot, holding the source's a collapse of the rail.
+    wire demand_up   = (src2_s && !snk2_s) || (src1_s && !sink_s);
+    wire demand_down = (snk2_s && !src2_s) || (snk1_s && !source_s);
+    wire demand      = demand_up || demand_down;
+    wire need_up     = demand ? demand_up : cmp;
+    wire need_change = need_up ^ up_last;
+    wire entry_up    = demand ? demand_up : (source_s && sink_s) || cmp;
+    wire second_demand = src2_s ^ snk2_s;
 
     // code arithmetic in fine steps, with the carry hysteresis
     function automatic logic [CW+FW-1:0] moved(input logic [CW-1:0] coarse_in,
@@ -164,6 +185,8 @@ module coprail_ctrl #(
         refresh_count_next   = refresh_count;
         refresh_due_next     = refresh_due;
         disagree_count_next  = disagrees ? 2'(disagree_count + (disagree_count != '1)) : '0;
+        recover_age_next     = recover_age;
+        recover_dir_next     = recover_dir;
         blank_next           = (blank != 0) ? blank - 1'b1 : blank;
         fine_p_next          = 1'b0;
         arm_next             = released;
@@ -211,19 +234,28 @@ module coprail_ctrl #(
             end
 
             // Halving tracker on fine; lock after four reversals at a step of one. Once armed, a
-            // command that agrees with cmp sends it back to recover.
+            // second segment sends it back to recover. A first segment alone is the tracker's own
+            // residue at a light load, which the fine steps take over: sent back to recover, it
+            // moved the code by two coarse units each time and never settled.
             SETTLE: begin
-                if (agrees) begin
+                if (big_excursion) begin
                     go_recover = 1'b1;
-                    recover_up = source_s;
+                    recover_up = entry_up;
                 end else if (force_refresh) begin
                     go_refresh = 1'b1;
                 end else begin
-                    if (reversal && step > 1) step_next = step >> 1;
-                    up_next = cmp;
-                    {coarse_next, fine_next} = moved(coarse_count, fine_count,
-                                                     signed_step(cmp, (reversal && step > 1) ? step >> 1 : step), 0);
-                    if (reversal && step == 1) begin
+                    // By the commands while they point one way, so that a first segment's own
+                    // ripple on cmp does not halve the step. A command that holds its direction
+                    // doubles the step again, up to the starting step.
+                    if (need_change && step > 1) step_next = step >> 1;
+                    else if (!need_change && demand && step < 5'(SETTLE_STEP / 2)) step_next = step << 1;
+                    up_next = need_up;
+                    {coarse_next, fine_next} = moved(coarse_count, fine_count, signed_step(need_up, step_next), 0);
+                    // Lock needs four reversals at a step of one with the proportional path quiet,
+                    // or a first segment still carrying part of the load would take the lock.
+                    if (any_command) begin
+                        reversals_next = '0;
+                    end else if (need_change && step == 1) begin
                         reversals_next = reversals + 1'b1;
                         if (reversals == 2'd3) begin
                             state_next           = LOCKED;
@@ -257,7 +289,7 @@ module coprail_ctrl #(
                     end
                 end else if (big_excursion || agrees) begin
                     go_recover = 1'b1;
-                    recover_up = big_excursion ? big_up : source_s;
+                    recover_up = entry_up;
                 end else if (force_refresh) begin
                     go_refresh = 1'b1;
                 end else if (release_due) begin
@@ -273,17 +305,23 @@ module coprail_ctrl #(
                 end
             end
 
-            // Coarse tracker after a proportional edge: the step doubles while cmp holds until the
-            // first reversal, then halves at each reversal; a reversal at one unit hands over to the
-            // fine tracker with X released. Commands are ignored here.
+            // Coarse tracker after a proportional edge. While one second segment is on, the rail is
+            // still far out and cmp only sees the segment's own swing, so the code moves by 4 units a
+            // cycle in its direction. Otherwise the step doubles while cmp holds until the first
+            // reversal, then halves at each reversal; a reversal at one unit hands over to the fine
+            // tracker with X released.
             RECOVER: begin
-                up_next = cmp;
-                if ((!cmp && coarse_count == 0) || (cmp && coarse_count == CW'(COARSE_UNITS))) begin
+                up_next = second_demand ? src2_s : cmp;
+                if (recover_age != '1) recover_age_next = recover_age + 1'b1;
+                if ((!up_next && coarse_count == 0) || (up_next && coarse_count == CW'(COARSE_UNITS))) begin
                     // the coarse array is at its end, so the rest is fine's
                     state_next     = SETTLE;
                     step_next      = 5'(SETTLE_STEP);
                     reversals_next = '0;
                     blank_next     = 2'(BLANK_CYCLES);
+                end else if (second_demand) begin
+                    step_next = 5'(SECOND_STEP);
+                    {coarse_next, fine_next} = moved(coarse_count, fine_count, 0, signed_step(up_next, step_next));
                 end else if (!reversal) begin
                     if (reversals == 0)
                         step_next = (step >= 5'(RECOVER_MAX / 2)) ? 5'(RECOVER_MAX) : step << 1;
@@ -307,6 +345,8 @@ module coprail_ctrl #(
         second_on = recover_up ? src2_s : snk2_s;
         if (go_recover) begin
             state_next       = RECOVER;
+            recover_age_next = '0;
+            recover_dir_next = recover_up;
             reversals_next   = '0;
             up_next          = recover_up;
             step_next        = second_on ? 5'd4 : 5'd2;
@@ -367,6 +407,10 @@ module coprail_ctrl #(
             refresh_due     <= 1'b0;
             disagree_count  <= '0;
             blank           <= '0;
+            recover_age     <= '0;
+            recover_dir     <= 1'b0;
+            hold_src2       <= 1'b0;
+            hold_snk2       <= 1'b0;
             cmp_last        <= 1'b0;
             fine_p          <= 1'b0;
             rst_x           <= 1'b1;
@@ -391,6 +435,11 @@ module coprail_ctrl #(
             refresh_due     <= refresh_due_next;
             disagree_count  <= disagree_count_next;
             blank           <= blank_next;
+            recover_age     <= recover_age_next;
+            recover_dir     <= recover_dir_next;
+            // the second segment opposite to the step held for the first cycles of recover
+            hold_src2       <= state_next == RECOVER && recover_age_next < 3'(HOLD_CYCLES) && !recover_dir_next;
+            hold_snk2       <= state_next == RECOVER && recover_age_next < 3'(HOLD_CYCLES) && recover_dir_next;
             cmp_last        <= cmp;
             fine_p          <= fine_p_next;
             rst_x           <= rst_x_next;

@@ -113,7 +113,7 @@ def test_regulation_plateau_missing(tmp_path):
     columns["iload_ma"] = columns["iload_ma"].clip(max=10.0)
     make_cases.write_table(tmp_path / "regulation.dat", columns)
     figures = computed(Regulation(tmp_path).figures())
-    for name in ("error_mv", "error_1ma_mv", "error_10ma_mv", "error_20ma_mv"):
+    for name in ("error_mv", "error_1ma_mv", "error_10ma_mv", "error_20ma_mv", "prop_on_settled_ns", "unlocked_settled_ns"):
         assert "2 load plateaus after the first lock (1, 10 mA)" in figures[name], name
     assert figures["prop_on_lock_ns"] == pytest.approx(8.0)
 

@@ -32,6 +32,8 @@ REGULATION_FIGURES = {
     "error_10ma_mv": 5.0,
     "error_20ma_mv": 11.0,
     "prop_on_lock_ns": 8.0,
+    "prop_on_settled_ns": 6.0,
+    "unlocked_settled_ns": 20.0,
     "cpu_s": 45.6,
 }
 
@@ -125,11 +127,11 @@ def regulation_table():
         "vreg": vreg,
         "vref": [(0.0, 1.0), (end, 1.0)],
         "iload_ma": [(0.0, 1.0), (900.0, 1.0), (901.0, 10.0), (1200.0, 10.0), (1201.0, 20.0), (end, 20.0)],
-        "lock": logic((600.0, 1210.0), (1230.0, None), end=end),
+        "lock": logic((600.0, 1210.0), (1230.0, 1440.0), (1460.0, None), end=end),
         "src1": logic((901.0, 904.0), (1205.0, 1215.0), end=end),
         "src2": logic((902.0, 903.0), end=end),
         "snk1": logic((300.0, 350.0), end=end),
-        "snk2": logic((1220.0, 1225.0), end=end),
+        "snk2": logic((1220.0, 1225.0), (1450.0, 1456.0), end=end),
     }
     extra = list(numpy.arange(0.0, end, 25.0)) + crowded(560.0, 900.0, 20.0)
     return sample(signals, extra, end)

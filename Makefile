@@ -6,7 +6,7 @@ COSIM_DIR := build/cosim
 RTL := rtl/coprail_ctrl.sv rtl/coprail_cosim.sv
 REGULATOR_RUN := build/signoff/coprail.sim.regulator/spec/regulator/typical
 
-.PHONY: all deps cosim cosim-trace tables test signoff check regulator refresh-step clean
+.PHONY: all deps cosim cosim-trace tables test signoff check regulator refresh-step clean layout layout-plot
 
 all: cosim
 
@@ -27,7 +27,7 @@ tables:
 	$(PYTHON) tools/gmid_tables.py
 
 deps:
-	$(PYTHON) -m pip install -q --disable-pip-version-check pytest numpy matplotlib
+	$(PYTHON) -m pip install -q --disable-pip-version-check pytest numpy matplotlib gdstk
 
 test: deps
 	$(PYTHON) -m pytest -q tests
@@ -35,10 +35,22 @@ test: deps
 signoff: cosim
 	signoff run -j $$(nproc) signoff/coprail.toml
 
+# The drawn blocks, written to build/gds/CELL.gds.
+layout: deps
+	$(PYTHON) layout/blocks.py
+
+# The picture of the drawn core in the documentation.
+layout-plot: layout
+	$(PYTHON) tools/plot_layout.py build/gds doc/layout_core.png
+
+# Every configuration but the included limits, the whole circuit last.
+BLOCK_CONFIGS := $(filter-out signoff/coprail.toml signoff/coprail.limits.toml,$(sort $(wildcard signoff/*.toml)))
+
 # What CI runs: the tests, then sign-off, then the open items.
-check: cosim test
+check: cosim test layout
 	@echo "== signoff/pending"; cat signoff/pending
-	signoff run -j $$(nproc) signoff/coprail.toml
+	failed=0; for config in $(BLOCK_CONFIGS); do signoff run -j $$(nproc) $$config || failed=1; done; \
+	signoff run -j $$(nproc) signoff/coprail.toml && exit $$failed
 
 # The main job: the whole regulator at typical, and a plot of VREG and the load.
 regulator: deps cosim

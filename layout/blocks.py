@@ -22,7 +22,7 @@ def lttc():
     block = Block("lttc")
     nets = ["x", "c1", "close", "closeb", "c2", "vg", "pbias", "nbias", "rst", "arm", "in_range", "irb",
             "setb", "set", "ns1", "q", "qb", "nl1", "pl1", "nd1", "ud", "nu1", "vdd", "vss"]
-    rows = two_rows(block, 2.0, 4.0, len(nets))
+    rows = two_rows(block, 4.0, 4.0, len(nets))
     n, p = rows["n"], rows["p"]
 
     # bias and release logic, NMOS and PMOS of a gate above each other
@@ -80,7 +80,94 @@ def lttc():
     return block
 
 
-BLOCKS = {"coupling_cap": coupling_cap, "lttc": lttc}
+def strongarm():
+    block = Block("strongarm")
+    # The inputs take the two tracks next to the NMOS row, so that their risers are short and no
+    # switching node runs beside vref: vref hangs on 2.4 pF only, and a drain track beside it kicked
+    # it by several mV as the drains fell. The rest are in mirror order about the tail.
+    # The inputs take the two tracks next to the NMOS row, so that their risers are short and no
+    # switching node runs beside vref: vref hangs on 2.4 pF only, and a drain track beside it kicked
+    # it by several mV as the drains fell. The rest are in mirror order about the tail, with blank
+    # tracks between the latch and drain nodes to keep their wiring small.
+    nets = ["vref", "vreg", "vss", "cmp", "n3", "n1", "q", "sreg", None, "outreg", None, "dreg", None, "tail",
+            None, "dref", None, "outref", None, "sref", "qb", "n2", "vdd", "clkb", "clk"]
+    block.matched = [("dreg", "dref"), ("outreg", "outref"), ("sreg", "sref"), ("q", "qb"), ("n1", "n2")]
+    rows = two_rows(block, 2.0, 3.0, len(nets))
+    n, p = rows["n"], rows["p"]
+
+    # Input pair A B, tail, B A between dummies, and the latch pair split A B | B A around it,
+    # so each pair shares its centroid on the axis. Every other device has its mirror image across the
+    # axis, but the output gate (left end) and the clock buffer (right end).
+    reg = ("dreg", "vreg", "tail", 8, 0.25, 4)
+    ref = ("dref", "vref", "tail", 8, 0.25, 4)
+    dummy = ("vss", "vss", "vss", 2, 0.25, 1)
+    latch_reg = ("outreg", "outref", "dreg", 4, 0.26, 2)
+    latch_ref = ("outref", "outreg", "dref", 4, 0.26, 2)
+    n.line(0.0, [
+        ("cmp", "qb", "vss", 0.6, 0.13, 1), ("cmp", "sreg", "vss", 0.6, 0.13, 1),
+        ("q", "qb", "vss", 0.5, 0.13, 1), ("q", "sreg", "vss", 1.5, 0.13, 1),
+        ("sreg", "outreg", "vss", 0.5, 0.13, 1),
+        latch_reg, latch_ref, dummy, reg, ref,
+        ("tail", "clkb", "vss", 2, 0.5, 1),
+        ref, reg, dummy, latch_ref, latch_reg,
+        ("sref", "outref", "vss", 0.5, 0.13, 1),
+        ("qb", "sref", "vss", 1.5, 0.13, 1), ("qb", "q", "vss", 0.5, 0.13, 1),
+        ("vss", "sref", "vss", 0.6, 0.13, 1), ("clkb", "clk", "vss", 1.5, 0.13, 1),
+    ])
+    p.line(0.0, [
+        ("cmp", "qb", "n3", 2, 0.13, 1), ("n3", "sreg", "vdd", 2, 0.13, 1),
+        ("q", "qb", "n1", 1, 0.13, 1), ("n1", "sreg", "vdd", 1, 0.13, 1),
+        ("sreg", "outreg", "vdd", 1.5, 0.13, 1),
+        ("outreg", "clkb", "vdd", 0.5, 0.13, 1), ("dreg", "clkb", "vdd", 0.5, 0.13, 1),
+        ("outreg", "outref", "vdd", 3, 0.2, 2), ("outref", "outreg", "vdd", 3, 0.2, 2),
+        ("dref", "clkb", "vdd", 0.5, 0.13, 1), ("outref", "clkb", "vdd", 0.5, 0.13, 1),
+        ("sref", "outref", "vdd", 1.5, 0.13, 1),
+        ("n2", "sref", "vdd", 1, 0.13, 1), ("qb", "q", "n2", 1, 0.13, 1),
+        ("vdd", "sref", "vdd", 2, 0.13, 1), ("clkb", "clk", "vdd", 3, 0.13, 1),
+    ])
+    x_end = max(n.x, p.x)
+
+    # vref reservoir beside the channel
+    yc = block.channel_y0 + 0.25 * len(nets)
+    mim_tapped(block, x_end + 2.0, yc, 40, 40, "vref", "vss")
+
+    track_y, spans, left = close_rows(block, rows, x_end, nets)
+    label_ports(block, ["clk", "vref", "vreg", "cmp", "vdd", "vss"], track_y, spans, rows, left, x_end)
+    return block
+
+
+def sink_array(first=(11, 11), second=(66, 66), buffer1=((1.5, 2), (3, 3), (6, 6), (12, 12)),
+               buffer2=((2, 2), (4, 4), (8, 8), (16, 16))):
+    """Segment sizes as (w, ng) in um; each buffer as its first NMOS, PMOS, then second NMOS, PMOS."""
+    block = Block("sink_array")
+    nets = ["vreg", "g1", "b1", "snk1", "g2", "b2", "snk2", "vdd", "vss"]
+    widest_n = max(w / ng for w, ng in (first, second) + buffer1[0::2] + buffer2[0::2])
+    widest_p = max(w / ng for w, ng in buffer1[1::2] + buffer2[1::2])
+    rows = two_rows(block, widest_n, widest_p, len(nets))
+    n, p = rows["n"], rows["p"]
+
+    # each segment: its tapered buffer, then the power device on the same vss rail
+    for command, middle, gate, power, buffer in (("snk1", "b1", "g1", first, buffer1),
+                                                 ("snk2", "b2", "g2", second, buffer2)):
+        (an, ang), (ap, apg), (bn, bng), (bp, bpg) = buffer
+        x = max(n.x, p.x)
+        n.x = p.x = x
+        n.mos(middle, command, "vss", an, 0.13, ang)
+        p.mos(middle, command, "vdd", ap, 0.13, apg)
+        x = max(n.x, p.x)
+        n.x = p.x = x
+        n.mos(gate, middle, "vss", bn, 0.13, bng)
+        p.mos(gate, middle, "vdd", bp, 0.13, bpg)
+        n.x = max(n.x, p.x)
+        n.mos("vreg", gate, "vss", power[0], 0.13, power[1])
+    x_end = max(n.x, p.x)
+
+    track_y, spans, left = close_rows(block, rows, x_end, nets)
+    label_ports(block, ["snk1", "snk2", "vreg", "vdd", "vss"], track_y, spans, rows, left, x_end)
+    return block
+
+
+BLOCKS = {"coupling_cap": coupling_cap, "lttc": lttc, "strongarm": strongarm, "sink_array": sink_array}
 
 
 def main(names):

@@ -32,7 +32,7 @@ PAD_W, PAD_H = 0.62, 0.32
 # row geometry, measured from the rail's inner edge
 RAIL = 1.0
 ACTIV_START = 0.8
-SOURCE_BAR = (0.2, 0.49)
+SOURCE_BAR = (0.25, 0.54)
 STRAP_GAP = 0.30
 STRAP = 0.30
 
@@ -105,6 +105,7 @@ class Row:
         self.x_start = x0
         self.vertical = vertical      # metal that climbs to the tracks
         self.reach = 0.0              # furthest extent from the rail
+        self.limit = 0.0
 
     def y(self, local):
         return self.rail_y + self.sign * local
@@ -122,6 +123,7 @@ class Row:
         are tied to the rail, so the source must be the rail.
         """
         wf = w / ng
+        self.first = min(getattr(self, "first", self.x), self.x)
         if s != self.rail_net and d == self.rail_net:
             d, s = s, d
         assert not dummies or (s == self.rail_net and ng % 2 == 0)
@@ -177,6 +179,7 @@ class Row:
         self.rect("m1", min(centres[0] - 0.15, col_g - 0.31), strap0 + 0.005,
                   max(centres[-1] + 0.15, col_g + 0.31), strap1 - 0.005)
         self.reach = max(self.reach, strap1 + 0.31)
+        assert self.reach <= self.limit + 1e-6, "finger wider than the row allows"
 
         # drain bar on Metal2
         inner = strips[dummies:ng - dummies + 1]
@@ -201,12 +204,24 @@ class Row:
         self.x = x0 + width + 0.8
         return (x0, x0 + width)
 
+    @staticmethod
+    def span(l, ng, dummies=0, min_width=1.6):
+        """Width that mos() takes, with the gap to the next device."""
+        ng = ng + 2 * dummies
+        length = 2 * (CONT_IN_ACTIV + CONT + CONT_TO_GATE) + ng * l + (ng - 1) * (2 * CONT_TO_GATE + CONT)
+        return max(length, min_width) + 0.8
+
+    def line(self, axis, devices):
+        """Devices left to right, centred on the axis."""
+        total = sum(self.span(item[4], item[5], *item[6:7]) for item in devices) - 0.8
+        self.x = axis - total / 2
+        return [self.mos(*item) for item in devices]
+
     def pin(self, net, x, local_y, layer):
         self.block.pins.append((net, x, self.y(local_y), layer, self.vertical, self.sign))
 
-    def close(self, x_end):
-        """Rail, taps and well from the row's start to x_end."""
-        x0 = self.x_start - 3.0
+    def close(self, x0, x_end):
+        """Rail, taps and well from x0 to x_end."""
         self.rect("m1", x0, -RAIL, x_end, 0)
         self.rect("activ", x0 + 0.2, -0.8, x_end - 0.2, -0.2)
         for cx in contacts_along(x_end - x0 - 0.4, x0 + 0.2):
@@ -224,7 +239,7 @@ def channel(block, order, y0, x_links, rails):
     for net, *_ in block.pins:
         if net not in nets:
             nets.append(net)
-    assert set(nets) <= set(order), set(nets) - set(order)
+    assert set(nets) <= set(order), set(nets) - set(order)   # None in order is a blank track
     nets = [net for net in order if net in nets]
     track_y = {net: y0 + PITCH * (order.index(net) + 0.5) for net in nets}
 
@@ -246,6 +261,12 @@ def channel(block, order, y0, x_links, rails):
             block.square("v4", x, ty, VIA)
         lo, hi = spans.get(net, (x, x))
         spans[net] = (min(lo, x), max(hi, x))
+    # the nets of a matched pair get tracks of one length
+    for pair in getattr(block, "matched", []):
+        lo = min(spans[net][0] for net in pair)
+        hi = max(spans[net][1] for net in pair)
+        for net in pair:
+            spans[net] = (lo, hi)
     for net, (lo, hi) in spans.items():
         ty = track_y[net]
         block.rect("m4", lo - 0.3, ty - LINE / 2, hi + 0.3, ty + LINE / 2)
@@ -307,13 +328,17 @@ def two_rows(block, widest_n, widest_p, tracks, x0=0.0):
     channel_y0 = reach(widest_n) + 0.6
     rail_p = channel_y0 + PITCH * tracks + 0.6 + reach(widest_p)
     block.channel_y0 = channel_y0
-    return {"n": Row(block, "n", 0.0, "vss", x0, "m3"), "p": Row(block, "p", rail_p, "vdd", x0, "m5")}
+    rows = {"n": Row(block, "n", 0.0, "vss", x0, "m3"), "p": Row(block, "p", rail_p, "vdd", x0, "m5")}
+    rows["n"].limit, rows["p"].limit = reach(widest_n), reach(widest_p)
+    return rows
 
 
 def close_rows(block, rows, x_end, nets):
     """Rails, taps and wells to x_end, rail links at the left end, then the channel."""
-    left = min(rows["n"].close(x_end), rows["p"].close(x_end))
     n, p = rows["n"], rows["p"]
+    left = min(n.first, p.first) - 3.0
+    n.close(left, x_end)
+    p.close(left, x_end)
     rails = {"vss": (None, n.y(-RAIL / 2), "m3"), "vdd": (None, p.y(-RAIL / 2), "m5")}
     links = {"vss": left + 1.0, "vdd": left + 1.0}
     rails = {net: (links[net], y, metal) for net, (_, y, metal) in rails.items()}

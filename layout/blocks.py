@@ -3,7 +3,7 @@
 import os
 import sys
 
-from devices import Block, close_rows, label_ports, mim, mim_tapped, rhigh_tapped, two_rows
+from devices import Block, Row, close_rows, label_ports, mim, mim_tapped, rhigh_tapped, two_rows
 
 OUT = os.path.join(os.path.dirname(__file__), "..", "build", "gds")
 
@@ -167,7 +167,109 @@ def sink_array(first=(11, 11), second=(66, 66), buffer1=((1.5, 2), (3, 3), (6, 6
     return block
 
 
-BLOCKS = {"coupling_cap": coupling_cap, "lttc": lttc, "strongarm": strongarm, "sink_array": sink_array}
+# Detector sizes: sense units of 8/0.14 in four fingers, source and tuning legs (um, l = 0.5), and the
+# second stage as PMOS width, NMOS width and NMOS fingers.
+DETECTORS = {
+    "lo1": {"units": 2, "source": 4.52, "legs": (0.6, 1.2, 2.4), "tune": "tune_lo", "second": (1, 2, 1)},
+    "lo2": {"units": 2, "source": 3.52, "legs": (0.4, 0.8, 1.6), "tune": "tune_lo", "second": (1, 2, 1)},
+    "hi1": {"units": 1, "source": 3.2, "legs": (0.6, 1.2, 2.4), "tune": "thb", "second": (2, 4, 2)},
+    "hi2": {"units": 1, "source": 4.68, "legs": (1.2, 2.4, 4.8), "tune": "thb", "second": (2, 4, 2)},
+}
+
+
+def lock_range(detectors=DETECTORS, source_command=(6, 3), sink_command=(2, 2), sink_output=(4, 2)):
+    """Command gate sizes as (w, fingers): the source NAND's PMOS, the sink NAND's NMOS, the sink
+    output inverter's PMOS."""
+    block = Block("lock_range")
+    names = ["lo1", "hi1", "hi2", "lo2"]
+    nets = ["x", "vlo1", "vhi1", "vhi2", "vlo2", "pbias", "elo1", "ehi1", "ehi2", "elo2"]
+    for name in names:
+        nets += [f"s{name}{k}" for k in range(3)]
+    nets += ["tune_lo0", "tune_lo1", "tune_lo2", "thb0", "thb1", "thb2", "tune_hi0", "tune_hi1", "tune_hi2",
+             "ud", "udb", "arm", "nse", "nke", "srcen_b", "snken_b", "snken", "ns1", "ns2", "src1", "src2",
+             "nk1", "nk1s", "nk2", "nk2s", "snk1", "snk2", "ehb1", "nr", "nrn", "in_range", "nbias", "vdd", "vss"]
+    widest_p = max(max(d["source"], *d["legs"], d["second"][0]) for d in detectors.values())
+    widest_p = max(widest_p, source_command[0] / source_command[1], sink_output[0] / sink_output[1])
+    rows = two_rows(block, 2.0, widest_p, len(nets))
+    n, p = rows["n"], rows["p"]
+
+    def pair(nmos, pmos):
+        x = max(n.x, p.x)
+        n.x = p.x = x
+        if nmos:
+            n.mos(*nmos)
+        if pmos:
+            p.mos(*pmos)
+
+    # tuning inverters and direction enables
+    for k in range(3):
+        pair((f"thb{k}", f"tune_hi{k}", "vss", 0.3, 0.13, 1), (f"thb{k}", f"tune_hi{k}", "vdd", 0.6, 0.13, 1))
+    pair(("udb", "ud", "vss", 0.3, 0.13, 1), ("udb", "ud", "vdd", 0.6, 0.13, 1))
+    pair(("srcen_b", "ud", "nse", 0.6, 0.13, 1), ("srcen_b", "ud", "vdd", 0.6, 0.13, 1))
+    pair(("nse", "arm", "vss", 0.6, 0.13, 1), ("srcen_b", "arm", "vdd", 0.6, 0.13, 1))
+    pair(("snken_b", "udb", "nke", 0.6, 0.13, 1), ("snken_b", "udb", "vdd", 0.6, 0.13, 1))
+    pair(("nke", "arm", "vss", 0.6, 0.13, 1), ("snken_b", "arm", "vdd", 0.6, 0.13, 1))
+    pair(("snken", "snken_b", "vss", 0.6, 0.13, 1), ("snken", "snken_b", "vdd", 1.2, 0.13, 1))
+
+    # Detectors lo1 hi1 | hi2 lo2, each in a section of one width with its sense device in the
+    # middle, so the four sense devices lie mirrored about the centre of the X track.
+    section = 8 * Row.span(0.5, 1)
+    start = max(n.x, p.x) + 1.0
+    for index, name in enumerate(names):
+        spec = detectors[name]
+        x0 = start + index * section
+        v, e = "v" + name, "e" + name
+        rs, rn, rng = spec["second"]
+        sources = [(v, "pbias", "vdd", spec["source"], 0.5, 1)]
+        for k, leg in enumerate(spec["legs"]):
+            sources += [(f"s{name}{k}", f"{spec['tune']}{k}", "vdd", 0.6, 0.13, 1),
+                        (v, "pbias", f"s{name}{k}", leg, 0.5, 1)]
+        sources.append((e, "pbias", "vdd", rs, 0.5, 1))
+        right = index >= 2
+        p.x = x0
+        for item in reversed(sources) if right else sources:
+            p.mos(*item)
+        fingers = 4 * spec["units"]
+        sense = Row.span(0.14, fingers, 1) - 0.8
+        n.x = x0 + (section - sense) / 2
+        n.mos(v, "x", "vss", 8 * spec["units"], 0.14, fingers, dummies=1)
+        n.x = x0 + 0.8 if right else x0 + section - Row.span(0.14, rng)
+        n.mos(e, v, "vss", rn, 0.14, rng)
+    n.x = p.x = start + 4 * section
+
+    # source commands, src = not elo and not srcen_b
+    sw, sng = source_command
+    for index, (src, e, ns) in enumerate((("src1", "elo1", "ns1"), ("src2", "elo2", "ns2"))):
+        pair((src, "srcen_b", "vss", 0.6, 0.13, 1), (ns, "srcen_b", "vdd", sw, 0.13, sng))
+        pair((src, e, "vss", 0.6, 0.13, 1), (src, e, ns, sw, 0.13, sng))
+
+    # sink commands, snk = ehi and snken
+    kw, kng = sink_command
+    ow, ong = sink_output
+    for snk, e, nk, nks in (("snk1", "ehi1", "nk1", "nk1s"), ("snk2", "ehi2", "nk2", "nk2s")):
+        pair((nk, e, nks, kw, 0.13, kng), (nk, e, "vdd", 0.6, 0.13, 1))
+        pair((nks, "snken", "vss", kw, 0.13, kng), (nk, "snken", "vdd", 0.6, 0.13, 1))
+        pair((snk, nk, "vss", 1, 0.13, 1), (snk, nk, "vdd", ow, 0.13, ong))
+
+    # in_range, high while neither first detector has tripped
+    pair(("ehb1", "ehi1", "vss", 0.3, 0.13, 1), ("ehb1", "ehi1", "vdd", 0.3, 0.13, 1))
+    pair(("nr", "elo1", "nrn", 0.3, 0.13, 1), ("nr", "elo1", "vdd", 0.3, 0.13, 1))
+    pair(("nrn", "ehb1", "vss", 0.3, 0.13, 1), ("nr", "ehb1", "vdd", 0.3, 0.13, 1))
+    pair(("in_range", "nr", "vss", 0.3, 0.13, 1), ("in_range", "nr", "vdd", 0.6, 0.13, 1))
+    x_end = max(n.x, p.x)
+
+    # nbias passes the detector by: a labelled stub keeps the port
+    block.pins.append(("nbias", x_end - 1.0, block.channel_y0, "m4", "m4", 0))
+
+    track_y, spans, left = close_rows(block, rows, x_end, nets)
+    ports = ["x", "ud", "arm", "tune_lo0", "tune_lo1", "tune_lo2", "tune_hi0", "tune_hi1", "tune_hi2", "pbias",
+             "nbias", "src1", "src2", "snk1", "snk2", "in_range", "vdd", "vss"]
+    label_ports(block, ports, track_y, spans, rows, left, x_end)
+    return block
+
+
+BLOCKS = {"coupling_cap": coupling_cap, "lttc": lttc, "strongarm": strongarm, "sink_array": sink_array,
+          "lock_range": lock_range}
 
 
 def main(names):

@@ -252,6 +252,10 @@ def channel(block, order, y0, x_links, rails):
     spans = {}
     for net, x, y, layer, vertical, _ in block.pins:
         ty = track_y[net]
+        lo, hi = spans.get(net, (x, x))
+        spans[net] = (min(lo, x), max(hi, x))
+        if vertical == "m4":
+            continue
         if layer != vertical:
             block.stack(x, y, layer, vertical)
         block.rect(vertical, x - LINE / 2, min(y, ty) - 0.16, x + LINE / 2, max(y, ty) + 0.16)
@@ -259,8 +263,6 @@ def channel(block, order, y0, x_links, rails):
             block.square("v3", x, ty, VIA)
         elif vertical == "m5":
             block.square("v4", x, ty, VIA)
-        lo, hi = spans.get(net, (x, x))
-        spans[net] = (min(lo, x), max(hi, x))
     # the nets of a matched pair get tracks of one length
     for pair in getattr(block, "matched", []):
         lo = min(spans[net][0] for net in pair)

@@ -234,3 +234,35 @@ Bench timer left floating
    The lock-timed decks first charged their timer capacitor from a current source with no DC path,
    and the operating point failed (singular matrix at the timer node). A 1 Gohm resistor to ground
    gives it one; its leakage over a microsecond is 0.1%.
+
+Drawn blocks
+------------
+
+StrongARM with hysteresis once drawn
+   The drawn StrongARM makes no decision on 1 mV alternated either way at any corner
+   (``signoff run signoff/strongarm.toml``), where the schematic decides in 624 ps at typical. Its
+   first drawing put a drain track beside VREF and gave 23.6 mV of hysteresis in the StrongARM
+   bench (``benches/strongarm.sp`` on the extracted block, typical). VREF hangs on 2.4 pF only, so
+   every femtofarad from a falling drain moves it. The inputs were moved to the two tracks next to
+   the NMOS row, the paired nodes were given tracks of one length in mirror order, blank tracks
+   were put between the latch and drain nodes, and the input pair went from eight units of two
+   fingers to four of four. The hysteresis fell to 7.1 mV with 1.5 to 2.3 mV of offset across those changes. What is
+   left is the precharge: the channel adds about 29 fF to each latch node and 17 fF to each drain
+   node, and the 0.5 um precharge devices leave the latch nodes up to 6 mV apart at the end of the
+   2 ns precharge, so the last decision biases the next. The next step is a compact drawing of the
+   latch and precharge devices around the pair, or larger precharge devices. Open.
+
+Window edges wider on the drawn detector
+   Both window edges move out by about 1.6 mV on the extracted detector (``benches/window_edges.sp``,
+   fast: 24.5 and 22.8 mV against 23.0 and 21.4 mV on the schematic), so the lower edge passes
+   24 mV at fast. Runs with the extracted capacitance in part show that X's own wiring gives 0.2 mV,
+   the sense outputs about 0.8 mV and the starved second stages' outputs about 0.7 mV, the slow
+   ramp of 0.5 mV/ns turning their extra delay into VREG. Placing each command gate beside its own
+   detector and closing the row up moved the edge by 0.3 mV. Open, with the detector's delay.
+
+Coupling ratio against the comparator's real load
+   With the comparator and the detector on X at their trip point, a 5 mV step of VREG moves X by
+   0.858 of it at typical on the drawn capacitor, and 0.859 on the schematic
+   (``benches/coupling_ratio.sp``), against the plan's 0.95 for 100 fF of gates. The inverters'
+   gain puts their Miller charge on X, an effective load of about 330 fF. The window edges as
+   measured already include it. Open, for the plan.

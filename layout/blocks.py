@@ -3,7 +3,7 @@
 import os
 import sys
 
-from devices import Block, Row, close_rows, label_ports, mim, mim_tapped, rhigh_tapped, two_rows
+from devices import GAP, Block, Row, close_rows, label_ports, mim, mim_tapped, rhigh_tapped, two_rows
 
 OUT = os.path.join(os.path.dirname(__file__), "..", "build", "gds")
 
@@ -20,8 +20,9 @@ def coupling_cap(side=36.5):
 
 def lttc():
     block = Block("lttc")
-    nets = ["x", "c1", "close", "closeb", "c2", "vg", "pbias", "nbias", "rst", "arm", "in_range", "irb",
-            "setb", "set", "ns1", "q", "qb", "nl1", "pl1", "nd1", "ud", "nu1", "vdd", "vss"]
+    # X beside quiet tracks only, away from the high-gain c1 and the switch drive
+    nets = ["x", None, "vss", "pbias", "nbias", None, "c1", "close", "closeb", "c2", "vg", "rst", "arm",
+            "in_range", "irb", "setb", "set", "ns1", "q", "qb", "nl1", "pl1", "nd1", "ud", "nu1", "vdd"]
     rows = two_rows(block, 4.0, 4.0, len(nets))
     n, p = rows["n"], rows["p"]
 
@@ -182,12 +183,14 @@ def lock_range(detectors=DETECTORS, source_command=(6, 3), sink_command=(2, 2), 
     output inverter's PMOS."""
     block = Block("lock_range")
     names = ["lo1", "hi1", "hi2", "lo2"]
-    nets = ["x", "vlo1", "vhi1", "vhi2", "vlo2", "pbias", "elo1", "ehi1", "ehi2", "elo2"]
+    # X beside quiet tracks only: a detector output next to it adds its Miller charge and moves the
+    # edges by millivolts.
+    nets = ["x", None, "vss", "pbias", None, "vlo1", "vhi1", "vhi2", "vlo2", "elo1", "ehi1", "ehi2", "elo2"]
     for name in names:
         nets += [f"s{name}{k}" for k in range(3)]
     nets += ["tune_lo0", "tune_lo1", "tune_lo2", "thb0", "thb1", "thb2", "tune_hi0", "tune_hi1", "tune_hi2",
              "ud", "udb", "arm", "nse", "nke", "srcen_b", "snken_b", "snken", "ns1", "ns2", "src1", "src2",
-             "nk1", "nk1s", "nk2", "nk2s", "snk1", "snk2", "ehb1", "nr", "nrn", "in_range", "nbias", "vdd", "vss"]
+             "nk1", "nk1s", "nk2", "nk2s", "snk1", "snk2", "ehb1", "nr", "nrn", "in_range", "nbias", "vdd"]
     widest_p = max(max(d["source"], *d["legs"], d["second"][0]) for d in detectors.values())
     widest_p = max(widest_p, source_command[0] / source_command[1], sink_output[0] / sink_output[1])
     rows = two_rows(block, 2.0, widest_p, len(nets))
@@ -211,6 +214,27 @@ def lock_range(detectors=DETECTORS, source_command=(6, 3), sink_command=(2, 2), 
     pair(("nke", "arm", "vss", 0.6, 0.13, 1), ("snken_b", "arm", "vdd", 0.6, 0.13, 1))
     pair(("snken", "snken_b", "vss", 0.6, 0.13, 1), ("snken", "snken_b", "vdd", 1.2, 0.13, 1))
 
+    # Each command gate sits beside its own detector, to keep the starved second stages' outputs short.
+    def source_command_gate(src, e, ns):
+        sw, sng = source_command
+        pair((src, "srcen_b", "vss", 0.6, 0.13, 1), (ns, "srcen_b", "vdd", sw, 0.13, sng))
+        pair((src, e, "vss", 0.6, 0.13, 1), (src, e, ns, sw, 0.13, sng))
+
+    def sink_command_gate(snk, e, nk, nks):
+        kw, kng = sink_command
+        ow, ong = sink_output
+        pair((nk, e, nks, kw, 0.13, kng), (nk, e, "vdd", 0.6, 0.13, 1))
+        pair((nks, "snken", "vss", kw, 0.13, kng), (nk, "snken", "vdd", 0.6, 0.13, 1))
+        pair((snk, nk, "vss", 1, 0.13, 1), (snk, nk, "vdd", ow, 0.13, ong))
+
+    # in_range, high while neither first detector has tripped
+    pair(("ehb1", "ehi1", "vss", 0.3, 0.13, 1), ("ehb1", "ehi1", "vdd", 0.3, 0.13, 1))
+    pair(("nr", "elo1", "nrn", 0.3, 0.13, 1), ("nr", "elo1", "vdd", 0.3, 0.13, 1))
+    pair(("nrn", "ehb1", "vss", 0.3, 0.13, 1), ("nr", "ehb1", "vdd", 0.3, 0.13, 1))
+    pair(("in_range", "nr", "vss", 0.3, 0.13, 1), ("in_range", "nr", "vdd", 0.6, 0.13, 1))
+    sink_command_gate("snk1", "ehi1", "nk1", "nk1s")
+    source_command_gate("src1", "elo1", "ns1")
+
     # Detectors lo1 hi1 | hi2 lo2, each in a section of one width with its sense device in the
     # middle, so the four sense devices lie mirrored about the centre of the X track.
     section = 8 * Row.span(0.5, 1)
@@ -230,32 +254,14 @@ def lock_range(detectors=DETECTORS, source_command=(6, 3), sink_command=(2, 2), 
         for item in reversed(sources) if right else sources:
             p.mos(*item)
         fingers = 4 * spec["units"]
-        sense = Row.span(0.14, fingers, 1) - 0.8
+        sense = Row.span(0.14, fingers, 1) - GAP
         n.x = x0 + (section - sense) / 2
         n.mos(v, "x", "vss", 8 * spec["units"], 0.14, fingers, dummies=1)
-        n.x = x0 + 0.8 if right else x0 + section - Row.span(0.14, rng)
+        n.x = x0 + GAP if right else x0 + section - Row.span(0.14, rng)
         n.mos(e, v, "vss", rn, 0.14, rng)
     n.x = p.x = start + 4 * section
-
-    # source commands, src = not elo and not srcen_b
-    sw, sng = source_command
-    for index, (src, e, ns) in enumerate((("src1", "elo1", "ns1"), ("src2", "elo2", "ns2"))):
-        pair((src, "srcen_b", "vss", 0.6, 0.13, 1), (ns, "srcen_b", "vdd", sw, 0.13, sng))
-        pair((src, e, "vss", 0.6, 0.13, 1), (src, e, ns, sw, 0.13, sng))
-
-    # sink commands, snk = ehi and snken
-    kw, kng = sink_command
-    ow, ong = sink_output
-    for snk, e, nk, nks in (("snk1", "ehi1", "nk1", "nk1s"), ("snk2", "ehi2", "nk2", "nk2s")):
-        pair((nk, e, nks, kw, 0.13, kng), (nk, e, "vdd", 0.6, 0.13, 1))
-        pair((nks, "snken", "vss", kw, 0.13, kng), (nk, "snken", "vdd", 0.6, 0.13, 1))
-        pair((snk, nk, "vss", 1, 0.13, 1), (snk, nk, "vdd", ow, 0.13, ong))
-
-    # in_range, high while neither first detector has tripped
-    pair(("ehb1", "ehi1", "vss", 0.3, 0.13, 1), ("ehb1", "ehi1", "vdd", 0.3, 0.13, 1))
-    pair(("nr", "elo1", "nrn", 0.3, 0.13, 1), ("nr", "elo1", "vdd", 0.3, 0.13, 1))
-    pair(("nrn", "ehb1", "vss", 0.3, 0.13, 1), ("nr", "ehb1", "vdd", 0.3, 0.13, 1))
-    pair(("in_range", "nr", "vss", 0.3, 0.13, 1), ("in_range", "nr", "vdd", 0.6, 0.13, 1))
+    source_command_gate("src2", "elo2", "ns2")
+    sink_command_gate("snk2", "ehi2", "nk2", "nk2s")
     x_end = max(n.x, p.x)
 
     # nbias passes the detector by: a labelled stub keeps the port

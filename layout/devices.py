@@ -32,6 +32,7 @@ PAD_W, PAD_H = 0.62, 0.32
 # row geometry, measured from the rail's inner edge
 RAIL = 1.0
 ACTIV_START = 0.8
+GAP = 0.5           # between devices of a row
 SOURCE_BAR = (0.25, 0.54)
 STRAP_GAP = 0.30
 STRAP = 0.30
@@ -138,7 +139,8 @@ class Row:
         ax0 = x0 + shift
         self.rect("activ", ax0, a0, ax0 + length, a1)
         if self.kind == "p":
-            self.rect("psd", ax0 - 0.18, a0 - 0.3, ax0 + length + 0.18, a1 + 0.3)
+            # pSD runs on to meet its neighbours' across the gap (pSD.b)
+            self.rect("psd", min(ax0 - 0.18, x0 - GAP / 2), a0 - 0.3, max(ax0 + length + 0.18, x0 + width + GAP / 2), a1 + 0.3)
 
         # source/drain strips
         strips = [ax0 + CONT_IN_ACTIV + CONT / 2 + k * (l + mid) for k in range(ng + 1)]
@@ -201,7 +203,7 @@ class Row:
             self.pin(s, col_s, sum(SOURCE_BAR) / 2, "m1")
 
         self.pin(g, col_g, gate_y, "m1")
-        self.x = x0 + width + 0.8
+        self.x = x0 + width + GAP
         return (x0, x0 + width)
 
     @staticmethod
@@ -209,11 +211,11 @@ class Row:
         """Width that mos() takes, with the gap to the next device."""
         ng = ng + 2 * dummies
         length = 2 * (CONT_IN_ACTIV + CONT + CONT_TO_GATE) + ng * l + (ng - 1) * (2 * CONT_TO_GATE + CONT)
-        return max(length, min_width) + 0.8
+        return max(length, min_width) + GAP
 
     def line(self, axis, devices):
         """Devices left to right, centred on the axis."""
-        total = sum(self.span(item[4], item[5], *item[6:7]) for item in devices) - 0.8
+        total = sum(self.span(item[4], item[5], *item[6:7]) for item in devices) - GAP
         self.x = axis - total / 2
         return [self.mos(*item) for item in devices]
 

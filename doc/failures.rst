@@ -239,18 +239,21 @@ Drawn blocks
 ------------
 
 StrongARM with hysteresis once drawn
-   The drawn StrongARM makes no decision on 1 mV alternated either way at any corner
-   (``signoff run signoff/strongarm.toml``), where the schematic decides in 624 ps at typical. Its
-   first drawing put a drain track beside VREF and gave 23.6 mV of hysteresis in the StrongARM
-   bench (``benches/strongarm.sp`` on the extracted block, typical). VREF hangs on 2.4 pF only, so
-   every femtofarad from a falling drain moves it. The inputs were moved to the two tracks next to
-   the NMOS row, the paired nodes were given tracks of one length in mirror order, blank tracks
-   were put between the latch and drain nodes, and the input pair went from eight units of two
-   fingers to four of four. The hysteresis fell to 7.1 mV with 1.5 to 2.3 mV of offset across those changes. What is
-   left is the precharge: the channel adds about 29 fF to each latch node and 17 fF to each drain
-   node, and the 0.5 um precharge devices leave the latch nodes up to 6 mV apart at the end of the
-   2 ns precharge, so the last decision biases the next. The next step is a compact drawing of the
-   latch and precharge devices around the pair, or larger precharge devices. Open.
+   The first drawing of the StrongARM made no decision at 1 mV at any corner, where the schematic
+   decides in 624 ps at typical. In the StrongARM bench on the extracted block (typical) it showed
+   23.6 mV of hysteresis. A drain track beside VREF kicked it through its 2.4 pF, so the inputs
+   were moved to the two tracks next to the NMOS row, the paired nodes were given tracks of one
+   length in mirror order with blank tracks between them, and the input pair went from eight
+   units of two fingers to four of four. That left 7.1 mV. Runs with part of the extracted
+   capacitance removed showed that the 8.8 fF between the two latch nodes alone gave it: the
+   latch node that fell is still rising at the end of the 2 ns precharge and pushes its partner
+   above vdd, so the next decision starts biased. Drawing every device 3.2 um wide spaced the
+   risers of its terminals and brought the hysteresis to 1.1 mV at typical and -0.4 mV at fast,
+   with a decision in 1003 and 811 ps. At slow the weaker precharge still leaves 10.1 mV and the
+   row is missed (``signoff run signoff/strongarm.toml``). Mirroring the columns of the devices
+   right of the axis made the systematic offset worse (-12 mV against -3 mV) and was taken back.
+   The next step is a compact drawing of the latch and precharge devices around the pair, or
+   larger precharge devices. Open.
 
 Window edges wider on the drawn detector
    Both window edges move out by about 1.6 mV on the extracted detector (``benches/window_edges.sp``,

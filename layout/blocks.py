@@ -89,9 +89,9 @@ def strongarm():
     # The inputs take the two tracks next to the NMOS row, so that their risers are short and no
     # switching node runs beside vref: vref hangs on 2.4 pF only, and a drain track beside it kicked
     # it by several mV as the drains fell. The rest are in mirror order about the tail, with blank
-    # tracks between the latch and drain nodes to keep their wiring small.
-    nets = ["vref", "vreg", "vss", "cmp", "n3", "n1", "q", "sreg", None, "outreg", None, "dreg", None, "tail",
-            None, "dref", None, "outref", None, "sref", "qb", "n2", "vdd", "clkb", "clk"]
+    # tracks between the latch, drain and output nodes to keep their wiring small.
+    nets = ["vref", "vreg", "vss", "cmp", "n3", "n1", None, "q", None, "sreg", None, "outreg", None, "dreg",
+            None, "tail", None, "dref", None, "outref", None, "sref", None, "qb", None, "n2", "vdd", "clkb", "clk"]
     block.matched = [("dreg", "dref"), ("outreg", "outref"), ("sreg", "sref"), ("q", "qb"), ("n1", "n2")]
     rows = two_rows(block, 2.0, 3.0, len(nets))
     n, p = rows["n"], rows["p"]
@@ -102,6 +102,10 @@ def strongarm():
     reg = ("dreg", "vreg", "tail", 8, 0.25, 4)
     ref = ("dref", "vref", "tail", 8, 0.25, 4)
     dummy = ("vss", "vss", "vss", 2, 0.25, 1)
+    # Every device is drawn wide, to space the risers of its terminals: 8.8 fF between those of the
+    # two latch nodes gave 7 mV of hysteresis, and the output gate's risers beside sreg's alone gave
+    # a few mV of offset.
+    n.min_width = p.min_width = 3.2
     latch_reg = ("outreg", "outref", "dreg", 4, 0.26, 2)
     latch_ref = ("outref", "outreg", "dref", 4, 0.26, 2)
     n.line(0.0, [

@@ -103,10 +103,11 @@ class Row:
         self.rail_y = rail_y          # inner edge of the rail
         self.rail_net = rail_net
         self.x = x0
-        self.x_start = x0
+        self.first = x0
         self.vertical = vertical      # metal that climbs to the tracks
         self.reach = 0.0              # furthest extent from the rail
         self.limit = 0.0
+        self.min_width = 1.6           # room for three columns
 
     def y(self, local):
         return self.rail_y + self.sign * local
@@ -114,17 +115,15 @@ class Row:
     def rect(self, layer, x0, y0, x1, y1):
         self.block.rect(layer, x0, self.y(y0), x1, self.y(y1))
 
-    def gap(self, space):
-        self.x += space
-
-    def mos(self, d, g, s, w, l, ng=1, dummies=0, min_width=1.6):
+    def mos(self, d, g, s, w, l, ng=1, dummies=0, min_width=None):
         """A multi-finger device with shared diffusion, gates strapped on the channel side.
 
         Dummy fingers at both ends share the diffusion; their gates drop to a head below it and
         are tied to the rail, so the source must be the rail.
         """
         wf = w / ng
-        self.first = min(getattr(self, "first", self.x), self.x)
+        min_width = min_width or self.min_width
+        self.first = min(self.first, self.x)
         if s != self.rail_net and d == self.rail_net:
             d, s = s, d
         assert not dummies or (s == self.rail_net and ng % 2 == 0)
@@ -215,7 +214,7 @@ class Row:
 
     def line(self, axis, devices):
         """Devices left to right, centred on the axis."""
-        total = sum(self.span(item[4], item[5], *item[6:7]) for item in devices) - GAP
+        total = sum(self.span(item[4], item[5], *(item[6:7] or (0,)), self.min_width) for item in devices) - GAP
         self.x = axis - total / 2
         return [self.mos(*item) for item in devices]
 

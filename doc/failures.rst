@@ -255,13 +255,20 @@ StrongARM with hysteresis once drawn
    The next step is a compact drawing of the latch and precharge devices around the pair, or
    larger precharge devices. Open.
 
-Window edges wider on the drawn detector
-   Both window edges move out by about 1.6 mV on the extracted detector (``benches/window_edges.sp``,
-   fast: 24.5 and 22.8 mV against 23.0 and 21.4 mV on the schematic), so the lower edge passes
-   24 mV at fast. Runs with the extracted capacitance in part show that X's own wiring gives 0.2 mV,
-   the sense outputs about 0.8 mV and the starved second stages' outputs about 0.7 mV, the slow
-   ramp of 0.5 mV/ns turning their extra delay into VREG. Placing each command gate beside its own
-   detector and closing the row up moved the edge by 0.3 mV. Open, with the detector's delay.
+Window edges wider and the path slower on the drawn detector
+   The first drawing of the detector moved both window edges out by about 1.6 mV
+   (``benches/window_edges.sp``, fast: 24.5 and 22.8 mV against 23.0 and 21.4 mV on the schematic),
+   and in the whole-circuit window bench at typical it took 2.2 to 2.3 ns from X to 90% of the first
+   segment's current against 0.85 to 0.9 ns (``signoff sim`` of a copy of ``signoff/coprail.toml``
+   with the detector alone drawn). Runs with the extracted capacitance in part showed that X's own
+   wiring gave 0.2 mV, the sense outputs about 0.8 mV and the starved second stages' outputs about
+   0.7 mV. The sense outputs carried about 40 fF of wiring each, most of it in the risers of their
+   four PMOS legs, which crossed the whole 28 um channel to tracks next to the NMOS row. Moving the
+   first stages' outputs, the legs, the tuning gates and pbias to the tracks next to the PMOS row
+   halved that to about 19 fF, and placing each command gate beside its own detector helped a
+   little. The path now takes 1.5 ns to S1 and 2.2 ns to snk1 with the detector alone drawn, and the
+   lower edge is 24.2 mV at fast, still just outside 24 mV. The second stages' outputs still carry
+   about 33 fF, running to the in_range gate at the left end. Open, with the detector's delay.
 
 Coupling ratio against the comparator's real load
    With the comparator and the detector on X at their trip point, a 5 mV step of VREG moves X by

@@ -27,8 +27,10 @@ rail at the left end. MIMs and the bias resistor sit beside the channel. Every p
 on metal in the top cell: signals on their Metal4 track, supplies on their rail, the coupling
 capacitor's x on its TopMetal1 plate and vreg on its Metal5 plate.
 
-The track order is chosen per block. X always takes the lowest track with a blank track and quiet
-nets (vss, pbias) beside it, so no high-gain node couples onto it.
+The track order is chosen per block. X always takes the lowest track with a blank track and vss
+beside it, so no high-gain node couples onto it. Nets whose pins are mostly in the PMOS row take
+the tracks next to it: risers across the whole channel had doubled the wiring on the detector's
+first stages.
 
 Blocks
 ------
@@ -127,14 +129,14 @@ signoff/BLOCK.toml`` on the layout of the commit that brought this page.
    * - lock_range
      - both window edges, furthest from 19 mV (``window_edges.sp``)
      - 5 mV max
-     - 2.90
-     - 2.20
-     - 5.52
-     - FAIL
+     - 2.46
+     - 2.94
+     - 5.19
+     - OPEN
 
 DRC and LVS are clean on all five, and the planted fault of the coupling capacitor's
 configuration (``tests/faults/layout_no_vmim.patch``, the Vmim array drawn on the MIM layer) is
-caught by LVS. The runs took 30, 47, 108, 16 and 132 s of CPU in the order of the table.
+caught by LVS. The runs took 30, 47, 108, 16 and 159 s of CPU in the order of the table.
 
 The rows that miss stand in ``signoff/pending``. The coupling ratio is 0.859 on the schematic as
 well: the comparator and detector at their trip point load X with about 330 fF once their Miller
@@ -142,7 +144,7 @@ charge is counted, against the plan's 100 fF. At slow the drawn StrongARM keeps 
 hysteresis (1.1 mV at typical, -0.4 mV at fast), because the weaker precharge does not restore
 the latch nodes within the 2 ns, so it makes no decision at 1 mV there. Its systematic offset is
 -2.3 mV at typical and slow and -3.0 mV at fast, against 0 on the schematic. The detector's edges
-move out by 1.6 to 2.8 mV against the schematic, and the lower one reaches 24.5 mV at fast. The
+move out by 1.2 to 2.1 mV against the schematic, and the lower one reaches 24.2 mV at fast. The
 failure notes have the details.
 
 Whole circuit
@@ -154,8 +156,8 @@ whole-circuit bench simulates their extracted netlists (capacitance only), and
 that configuration (``lttc.sp``, ``window.sp``) still add their own estimated wire loads in the deck.
 
 The extracted wiring on X is 7.7 fF in the coupling capacitor (5.2 fF to the substrate and 2.6 fF to
-VREG), 8.4 fF in the LTTC (2.9 fF to closeb, 1.9 fF to vss) and 10.1 fF in the detector (6.3 fF to
-vss, 2.1 fF to pbias, 1.5 fF to the four sense outputs), 26 fF in all against the former 5 fF
+VREG), 8.4 fF in the LTTC (2.9 fF to closeb, 1.9 fF to vss) and 9.3 fF in the detector (6.5 fF to
+vss, about 2 fF to the first and second stages' outputs), 25 fF in all against the former 5 fF
 estimate.
 
 Against the schematic, one run of each block bench of that configuration at typical
@@ -171,27 +173,29 @@ with ``--schematic``) gave:
      - Drawn blocks extracted
    * - lower window edge at VREG
      - 19.9 mV
-     - 23.9 mV
+     - 23.5 mV
    * - upper window edge at VREG
      - 16.9 mV
-     - 16.6 mV
+     - 16.2 mV
    * - second lower and upper edges
      - 37.5 and 47.3 mV
-     - 41.6 and 47.1 mV
+     - 41.1 and 46.6 mV
    * - X to 90% of S1's current
      - 853 ps
-     - 2218 ps
+     - 1595 ps
    * - X to 90% of snk1's current
      - 898 ps
-     - 2305 ps
+     - 2294 ps
    * - LTTC and detector current
      - 382 uA
      - 382 uA
    * - lttc_reset (from high, from low)
      - 38.4 ns (22.4, 38.4)
-     - 33.8 ns (19.7, 33.8)
+     - 38.4 ns (22.3, 38.4)
 
-The window run took 95 s of CPU and the LTTC run 19 s. With the LTTC drawn as well, the lower edge
-moves out by 4 mV and the upper edge stays, and the proportional path takes 2.2 to 2.3 ns from X
-to the first segment's current instead of 0.85 to 0.9 ns. The whole-circuit regulator and
+The window run took 101 s of CPU and the LTTC run 17 s. The lower edge moves out by 3.6 mV, of
+which about 2 mV comes from the LTTC and the coupling capacitor (their extracted X moves the
+centre), and the proportional path takes 1.6 ns from X to S1's current and 2.3 ns to snk1's,
+against 0.85 and 0.9 ns on the schematic, because of the wiring on the detector's starved
+stages. The whole-circuit regulator and
 regulation benches were not run on the drawn blocks.

@@ -188,13 +188,16 @@ def lock_range(detectors=DETECTORS, source_command=(6, 3), sink_command=(2, 2), 
     block = Block("lock_range")
     names = ["lo1", "hi1", "hi2", "lo2"]
     # X beside quiet tracks only: a detector output next to it adds its Miller charge and moves the
-    # edges by millivolts.
-    nets = ["x", None, "vss", "pbias", None, "vlo1", "vhi1", "vhi2", "vlo2", "elo1", "ehi1", "ehi2", "elo2"]
+    # edges by millivolts. The first stages' outputs and the legs, mostly PMOS, take the tracks next
+    # to the PMOS row, so that their risers stay short: across the whole channel they doubled the
+    # load of the first stages and the path from X to a segment took 2.2 ns instead of 0.9 ns.
+    nets = ["x", None, "vss", None, "elo1", "ehi1", "ehi2", "elo2", "ud", "udb", "arm", "nse", "nke", "srcen_b",
+            "snken_b", "snken", "ns1", "ns2", "src1", "src2", "nk1", "nk1s", "nk2", "nk2s", "snk1", "snk2", "ehb1",
+            "nr", "nrn", "in_range", "tune_hi0", "tune_hi1", "tune_hi2", "nbias", None, "vlo1", "vhi1", "vhi2",
+            "vlo2"]
     for name in names:
         nets += [f"s{name}{k}" for k in range(3)]
-    nets += ["tune_lo0", "tune_lo1", "tune_lo2", "thb0", "thb1", "thb2", "tune_hi0", "tune_hi1", "tune_hi2",
-             "ud", "udb", "arm", "nse", "nke", "srcen_b", "snken_b", "snken", "ns1", "ns2", "src1", "src2",
-             "nk1", "nk1s", "nk2", "nk2s", "snk1", "snk2", "ehb1", "nr", "nrn", "in_range", "nbias", "vdd"]
+    nets += ["tune_lo0", "tune_lo1", "tune_lo2", "thb0", "thb1", "thb2", "pbias", "vdd"]
     widest_p = max(max(d["source"], *d["legs"], d["second"][0]) for d in detectors.values())
     widest_p = max(widest_p, source_command[0] / source_command[1], sink_output[0] / sink_output[1])
     rows = two_rows(block, 2.0, widest_p, len(nets))

@@ -269,3 +269,45 @@ Second segments taking turns, and the trackers misled by them
    At slow both source segments stayed on for 170 ns after the up step: the swing reversed cmp,
    the coarse tracker halved to one unit and handed over, and the settle tracker climbed the
    remaining 19 mA at half a coarse unit a cycle.
+
+Drawn blocks
+------------
+
+StrongARM with hysteresis once drawn
+   The first drawing of the StrongARM made no decision at 1 mV at any corner, where the schematic
+   decides in 624 ps at typical. In the StrongARM bench on the extracted block (typical) it showed
+   23.6 mV of hysteresis. A drain track beside VREF kicked it through its 2.4 pF, so the inputs
+   were moved to the two tracks next to the NMOS row, the paired nodes were given tracks of one
+   length in mirror order with blank tracks between them, and the input pair went from eight
+   units of two fingers to four of four. That left 7.1 mV. Runs with part of the extracted
+   capacitance removed showed that the 8.8 fF between the two latch nodes alone gave it: the
+   latch node that fell is still rising at the end of the 2 ns precharge and pushes its partner
+   above vdd, so the next decision starts biased. Drawing every device 3.2 um wide spaced the
+   risers of its terminals and brought the hysteresis to 1.1 mV at typical and -0.4 mV at fast,
+   with a decision in 1003 and 811 ps. At slow the weaker precharge still leaves 10.1 mV and the
+   row is missed (``signoff run signoff/strongarm.toml``). Mirroring the columns of the devices
+   right of the axis made the systematic offset worse (-12 mV against -3 mV) and was taken back.
+   The next step is a compact drawing of the latch and precharge devices around the pair, or
+   larger precharge devices. Open.
+
+Window edges wider and the path slower on the drawn detector
+   The first drawing of the detector moved both window edges out by about 1.6 mV
+   (``benches/window_edges.sp``, fast: 24.5 and 22.8 mV against 23.0 and 21.4 mV on the schematic),
+   and in the whole-circuit window bench at typical it took 2.2 to 2.3 ns from X to 90% of the first
+   segment's current against 0.85 to 0.9 ns (``signoff sim`` of a copy of ``signoff/coprail.toml``
+   with the detector alone drawn). Runs with the extracted capacitance in part showed that X's own
+   wiring gave 0.2 mV, the sense outputs about 0.8 mV and the starved second stages' outputs about
+   0.7 mV. The sense outputs carried about 40 fF of wiring each, most of it in the risers of their
+   four PMOS legs, which crossed the whole 28 um channel to tracks next to the NMOS row. Moving the
+   first stages' outputs, the legs, the tuning gates and pbias to the tracks next to the PMOS row
+   halved that to about 19 fF, and placing each command gate beside its own detector helped a
+   little. The path now takes 1.5 ns to S1 and 2.2 ns to snk1 with the detector alone drawn, and the
+   lower edge is 24.2 mV at fast, still just outside 24 mV. The second stages' outputs still carry
+   about 33 fF, running to the in_range gate at the left end. Open, with the detector's delay.
+
+Coupling ratio against the comparator's real load
+   With the comparator and the detector on X at their trip point, a 5 mV step of VREG moves X by
+   0.858 of it at typical on the drawn capacitor, and 0.859 on the schematic
+   (``benches/coupling_ratio.sp``), against the plan's 0.95 for 100 fF of gates. The inverters'
+   gain puts their Miller charge on X, an effective load of about 330 fF. The window edges as
+   measured already include it. Open, for the plan.

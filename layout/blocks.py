@@ -1,0 +1,295 @@
+"""Coprail's analog core, one function a block; writes build/gds/CELL.gds."""
+
+import os
+import sys
+
+from devices import GAP, Block, Row, close_rows, label_ports, mim, mim_tapped, rhigh_tapped, two_rows
+
+OUT = os.path.join(os.path.dirname(__file__), "..", "build", "gds")
+
+
+def coupling_cap(side=36.5):
+    block = Block("coupling_cap")
+    mim(block, 0, 0, side, side)
+
+    # X is the top plate itself, labelled where it lies
+    block.label("x", "tm1", 0.22, 0.22, side - 0.22, side - 0.22)
+    block.label("vreg", "m5", -0.6, -0.6, side + 0.6, side + 0.6)
+    return block
+
+
+def lttc():
+    block = Block("lttc")
+    # X beside quiet tracks only, away from the high-gain c1 and the switch drive
+    nets = ["x", None, "vss", "pbias", "nbias", None, "c1", "close", "closeb", "c2", "vg", "rst", "arm",
+            "in_range", "irb", "setb", "set", "ns1", "q", "qb", "nl1", "pl1", "nd1", "ud", "nu1", "vdd"]
+    rows = two_rows(block, 4.0, 4.0, len(nets))
+    n, p = rows["n"], rows["p"]
+
+    # bias and release logic, NMOS and PMOS of a gate above each other
+    logic = [
+        (("nbias", "nbias", "vss", 2, 0.5, 1), ("pbias", "pbias", "vdd", 4, 0.5, 1)),
+        (("pbias", "nbias", "vss", 4, 0.5, 1), None),
+        (("irb", "in_range", "vss", 0.3, 0.13, 1), ("irb", "in_range", "vdd", 0.6, 0.13, 1)),
+        (("setb", "arm", "ns1", 0.6, 0.13, 1), ("setb", "arm", "vdd", 0.6, 0.13, 1)),
+        (("ns1", "irb", "vss", 0.6, 0.13, 1), ("setb", "irb", "vdd", 0.6, 0.13, 1)),
+        (("set", "setb", "vss", 0.3, 0.13, 1), ("set", "setb", "vdd", 0.6, 0.13, 1)),
+        (("qb", "set", "nl1", 0.6, 0.13, 1), ("qb", "rst", "vdd", 0.6, 0.13, 1)),
+        (("qb", "q", "nl1", 0.6, 0.13, 1), ("pl1", "set", "vdd", 1.2, 0.13, 1)),
+        (("nl1", "rst", "vss", 0.6, 0.13, 1), ("qb", "q", "pl1", 1.2, 0.13, 1)),
+        (("q", "qb", "vss", 0.3, 0.13, 1), ("q", "qb", "vdd", 0.6, 0.13, 1)),
+        (("closeb", "rst", "nd1", 0.6, 0.13, 1), ("closeb", "rst", "vdd", 0.6, 0.13, 1)),
+        (("nd1", "qb", "vss", 0.6, 0.13, 1), ("closeb", "qb", "vdd", 0.6, 0.13, 1)),
+        (("close", "closeb", "vss", 0.3, 0.13, 1), ("close", "closeb", "vdd", 0.6, 0.13, 1)),
+        (("ud", "c2", "vss", 0.3, 0.13, 1), ("ud", "c2", "nu1", 1, 0.13, 1)),
+        (("ud", "close", "vss", 0.3, 0.13, 1), ("nu1", "close", "vdd", 1, 0.13, 1)),
+        (("c2", "close", "vss", 0.3, 0.13, 1), ("c2", "close", "vg", 1, 0.13, 1)),
+    ]
+    for nmos, pmos in logic:
+        x = max(n.x, p.x)
+        n.x = p.x = x
+        n.mos(*nmos)
+        if pmos:
+            p.mos(*pmos)
+
+    # reset switch, then the centre inverter on its own axis, then the gain stage
+    x = max(n.x, p.x)
+    n.x = p.x = x
+    n.mos("c1", "close", "x", 0.5, 0.13, 1)
+    p.mos("c1", "closeb", "x", 0.5, 0.13, 1)
+    x = max(n.x, p.x)
+    n.x = x
+    left, right = n.mos("c1", "x", "vss", 8, 0.14, 4, dummies=1)
+    axis = (left + right) / 2
+    p.x = axis - 0.8
+    p.mos("c1", "pbias", "vdd", 4, 0.5, 1)
+    x = max(n.x, p.x)
+    n.x = p.x = x
+    n.mos("c2", "c1", "vss", 8, 0.14, 4, dummies=1)
+    p.mos("vg", "pbias", "vdd", 4, 0.5, 1)
+    x_end = max(n.x, p.x)
+
+    # bias resistor and reservoirs beside the channel
+    yc = block.channel_y0 + 0.25 * len(nets)
+    x = mim_tapped(block, x_end + 2.0, yc, 8, 8, "pbias", "vdd")
+    x = mim_tapped(block, x + 1.5, yc, 8, 8, "nbias", "vss")
+    rhigh_tapped(block, x + 2.0, yc, 0.5, 14, ("vdd", "nbias"))
+
+    track_y, spans, left = close_rows(block, rows, x_end, nets)
+    label_ports(block, ["x", "rst", "arm", "in_range", "ud", "pbias", "nbias", "vdd", "vss"],
+                track_y, spans, rows, left, x_end)
+    return block
+
+
+def strongarm():
+    block = Block("strongarm")
+    # The inputs take the two tracks next to the NMOS row, so that their risers are short and no
+    # switching node runs beside vref: vref hangs on 2.4 pF only, and a drain track beside it kicked
+    # it by several mV as the drains fell. The rest are in mirror order about the tail.
+    # The inputs take the two tracks next to the NMOS row, so that their risers are short and no
+    # switching node runs beside vref: vref hangs on 2.4 pF only, and a drain track beside it kicked
+    # it by several mV as the drains fell. The rest are in mirror order about the tail, with blank
+    # tracks between the latch, drain and output nodes to keep their wiring small.
+    nets = ["vref", "vreg", "vss", "cmp", "n3", "n1", None, "q", None, "sreg", None, "outreg", None, "dreg",
+            None, "tail", None, "dref", None, "outref", None, "sref", None, "qb", None, "n2", "vdd", "clkb", "clk"]
+    block.matched = [("dreg", "dref"), ("outreg", "outref"), ("sreg", "sref"), ("q", "qb"), ("n1", "n2")]
+    rows = two_rows(block, 2.0, 3.0, len(nets))
+    n, p = rows["n"], rows["p"]
+
+    # Input pair A B, tail, B A between dummies, and the latch pair split A B | B A around it,
+    # so each pair shares its centroid on the axis. Every other device has its mirror image across the
+    # axis, but the output gate (left end) and the clock buffer (right end).
+    reg = ("dreg", "vreg", "tail", 8, 0.25, 4)
+    ref = ("dref", "vref", "tail", 8, 0.25, 4)
+    dummy = ("vss", "vss", "vss", 2, 0.25, 1)
+    # Every device is drawn wide, to space the risers of its terminals: 8.8 fF between those of the
+    # two latch nodes gave 7 mV of hysteresis, and the output gate's risers beside sreg's alone gave
+    # a few mV of offset.
+    n.min_width = p.min_width = 3.2
+    latch_reg = ("outreg", "outref", "dreg", 4, 0.26, 2)
+    latch_ref = ("outref", "outreg", "dref", 4, 0.26, 2)
+    n.line(0.0, [
+        ("cmp", "qb", "vss", 0.6, 0.13, 1), ("cmp", "sreg", "vss", 0.6, 0.13, 1),
+        ("q", "qb", "vss", 0.5, 0.13, 1), ("q", "sreg", "vss", 1.5, 0.13, 1),
+        ("sreg", "outreg", "vss", 0.5, 0.13, 1),
+        latch_reg, latch_ref, dummy, reg, ref,
+        ("tail", "clkb", "vss", 2, 0.5, 1),
+        ref, reg, dummy, latch_ref, latch_reg,
+        ("sref", "outref", "vss", 0.5, 0.13, 1),
+        ("qb", "sref", "vss", 1.5, 0.13, 1), ("qb", "q", "vss", 0.5, 0.13, 1),
+        ("vss", "sref", "vss", 0.6, 0.13, 1), ("clkb", "clk", "vss", 1.5, 0.13, 1),
+    ])
+    p.line(0.0, [
+        ("cmp", "qb", "n3", 2, 0.13, 1), ("n3", "sreg", "vdd", 2, 0.13, 1),
+        ("q", "qb", "n1", 1, 0.13, 1), ("n1", "sreg", "vdd", 1, 0.13, 1),
+        ("sreg", "outreg", "vdd", 1.5, 0.13, 1),
+        ("outreg", "clkb", "vdd", 0.5, 0.13, 1), ("dreg", "clkb", "vdd", 0.5, 0.13, 1),
+        ("outreg", "outref", "vdd", 3, 0.2, 2), ("outref", "outreg", "vdd", 3, 0.2, 2),
+        ("dref", "clkb", "vdd", 0.5, 0.13, 1), ("outref", "clkb", "vdd", 0.5, 0.13, 1),
+        ("sref", "outref", "vdd", 1.5, 0.13, 1),
+        ("n2", "sref", "vdd", 1, 0.13, 1), ("qb", "q", "n2", 1, 0.13, 1),
+        ("vdd", "sref", "vdd", 2, 0.13, 1), ("clkb", "clk", "vdd", 3, 0.13, 1),
+    ])
+    x_end = max(n.x, p.x)
+
+    # vref reservoir beside the channel
+    yc = block.channel_y0 + 0.25 * len(nets)
+    mim_tapped(block, x_end + 2.0, yc, 40, 40, "vref", "vss")
+
+    track_y, spans, left = close_rows(block, rows, x_end, nets)
+    label_ports(block, ["clk", "vref", "vreg", "cmp", "vdd", "vss"], track_y, spans, rows, left, x_end)
+    return block
+
+
+def sink_array(first=(11, 11), second=(66, 66), buffer1=((1.5, 2), (3, 3), (6, 6), (12, 12)),
+               buffer2=((2, 2), (4, 4), (8, 8), (16, 16))):
+    """Segment sizes as (w, ng) in um; each buffer as its first NMOS, PMOS, then second NMOS, PMOS."""
+    block = Block("sink_array")
+    nets = ["vreg", "g1", "b1", "snk1", "g2", "b2", "snk2", "vdd", "vss"]
+    widest_n = max(w / ng for w, ng in (first, second) + buffer1[0::2] + buffer2[0::2])
+    widest_p = max(w / ng for w, ng in buffer1[1::2] + buffer2[1::2])
+    rows = two_rows(block, widest_n, widest_p, len(nets))
+    n, p = rows["n"], rows["p"]
+
+    # each segment: its tapered buffer, then the power device on the same vss rail
+    for command, middle, gate, power, buffer in (("snk1", "b1", "g1", first, buffer1),
+                                                 ("snk2", "b2", "g2", second, buffer2)):
+        (an, ang), (ap, apg), (bn, bng), (bp, bpg) = buffer
+        x = max(n.x, p.x)
+        n.x = p.x = x
+        n.mos(middle, command, "vss", an, 0.13, ang)
+        p.mos(middle, command, "vdd", ap, 0.13, apg)
+        x = max(n.x, p.x)
+        n.x = p.x = x
+        n.mos(gate, middle, "vss", bn, 0.13, bng)
+        p.mos(gate, middle, "vdd", bp, 0.13, bpg)
+        n.x = max(n.x, p.x)
+        n.mos("vreg", gate, "vss", power[0], 0.13, power[1])
+    x_end = max(n.x, p.x)
+
+    track_y, spans, left = close_rows(block, rows, x_end, nets)
+    label_ports(block, ["snk1", "snk2", "vreg", "vdd", "vss"], track_y, spans, rows, left, x_end)
+    return block
+
+
+# Detector sizes: sense units of 8/0.14 in four fingers, source and tuning legs (um, l = 0.5), and the
+# second stage as PMOS width, NMOS width and NMOS fingers.
+DETECTORS = {
+    "lo1": {"units": 2, "source": 4.52, "legs": (0.6, 1.2, 2.4), "tune": "tune_lo", "second": (1, 2, 1)},
+    "lo2": {"units": 2, "source": 3.52, "legs": (0.4, 0.8, 1.6), "tune": "tune_lo", "second": (1, 2, 1)},
+    "hi1": {"units": 1, "source": 3.2, "legs": (0.6, 1.2, 2.4), "tune": "thb", "second": (2, 4, 2)},
+    "hi2": {"units": 1, "source": 4.68, "legs": (1.2, 2.4, 4.8), "tune": "thb", "second": (2, 4, 2)},
+}
+
+
+def lock_range(detectors=DETECTORS, source_command=(6, 3), sink_command=(2, 2), sink_output=(4, 2)):
+    """Command gate sizes as (w, fingers): the source NAND's PMOS, the sink NAND's NMOS, the sink
+    output inverter's PMOS."""
+    block = Block("lock_range")
+    names = ["lo1", "hi1", "hi2", "lo2"]
+    # X beside quiet tracks only: a detector output next to it adds its Miller charge and moves the
+    # edges by millivolts. The first stages' outputs and the legs, mostly PMOS, take the tracks next
+    # to the PMOS row, so that their risers stay short: across the whole channel they doubled the
+    # load of the first stages and the path from X to a segment took 2.2 ns instead of 0.9 ns.
+    nets = ["x", None, "vss", None, "elo1", "ehi1", "ehi2", "elo2", "ud", "udb", "arm", "nse", "nke", "srcen_b",
+            "snken_b", "snken", "ns1", "ns2", "src1", "src2", "nk1", "nk1s", "nk2", "nk2s", "snk1", "snk2", "ehb1",
+            "nr", "nrn", "in_range", "tune_hi0", "tune_hi1", "tune_hi2", "nbias", None, "vlo1", "vhi1", "vhi2",
+            "vlo2"]
+    for name in names:
+        nets += [f"s{name}{k}" for k in range(3)]
+    nets += ["tune_lo0", "tune_lo1", "tune_lo2", "thb0", "thb1", "thb2", "pbias", "vdd"]
+    widest_p = max(max(d["source"], *d["legs"], d["second"][0]) for d in detectors.values())
+    widest_p = max(widest_p, source_command[0] / source_command[1], sink_output[0] / sink_output[1])
+    rows = two_rows(block, 2.0, widest_p, len(nets))
+    n, p = rows["n"], rows["p"]
+
+    def pair(nmos, pmos):
+        x = max(n.x, p.x)
+        n.x = p.x = x
+        if nmos:
+            n.mos(*nmos)
+        if pmos:
+            p.mos(*pmos)
+
+    # tuning inverters and direction enables
+    for k in range(3):
+        pair((f"thb{k}", f"tune_hi{k}", "vss", 0.3, 0.13, 1), (f"thb{k}", f"tune_hi{k}", "vdd", 0.6, 0.13, 1))
+    pair(("udb", "ud", "vss", 0.3, 0.13, 1), ("udb", "ud", "vdd", 0.6, 0.13, 1))
+    pair(("srcen_b", "ud", "nse", 0.6, 0.13, 1), ("srcen_b", "ud", "vdd", 0.6, 0.13, 1))
+    pair(("nse", "arm", "vss", 0.6, 0.13, 1), ("srcen_b", "arm", "vdd", 0.6, 0.13, 1))
+    pair(("snken_b", "udb", "nke", 0.6, 0.13, 1), ("snken_b", "udb", "vdd", 0.6, 0.13, 1))
+    pair(("nke", "arm", "vss", 0.6, 0.13, 1), ("snken_b", "arm", "vdd", 0.6, 0.13, 1))
+    pair(("snken", "snken_b", "vss", 0.6, 0.13, 1), ("snken", "snken_b", "vdd", 1.2, 0.13, 1))
+
+    # Each command gate sits beside its own detector, to keep the starved second stages' outputs short.
+    def source_command_gate(src, e, ns):
+        sw, sng = source_command
+        pair((src, "srcen_b", "vss", 0.6, 0.13, 1), (ns, "srcen_b", "vdd", sw, 0.13, sng))
+        pair((src, e, "vss", 0.6, 0.13, 1), (src, e, ns, sw, 0.13, sng))
+
+    def sink_command_gate(snk, e, nk, nks):
+        kw, kng = sink_command
+        ow, ong = sink_output
+        pair((nk, e, nks, kw, 0.13, kng), (nk, e, "vdd", 0.6, 0.13, 1))
+        pair((nks, "snken", "vss", kw, 0.13, kng), (nk, "snken", "vdd", 0.6, 0.13, 1))
+        pair((snk, nk, "vss", 1, 0.13, 1), (snk, nk, "vdd", ow, 0.13, ong))
+
+    # in_range, high while neither first detector has tripped
+    pair(("ehb1", "ehi1", "vss", 0.3, 0.13, 1), ("ehb1", "ehi1", "vdd", 0.3, 0.13, 1))
+    pair(("nr", "elo1", "nrn", 0.3, 0.13, 1), ("nr", "elo1", "vdd", 0.3, 0.13, 1))
+    pair(("nrn", "ehb1", "vss", 0.3, 0.13, 1), ("nr", "ehb1", "vdd", 0.3, 0.13, 1))
+    pair(("in_range", "nr", "vss", 0.3, 0.13, 1), ("in_range", "nr", "vdd", 0.6, 0.13, 1))
+    sink_command_gate("snk1", "ehi1", "nk1", "nk1s")
+    source_command_gate("src1", "elo1", "ns1")
+
+    # Detectors lo1 hi1 | hi2 lo2, each in a section of one width with its sense device in the
+    # middle, so the four sense devices lie mirrored about the centre of the X track.
+    section = 8 * Row.span(0.5, 1)
+    start = max(n.x, p.x) + 1.0
+    for index, name in enumerate(names):
+        spec = detectors[name]
+        x0 = start + index * section
+        v, e = "v" + name, "e" + name
+        rs, rn, rng = spec["second"]
+        sources = [(v, "pbias", "vdd", spec["source"], 0.5, 1)]
+        for k, leg in enumerate(spec["legs"]):
+            sources += [(f"s{name}{k}", f"{spec['tune']}{k}", "vdd", 0.6, 0.13, 1),
+                        (v, "pbias", f"s{name}{k}", leg, 0.5, 1)]
+        sources.append((e, "pbias", "vdd", rs, 0.5, 1))
+        right = index >= 2
+        p.x = x0
+        for item in reversed(sources) if right else sources:
+            p.mos(*item)
+        fingers = 4 * spec["units"]
+        sense = Row.span(0.14, fingers, 1) - GAP
+        n.x = x0 + (section - sense) / 2
+        n.mos(v, "x", "vss", 8 * spec["units"], 0.14, fingers, dummies=1)
+        n.x = x0 + GAP if right else x0 + section - Row.span(0.14, rng)
+        n.mos(e, v, "vss", rn, 0.14, rng)
+    n.x = p.x = start + 4 * section
+    source_command_gate("src2", "elo2", "ns2")
+    sink_command_gate("snk2", "ehi2", "nk2", "nk2s")
+    x_end = max(n.x, p.x)
+
+    # nbias passes the detector by: a labelled stub keeps the port
+    block.pins.append(("nbias", x_end - 1.0, block.channel_y0, "m4", "m4", 0))
+
+    track_y, spans, left = close_rows(block, rows, x_end, nets)
+    ports = ["x", "ud", "arm", "tune_lo0", "tune_lo1", "tune_lo2", "tune_hi0", "tune_hi1", "tune_hi2", "pbias",
+             "nbias", "src1", "src2", "snk1", "snk2", "in_range", "vdd", "vss"]
+    label_ports(block, ports, track_y, spans, rows, left, x_end)
+    return block
+
+
+BLOCKS = {"coupling_cap": coupling_cap, "lttc": lttc, "strongarm": strongarm, "sink_array": sink_array,
+          "lock_range": lock_range}
+
+
+def main(names):
+    os.makedirs(OUT, exist_ok=True)
+    for name in names or BLOCKS:
+        BLOCKS[name]().write(os.path.join(OUT, name + ".gds"))
+
+
+if __name__ == "__main__":
+    main(sys.argv[1:])

@@ -26,7 +26,7 @@ Xcc vreg x coupling_cap
 .include $ROOT/cells/lttc.spice
 .include $ROOT/cells/lock_range.spice
 Xlttc x rst arm in_range ud pbias nbias vdd vss lttc
-Xdet x ud arm tl0 tl1 tl2 th0 th1 th2 pbias nbias src1 src2 snk1 snk2 in_range vdd vss lock_range
+Xdet x ud arm vss vss tl0 tl1 tl2 th0 th1 th2 pbias nbias src1 src2 snk1 snk2 in_range vdd vss lock_range
 
 .control
 set num_threads=1

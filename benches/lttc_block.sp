@@ -31,7 +31,7 @@ Vth2 th2 0 {vdd}
 .include $ROOT/cells/lock_range.spice
 Xcc vreg x coupling_cap
 Xlttc x rst arm in_range ud pbias nbias vdd vss lttc
-Xdet x ud arm tl0 tl1 tl2 th0 th1 th2 pbias nbias src1 src2 snk1 snk2 in_range vdd vss lock_range
+Xdet x ud arm vss vss tl0 tl1 tl2 th0 th1 th2 pbias nbias src1 src2 snk1 snk2 in_range vdd vss lock_range
 
 * estimated wire loads of the detector's commands
 Cw_src1 src1 0 30f

@@ -38,7 +38,7 @@ Voff off 0 0
 .include $ROOT/cells/sink_array.spice
 Xcc vreg x coupling_cap
 Xlttc x rst arm in_range ud pbias nbias vdd vss lttc
-Xdet x ud arm tl0 tl1 tl2 th0 th1 th2 pbias nbias src1 src2 snk1 snk2 in_range vdd vss lock_range
+Xdet x ud arm vss vss tl0 tl1 tl2 th0 th1 th2 pbias nbias src1 src2 snk1 snk2 in_range vdd vss lock_range
 
 * S1 and S2 with their drivers, thermometer bits off
 Xsource off off off off off off off off off off off off

@@ -241,8 +241,9 @@ Second segments taking turns, and the trackers misled by them
    of 57 mV from the lower second edge to the upper first one). In ``signoff sim
    signoff/coprail.toml regulation --corner typical --samples 8`` the two second segments then took
    turns every 5 ns after the 10 mA step, and the swing hid the rail's mean from cmp, so the coarse
-   tracker wandered. Four attempts were run on the controller, each with the regulator bench at
-   typical and the regulation bench at typical (8 samples, or the first 3 where noted).
+   tracker wandered. Five attempts were run on the controller, on the schematic, each with
+   ``signoff sim signoff/coprail.toml regulator --corner C`` and the regulation bench with its 8
+   samples (or the first few, where noted), at typical and, from attempt 4, at every corner.
 
    Attempt 1: after a second segment was seen, the opposite second segment was held off for 4
    cycles, the direction from the same rule as the recovery's. The regulator's up step recovered in
@@ -269,6 +270,16 @@ Second segments taking turns, and the trackers misled by them
    At slow both source segments stayed on for 170 ns after the up step: the swing reversed cmp,
    the coarse tracker halved to one unit and handed over, and the settle tracker climbed the
    remaining 19 mA at half a coarse unit a cycle.
+
+   Attempt 5, kept: in recover, while one second segment alone is on, the coarse code moves by 4
+   units a cycle in its direction whatever cmp says, and cmp's doubling and halving tracker takes
+   over once it is off. Regulator (typical, slow, fast): recovery 67.0, 81.2 and 94.9 ns (the up
+   step 43.7, 54.7 and 71.7 ns, the down step 67.0, 81.2 and 94.9 ns), undershoot 101.6, 113.7 and
+   97.6 mV, overshoot 94.6, 88.6 and 97.5 mV, ripple 5.4, 2.3 and 12.2 mV, settled error 1.8, 0.9
+   and 1.4 mV, 1124, 1114 and 996 s of CPU. Regulation at slow, first 4 of 8 samples: 1.3 to 7.6
+   mV. After the down step the code is still about 0.5 mA short at 1 mA when lock is taken, and S1
+   fires every 16 ns until the integral steps have made it up, so the down step sets the recovery.
+   Open: recovery misses 60 ns at every corner.
 
 Drawn blocks
 ------------

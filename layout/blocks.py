@@ -192,7 +192,8 @@ def lock_range(detectors=DETECTORS, source_command=(6, 3), sink_command=(2, 2), 
     # to the PMOS row, so that their risers stay short: across the whole channel they doubled the
     # load of the first stages and the path from X to a segment took 2.2 ns instead of 0.9 ns.
     nets = ["x", None, "vss", None, "elo1", "ehi1", "ehi2", "elo2", "ud", "udb", "arm", "nse", "nke", "srcen_b",
-            "snken_b", "snken", "ns1", "ns2", "src1", "src2", "nk1", "nk1s", "nk2", "nk2s", "snk1", "snk2", "ehb1",
+            "snken_b", "snken", "hold_src2", "hold_snk2", "nhs", "nhk", "ns2e1", "ns2e2", "src2en_b", "nk2e1", "nk2e2",
+            "snk2en_b", "snk2en", "ns1", "ns2", "src1", "src2", "nk1", "nk1s", "nk2", "nk2s", "snk1", "snk2", "ehb1",
             "nr", "nrn", "in_range", "tune_hi0", "tune_hi1", "tune_hi2", "nbias", None, "vlo1", "vhi1", "vhi2",
             "vlo2"]
     for name in names:
@@ -221,17 +222,28 @@ def lock_range(detectors=DETECTORS, source_command=(6, 3), sink_command=(2, 2), 
     pair(("nke", "arm", "vss", 0.6, 0.13, 1), ("snken_b", "arm", "vdd", 0.6, 0.13, 1))
     pair(("snken", "snken_b", "vss", 0.6, 0.13, 1), ("snken", "snken_b", "vdd", 1.2, 0.13, 1))
 
+    # second segments' enables with their hold inputs
+    pair(("nhs", "hold_src2", "vss", 0.3, 0.13, 1), ("nhs", "hold_src2", "vdd", 0.6, 0.13, 1))
+    pair(("nhk", "hold_snk2", "vss", 0.3, 0.13, 1), ("nhk", "hold_snk2", "vdd", 0.6, 0.13, 1))
+    pair(("src2en_b", "ud", "ns2e1", 0.9, 0.13, 1), ("src2en_b", "ud", "vdd", 0.6, 0.13, 1))
+    pair(("ns2e1", "arm", "ns2e2", 0.9, 0.13, 1), ("src2en_b", "arm", "vdd", 0.6, 0.13, 1))
+    pair(("ns2e2", "nhs", "vss", 0.9, 0.13, 1), ("src2en_b", "nhs", "vdd", 0.6, 0.13, 1))
+    pair(("snk2en_b", "udb", "nk2e1", 0.9, 0.13, 1), ("snk2en_b", "udb", "vdd", 0.6, 0.13, 1))
+    pair(("nk2e1", "arm", "nk2e2", 0.9, 0.13, 1), ("snk2en_b", "arm", "vdd", 0.6, 0.13, 1))
+    pair(("nk2e2", "nhk", "vss", 0.9, 0.13, 1), ("snk2en_b", "nhk", "vdd", 0.6, 0.13, 1))
+    pair(("snk2en", "snk2en_b", "vss", 0.6, 0.13, 1), ("snk2en", "snk2en_b", "vdd", 1.2, 0.13, 1))
+
     # Each command gate sits beside its own detector, to keep the starved second stages' outputs short.
-    def source_command_gate(src, e, ns):
+    def source_command_gate(src, e, ns, enable):
         sw, sng = source_command
-        pair((src, "srcen_b", "vss", 0.6, 0.13, 1), (ns, "srcen_b", "vdd", sw, 0.13, sng))
+        pair((src, enable, "vss", 0.6, 0.13, 1), (ns, enable, "vdd", sw, 0.13, sng))
         pair((src, e, "vss", 0.6, 0.13, 1), (src, e, ns, sw, 0.13, sng))
 
-    def sink_command_gate(snk, e, nk, nks):
+    def sink_command_gate(snk, e, nk, nks, enable):
         kw, kng = sink_command
         ow, ong = sink_output
         pair((nk, e, nks, kw, 0.13, kng), (nk, e, "vdd", 0.6, 0.13, 1))
-        pair((nks, "snken", "vss", kw, 0.13, kng), (nk, "snken", "vdd", 0.6, 0.13, 1))
+        pair((nks, enable, "vss", kw, 0.13, kng), (nk, enable, "vdd", 0.6, 0.13, 1))
         pair((snk, nk, "vss", 1, 0.13, 1), (snk, nk, "vdd", ow, 0.13, ong))
 
     # in_range, high while neither first detector has tripped
@@ -239,8 +251,8 @@ def lock_range(detectors=DETECTORS, source_command=(6, 3), sink_command=(2, 2), 
     pair(("nr", "elo1", "nrn", 0.3, 0.13, 1), ("nr", "elo1", "vdd", 0.3, 0.13, 1))
     pair(("nrn", "ehb1", "vss", 0.3, 0.13, 1), ("nr", "ehb1", "vdd", 0.3, 0.13, 1))
     pair(("in_range", "nr", "vss", 0.3, 0.13, 1), ("in_range", "nr", "vdd", 0.6, 0.13, 1))
-    sink_command_gate("snk1", "ehi1", "nk1", "nk1s")
-    source_command_gate("src1", "elo1", "ns1")
+    sink_command_gate("snk1", "ehi1", "nk1", "nk1s", "snken")
+    source_command_gate("src1", "elo1", "ns1", "srcen_b")
 
     # Detectors lo1 hi1 | hi2 lo2, each in a section of one width with its sense device in the
     # middle, so the four sense devices lie mirrored about the centre of the X track.
@@ -267,15 +279,15 @@ def lock_range(detectors=DETECTORS, source_command=(6, 3), sink_command=(2, 2), 
         n.x = x0 + GAP if right else x0 + section - Row.span(0.14, rng)
         n.mos(e, v, "vss", rn, 0.14, rng)
     n.x = p.x = start + 4 * section
-    source_command_gate("src2", "elo2", "ns2")
-    sink_command_gate("snk2", "ehi2", "nk2", "nk2s")
+    source_command_gate("src2", "elo2", "ns2", "src2en_b")
+    sink_command_gate("snk2", "ehi2", "nk2", "nk2s", "snk2en")
     x_end = max(n.x, p.x)
 
     # nbias passes the detector by: a labelled stub keeps the port
     block.pins.append(("nbias", x_end - 1.0, block.channel_y0, "m4", "m4", 0))
 
     track_y, spans, left = close_rows(block, rows, x_end, nets)
-    ports = ["x", "ud", "arm", "tune_lo0", "tune_lo1", "tune_lo2", "tune_hi0", "tune_hi1", "tune_hi2", "pbias",
+    ports = ["x", "ud", "arm", "hold_src2", "hold_snk2", "tune_lo0", "tune_lo1", "tune_lo2", "tune_hi0", "tune_hi1", "tune_hi2", "pbias",
              "nbias", "src1", "src2", "snk1", "snk2", "in_range", "vdd", "vss"]
     label_ports(block, ports, track_y, spans, rows, left, x_end)
     return block

@@ -156,3 +156,52 @@ not built or has not passed yet, and the item stands in ``signoff/pending``.
        plan's total.
      - cpu_s of every regulator and regulation run
      - open: the regulator bench took 655, 622 and 563 s of CPU at typical, slow and fast with the cores shared (``signoff sim signoff/coprail.toml regulator --corner C`` at each corner, on the commit that brought these statuses), 4 to 5 minutes a simulated microsecond against 2
+
+Changes found in simulation
+---------------------------
+
+The whole-circuit runs on the schematic showed three faults in the controller's rules that no
+review had found. They were fixed in the controller and the detector, as recorded in the failure
+notes under "Second segments taking turns, and the trackers misled by them". These changes have
+not been through an independent review yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 28 20 10
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - D1
+     - With the detector's 0.9 ns delay a second segment carries VREG past the opposite second
+       edge, so the two second segments take turns every 5 ns with no load error to drive them
+       (regulation bench at typical, 3 of 8 samples never locked again after the 10 mA step).
+     - high
+     - For the first 6 cycles of recover the controller holds off the second segment opposite to
+       the step (hold_src2, hold_snk2 into the detector's second-segment enables). A recovery that
+       finds both directions on goes up, because holding the sink's segment by mistake costs an
+       overshoot and holding the source's a collapse of the rail.
+     - regulation bench at every corner; sequences benches
+     - open
+   * - D2
+     - While a second segment relays the load, its own swing reverses cmp, the coarse tracker halves
+       to one unit and hands over, and the fine tracker climbs the rest at half a unit a cycle
+       (recovery 242 ns at slow).
+     - high
+     - In recover, while one second segment alone is on, the code moves by 4 units a cycle in its
+       direction; cmp's tracker takes over once it is off.
+     - recovery row at every corner
+     - open
+   * - D3
+     - At 1 mA a first segment in settle sent the controller back to recover by two coarse units,
+       twice the load, and the two states cycled every 100 ns; lock was also taken while a first
+       segment still carried part of the load.
+     - high
+     - In settle only a second segment returns to recover; the fine tracker follows the commands
+       while they point one way and doubles its step again while they hold; lock needs its four
+       reversals with the proportional path quiet.
+     - recovery and regulation rows; sequences bench (step during settle)
+     - open

@@ -6,7 +6,7 @@ COSIM_DIR := build/cosim
 RTL := rtl/coprail_ctrl.sv rtl/coprail_cosim.sv
 REGULATOR_RUN := build/signoff/coprail.sim.regulator/spec/regulator/typical
 
-.PHONY: all deps cosim cosim-trace tables test signoff check regulator refresh-step clean
+.PHONY: all deps cosim cosim-trace tables test signoff check regulator refresh-step crossings crossings-codes window-mismatch tuning-codes tuning-code-0 tuning-code-7 clean
 
 all: cosim
 
@@ -49,6 +49,48 @@ regulator: deps cosim
 # The 1 to 20 mA step started inside a refresh of X (review finding R4), outside CI.
 refresh-step: deps cosim
 	signoff sim benches/refresh_step.toml regulator_refresh --corner typical
+
+# The block benches at the locked corners and the crossings, the window at the lowest and highest
+# tuning codes (review finding R5), and the codes below the default at the fast and cold crossing,
+# outside CI.
+# Figures in doc/crossings.rst.
+CORNERS_ALL := typical,slow,fast,ss_hot,ff_cold,ff_low_hot,ss_passives_bcs,ff_passives_wcs
+
+crossings: deps crossings-codes
+	mkdir -p build/crossings
+	set -o pipefail; signoff sim benches/crossings.toml lttc window strongarm prop_units units \
+		--corner $(CORNERS_ALL) -j 2 --out build/crossings/default | tee build/crossings/default.log
+	set -o pipefail; signoff sim benches/crossings.toml window --at tune_lo=0 --at tune_hi=0 \
+		--corner $(CORNERS_ALL) -j 2 --out build/crossings/code0 | tee build/crossings/code0.log
+	set -o pipefail; signoff sim benches/crossings.toml window --at tune_lo=7 --at tune_hi=7 \
+		--corner $(CORNERS_ALL) -j 2 --out build/crossings/code7 | tee build/crossings/code7.log
+
+crossings-codes: deps
+	mkdir -p build/crossings
+	set -o pipefail; for code in 1 2 3; do \
+		signoff sim benches/crossings.toml window --at tune_lo=$$code --at tune_hi=$$code \
+			--corner ff_cold --out build/crossings/ff_cold_code$$code || exit 1; \
+	done | tee build/crossings/ff_cold_codes.log
+
+# 100 fixed-seed mismatch samples of the window edges at typical (review finding B3), outside CI.
+# Figures in doc/window_mismatch.rst.
+window-mismatch: deps
+	mkdir -p build/window_mismatch
+	set -o pipefail; signoff sim benches/window_mismatch.toml window --corner typical --samples 100 -j 2 \
+		--out build/window_mismatch/run | tee build/window_mismatch/run.log
+
+# The whole regulator at typical at tuning codes 000 and 111, about 15 CPU minutes each, outside CI.
+# `make -j 2 tuning-codes` runs both at once. Figures in doc/crossings.rst.
+tuning-codes: tuning-code-0 tuning-code-7
+
+tuning-code-0: BIT := 0
+tuning-code-7: BIT := 1
+tuning-code-0 tuning-code-7: deps cosim
+	mkdir -p build
+	set -o pipefail; signoff sim signoff/coprail.toml regulator --corner typical \
+		--at tune_lo0=$(BIT) --at tune_lo1=$(BIT) --at tune_lo2=$(BIT) \
+		--at tune_hi0=$(BIT) --at tune_hi1=$(BIT) --at tune_hi2=$(BIT) \
+		--out build/$@ | tee build/$@.log
 
 clean:
 	rm -rf build

@@ -6,7 +6,7 @@ COSIM_DIR := build/cosim
 RTL := rtl/coprail_ctrl.sv rtl/coprail_cosim.sv
 REGULATOR_RUN := build/signoff/coprail.sim.regulator/spec/regulator/typical
 
-.PHONY: all deps cosim cosim-trace tables test signoff check regulator refresh-step crossings crossings-codes window-mismatch tuning-codes tuning-code-0 tuning-code-7 clean
+.PHONY: all deps cosim cosim-trace tables test signoff check regulator refresh-step crossings tuning-edges window-mismatch tuning-codes tuning-code-0 tuning-code-7 clean
 
 all: cosim
 
@@ -50,27 +50,32 @@ regulator: deps cosim
 refresh-step: deps cosim
 	signoff sim benches/refresh_step.toml regulator_refresh --corner typical
 
-# The block benches at the locked corners and the crossings, the window at the lowest and highest
-# tuning codes (review finding R5), and the codes below the default at the fast and cold crossing,
-# outside CI.
-# Figures in doc/crossings.rst.
+# The block benches at the locked corners and the crossings, and the window at the tuning codes,
+# outside CI. A missed row fails the target once every step has run. Figures in doc/crossings.rst.
 CORNERS_ALL := typical,slow,fast,ss_hot,ff_cold,ff_low_hot,ss_passives_bcs,ff_passives_wcs
 
-crossings: deps crossings-codes
+crossings: deps
 	mkdir -p build/crossings
-	set -o pipefail; signoff sim benches/crossings.toml lttc window strongarm prop_units units \
-		--corner $(CORNERS_ALL) -j 2 --out build/crossings/default | tee build/crossings/default.log
-	set -o pipefail; signoff sim benches/crossings.toml window --at tune_lo=0 --at tune_hi=0 \
-		--corner $(CORNERS_ALL) -j 2 --out build/crossings/code0 | tee build/crossings/code0.log
-	set -o pipefail; signoff sim benches/crossings.toml window --at tune_lo=7 --at tune_hi=7 \
-		--corner $(CORNERS_ALL) -j 2 --out build/crossings/code7 | tee build/crossings/code7.log
+	set -o pipefail; status=0; \
+	signoff sim benches/crossings.toml lttc window strongarm prop_units units \
+		--corner $(CORNERS_ALL) -j 2 --out build/crossings/default | tee build/crossings/default.log || status=1; \
+	$(MAKE) tuning-edges || status=1; \
+	exit $$status
 
-crossings-codes: deps
+# The window at tuning codes 000 and 111 at every corner (review finding R5), and the codes below
+# the default at the fast and cold crossing, which sets the lowest usable code.
+tuning-edges: deps
 	mkdir -p build/crossings
-	set -o pipefail; for code in 1 2 3; do \
+	set -o pipefail; status=0; \
+	for code in 0 7; do \
 		signoff sim benches/crossings.toml window --at tune_lo=$$code --at tune_hi=$$code \
-			--corner ff_cold --out build/crossings/ff_cold_code$$code || exit 1; \
-	done | tee build/crossings/ff_cold_codes.log
+			--corner $(CORNERS_ALL) -j 2 --out build/crossings/code$$code | tee build/crossings/code$$code.log || status=1; \
+	done; \
+	for code in 1 2 3; do \
+		signoff sim benches/crossings.toml window --at tune_lo=$$code --at tune_hi=$$code \
+			--corner ff_cold --out build/crossings/ff_cold_code$$code | tee build/crossings/ff_cold_code$$code.log || status=1; \
+	done; \
+	exit $$status
 
 # 100 fixed-seed mismatch samples of the window edges at typical (review finding B3), outside CI.
 # Figures in doc/window_mismatch.rst.

@@ -6,7 +6,7 @@ COSIM_DIR := build/cosim
 RTL := rtl/coprail_ctrl.sv rtl/coprail_cosim.sv
 REGULATOR_RUN := build/signoff/coprail.sim.regulator/spec/regulator/typical
 
-.PHONY: all deps cosim cosim-trace tables test signoff check regulator refresh-step crossings tuning-edges window-mismatch tuning-codes tuning-code-0 tuning-code-7 clean
+.PHONY: all deps cosim cosim-trace tables test signoff check regulator refresh-step crossings tuning-edges tuning-sweep window-mismatch tuning-codes tuning-code-0 tuning-code-7 clean
 
 all: cosim
 
@@ -62,18 +62,24 @@ crossings: deps
 	$(MAKE) tuning-edges || status=1; \
 	exit $$status
 
-# The window at tuning codes 000 and 111 at every corner (review finding R5), and the codes below
-# the default at the fast and cold crossing, which sets the lowest usable code.
-tuning-edges: deps
+# The window at tuning codes 000 and 111 at every corner (review finding R5).
+tuning-edges: deps tuning-sweep
 	mkdir -p build/crossings
 	set -o pipefail; status=0; \
 	for code in 0 7; do \
 		signoff sim benches/crossings.toml window --at tune_lo=$$code --at tune_hi=$$code \
 			--corner $(CORNERS_ALL) -j 2 --out build/crossings/code$$code | tee build/crossings/code$$code.log || status=1; \
 	done; \
+	exit $$status
+
+# The codes below the default at the fast and cold crossing, which sets the lowest usable code,
+# and at the fast corner, where code 000 fails first.
+tuning-sweep: deps
+	mkdir -p build/crossings
+	set -o pipefail; status=0; \
 	for code in 1 2 3; do \
 		signoff sim benches/crossings.toml window --at tune_lo=$$code --at tune_hi=$$code \
-			--corner ff_cold --out build/crossings/ff_cold_code$$code | tee build/crossings/ff_cold_code$$code.log || status=1; \
+			--corner ff_cold,fast -j 2 --out build/crossings/sweep_code$$code | tee build/crossings/sweep_code$$code.log || status=1; \
 	done; \
 	exit $$status
 

@@ -234,3 +234,46 @@ Bench timer left floating
    The lock-timed decks first charged their timer capacitor from a current source with no DC path,
    and the operating point failed (singular matrix at the timer node). A 1 Gohm resistor to ground
    gives it one; its leakage over a microsecond is 0.1%.
+
+Proportional source short at ss and 100 C
+   At the ss_hot crossing (ss, 1.14 V, 100 C) the proportional segments give 18.28 mA of source and
+   19.38 mA of sink, against the 19 mA that the prop_source and prop_sink rows ask at the slow
+   corner (``make crossings``, prop_units bench, commit 059a5ef). At 140 mV of headroom the PMOS unit
+   loses about 10% of its current from -20 C to 100 C (0.661 to 0.598 mA). Next step: about 17%
+   more S2, which also brings the slow corner up to the plan's 21 mA (20.20 mA now).
+
+Window edges outside 12 to 30 mV at the end tuning codes
+   At code 000 on both pins the first edges are 0.55 to 5.04 mV at every corner, and at fast src1
+   is high while VREG sits at its reset level, so S1 would be on in lock. At 111 the first edges are
+   31.1 to 49.4 mV, and at the ff corners at 100 C the upper second edge lies beyond the bench's
+   +80 mV (``make tuning-edges``, window bench, commit a8b7b3b). The lower tuning legs add up to
+   1.05 unit currents against the first lower detector's fixed 1.13, so with every leg on it carries
+   about 2.2 units on its 2 sense units and loses its skew; the upper side mirrors it. Next step:
+   smaller legs about a stronger fixed skew, chosen from a sweep of codes at fast and at ff_cold.
+   Until then the lowest usable code is 011 (tune_lo 010 alone), from the ff_cold crossing.
+
+Upper second edge too far out
+   The upper second edge sits at 2.7 to 3.0 times the first at every corner (47.3 against 16.9 mV
+   at typical, ``make crossings``), where the plan puts it at twice; the lower side gives 1.8 to 2.0
+   times. The second upper detector's fixed current (2.37 units on one sense unit at the default
+   code) is the lever. Scaled by the logarithm of the current ratio from the two edges measured,
+   about 1.9 units would put it near twice the first edge, a hand estimate that is not run yet.
+
+Window edge mismatch twice its budget
+   Over 100 fixed-seed samples at typical the first window edges have a sigma of 5.80 mV (lower)
+   and 6.32 mV (upper) against 3 mV, and the smallest edge is 3.86 mV (``make window-mismatch``,
+   commit a8b7b3b). The two edges correlate at -0.45, so about 4.1 mV comes from the centre
+   inverter's trip point and 4.1 to 4.8 mV from each detector. The likely cause is the kit's
+   length mismatch on the 0.14 um sense devices and second-stage NMOS, which the plan's area
+   estimate leaves out. Next step: a sensitivity run, one device at a time, then longer sense
+   devices with the gate load on X held.
+
+Regulator blind at tuning code 000
+   With 000 on both pins the regulator bench at typical locked at 835 ns but never released X:
+   rst_x stayed high, arm never rose, no segment command rose, and the 1 to 20 mA step pulled VREG
+   down to 7 mV while lock stayed high (``make tuning-codes``, commit 746569c, 784 CPU seconds). The
+   first release waits for a cmp change with in_range high, which the 2.4 and 2.7 mV edges most
+   likely never give. The stability row read 0 ns because the path was never armed. The fix is
+   the one for the tuning legs in the entry on the end tuning codes. The controller could also
+   flag a first release that never comes, since lock alone does not show it. At 111 the regulator works but
+   misses the undershoot (122.1 mV) and overshoot (110.4 mV) rows, 993 CPU seconds.

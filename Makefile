@@ -6,7 +6,7 @@ COSIM_DIR := build/cosim
 RTL := rtl/coprail_ctrl.sv rtl/coprail_cosim.sv
 REGULATOR_RUN := build/signoff/coprail.sim.regulator/spec/regulator/typical
 
-.PHONY: all deps cosim cosim-trace tables test signoff check regulator refresh-step crossings tuning-edges tuning-sweep window-mismatch tuning-codes tuning-code-0 tuning-code-7 clean
+.PHONY: all deps cosim cosim-trace tables test signoff check regulator refresh-step crossings crossings-blocks tuning-edges tuning-sweep window-mismatch tuning-codes tuning-code-0 tuning-code-7 clean
 
 all: cosim
 
@@ -51,16 +51,16 @@ refresh-step: deps cosim
 	signoff sim benches/refresh_step.toml regulator_refresh --corner typical
 
 # The block benches at the locked corners and the crossings, and the window at the tuning codes,
-# outside CI. A missed row fails the target once every step has run. Figures in doc/crossings.rst.
+# outside CI. A missed row fails its target, so `make -k crossings` runs every part. Figures in
+# doc/crossings.rst.
 CORNERS_ALL := typical,slow,fast,ss_hot,ff_cold,ff_low_hot,ss_passives_bcs,ff_passives_wcs
 
-crossings: deps
+crossings: crossings-blocks tuning-edges
+
+crossings-blocks: deps
 	mkdir -p build/crossings
-	set -o pipefail; status=0; \
-	signoff sim benches/crossings.toml lttc window strongarm prop_units units \
-		--corner $(CORNERS_ALL) -j 2 --out build/crossings/default | tee build/crossings/default.log || status=1; \
-	$(MAKE) tuning-edges || status=1; \
-	exit $$status
+	set -o pipefail; signoff sim benches/crossings.toml lttc window strongarm prop_units units \
+		--corner $(CORNERS_ALL) -j 2 --out build/crossings/default | tee build/crossings/default.log
 
 # The window at tuning codes 000 and 111 at every corner (review finding R5).
 tuning-edges: deps tuning-sweep

@@ -6,7 +6,8 @@ COSIM_DIR := build/cosim
 RTL := rtl/coprail_ctrl.sv rtl/coprail_cosim.sv
 REGULATOR_RUN := build/signoff/coprail.sim.regulator/spec/regulator/typical
 
-.PHONY: all deps cosim cosim-trace tables test signoff check regulator refresh-step clean layout layout-plot
+.PHONY: all deps cosim cosim-trace tables test signoff check regulator refresh-step layout layout-plot \
+	crossings crossings-blocks tuning-edges tuning-sweep window-mismatch tuning-codes tuning-code-0 tuning-code-7 clean
 
 all: cosim
 
@@ -61,6 +62,59 @@ regulator: deps cosim
 # The 1 to 20 mA step started inside a refresh of X (review finding R4), outside CI.
 refresh-step: deps cosim
 	signoff sim benches/refresh_step.toml regulator_refresh --corner typical
+
+# The block benches at the locked corners and the crossings, and the window at the tuning codes,
+# outside CI. A missed row fails its target, so `make -k crossings` runs every part. Figures in
+# doc/crossings.rst.
+CORNERS_ALL := typical,slow,fast,ss_hot,ff_cold,ff_low_hot,ss_passives_bcs,ff_passives_wcs
+
+crossings: crossings-blocks tuning-edges
+
+crossings-blocks: deps
+	mkdir -p build/crossings
+	set -o pipefail; signoff sim benches/crossings.toml lttc window strongarm prop_units units \
+		--corner $(CORNERS_ALL) -j 2 --out build/crossings/default | tee build/crossings/default.log
+
+# The window at tuning codes 000 and 111 at every corner (review finding R5).
+tuning-edges: deps tuning-sweep
+	mkdir -p build/crossings
+	set -o pipefail; status=0; \
+	for code in 0 7; do \
+		signoff sim benches/crossings.toml window --at tune_lo=$$code --at tune_hi=$$code \
+			--corner $(CORNERS_ALL) -j 2 --out build/crossings/code$$code | tee build/crossings/code$$code.log || status=1; \
+	done; \
+	exit $$status
+
+# The codes below the default at the fast and cold crossing, which sets the lowest usable code,
+# and at the fast corner, where code 000 fails first.
+tuning-sweep: deps
+	mkdir -p build/crossings
+	set -o pipefail; status=0; \
+	for code in 1 2 3; do \
+		signoff sim benches/crossings.toml window --at tune_lo=$$code --at tune_hi=$$code \
+			--corner ff_cold,fast -j 2 --out build/crossings/sweep_code$$code | tee build/crossings/sweep_code$$code.log || status=1; \
+	done; \
+	exit $$status
+
+# 100 fixed-seed mismatch samples of the window edges at typical (review finding B3), outside CI.
+# Figures in doc/window_mismatch.rst.
+window-mismatch: deps
+	mkdir -p build/window_mismatch
+	set -o pipefail; signoff sim benches/window_mismatch.toml window --corner typical --samples 100 -j 2 \
+		--out build/window_mismatch/run | tee build/window_mismatch/run.log
+
+# The whole regulator at typical at tuning codes 000 and 111, about 15 CPU minutes each, outside CI.
+# `make -j 2 tuning-codes` runs both at once. Figures in doc/crossings.rst.
+tuning-codes: tuning-code-0 tuning-code-7
+
+tuning-code-0: BIT := 0
+tuning-code-7: BIT := 1
+tuning-code-0 tuning-code-7: deps cosim
+	mkdir -p build
+	set -o pipefail; signoff sim signoff/coprail.toml regulator --corner typical \
+		--at tune_lo0=$(BIT) --at tune_lo1=$(BIT) --at tune_lo2=$(BIT) \
+		--at tune_hi0=$(BIT) --at tune_hi1=$(BIT) --at tune_hi2=$(BIT) \
+		--out build/$@ | tee build/$@.log
 
 clean:
 	rm -rf build

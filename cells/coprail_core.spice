@@ -36,10 +36,19 @@ Xfine
 + fine_p vdd vreg vss fine_array
 Xsink snk1 snk2 vreg vdd vss sink_array
 
-* estimated wire loads of the arrays, which are not drawn yet
-* the source commands run along the coarse array to its segment drivers
+* estimated wire loads, not extracted
+* X is kept short between the MIM and the inverters
+Cwire_x x vss 5f
+* the commands run along the arrays to the segment drivers
 Cwire_src1 src1 vss 30f
 Cwire_src2 src2 vss 30f
+Cwire_snk1 snk1 vss 30f
+Cwire_snk2 snk2 vss 30f
+Cwire_ud ud vss 5f
+Cwire_in_range in_range vss 10f
 * the VREG strap over both arrays and the sink
 Cwire_vreg vreg vss 1p
+Cwire_cmp cmp vss 10f
+Cwire_clk clk vss 20f
+Cwire_vref vref vss 20f
 .ends coprail_core

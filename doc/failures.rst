@@ -281,6 +281,16 @@ Second segments taking turns, and the trackers misled by them
    fires every 16 ns until the integral steps have made it up, so the down step sets the recovery.
    Open: recovery misses 60 ns at every corner.
 
+Locked ripple at fast
+   With the controller of the previous entry the locked window at fast (regulator bench on the
+   schematic) holds a steady limit cycle of 9.3 mV peak-to-peak with an 80 ns period, the PI loop's
+   own: one fine step every second cycle against a one-cycle-late cmp. The window opens 64 cycles
+   after lock while the code is still settling, and its first 20 ns sit 7 mV low, so the row reads
+   12.2 mV against 12 mV (13.6 mV before the controller changes). Integrating every third cycle
+   (a copy of the controller, ``signoff sim signoff/coprail.toml regulator --corner fast``) gave 11.4
+   mV, but 328 ns of recovery against 95 ns, because the slower integral leaves the last half
+   milliampere to the first segment for longer. Not kept. Open.
+
 Drawn blocks
 ------------
 

@@ -6,7 +6,7 @@ COSIM_DIR := build/cosim
 RTL := rtl/coprail_ctrl.sv rtl/coprail_cosim.sv
 REGULATOR_RUN := build/signoff/coprail.sim.regulator/spec/regulator/typical
 
-.PHONY: all deps cosim cosim-trace tables test signoff check regulator refresh-step clean
+.PHONY: all deps cosim cosim-trace tables test signoff check regulator refresh-step startup-loads clean
 
 all: cosim
 
@@ -49,6 +49,12 @@ regulator: deps cosim
 # The 1 to 20 mA step started inside a refresh of X (review finding R4), outside CI.
 refresh-step: deps cosim
 	signoff sim benches/refresh_step.toml regulator_refresh --corner typical
+
+# Start-ups into constant load currents, outside CI; the figures go into doc/startup_loads.rst.
+STARTUP_LOADS ?= 4,8,12,16,20
+STARTUP_CORNER ?= typical
+startup-loads: deps cosim
+	signoff sim benches/startup_loads.toml startup_load --corner $(STARTUP_CORNER) --at load_ma=$(STARTUP_LOADS)
 
 clean:
 	rm -rf build

@@ -163,3 +163,52 @@ def worst(*figures):
     if not figures:
         raise MeasureError("no figures to compare")
     return max(figures)
+
+
+def depth_below(time, value, start, stop, settled):
+    """Depth of the lowest point below the settled level between start and stop, zero if it never goes below."""
+    return max(settled - lowest(time, value, start, stop), 0.0)
+
+
+def height_above(time, value, start, stop, settled):
+    """Height of the highest point above the settled level between start and stop, zero if it never goes above."""
+    return max(highest(time, value, start, stop) - settled, 0.0)
+
+
+def last_fall(time, signals, level, start, stop, quiet):
+    """Time from start to the last fall below level of any of the signals, zero if none is high after start.
+
+    Every signal must then stay below level for quiet at least before stop.
+    """
+    check_interval(time, start, stop)
+    high = intersection(union(*(high_intervals(time, signal, level) for signal in signals)), [(start, stop)])
+    if not high:
+        if stop - start < quiet:
+            raise MeasureError(f"only {(stop - start) * 1e9:.1f} ns from {start:.4g} s to the end at {stop:.4g} s")
+        return 0.0
+    fall = high[-1][1]
+    if fall >= stop:
+        raise MeasureError(f"still high at {stop:.4g} s, {(stop - start) * 1e9:.1f} ns after {start:.4g} s")
+    if stop - fall < quiet:
+        raise MeasureError(f"low for only {(stop - fall) * 1e9:.1f} ns before {stop:.4g} s")
+    return fall - start
+
+
+def inside_pulse(time, value, level, at, longest):
+    """The pulse above level that holds time 'at', which must be no longer than longest."""
+    for start, stop in high_intervals(time, value, level):
+        if start <= at < stop:
+            if stop - start > longest:
+                raise MeasureError(f"pulse from {start:.4g} to {stop:.4g} s around {at:.4g} s is longer than {longest * 1e9:.1f} ns")
+            return start, stop
+    raise MeasureError(f"{at:.4g} s is not inside a pulse above {level:.4g}")
+
+
+def lead_to_rise(time, value, level, at, least, most):
+    """Time from 'at', with the waveform below level, to its next rise through level, between least and most."""
+    if numpy.interp(at, time, value) >= level:
+        raise MeasureError(f"already above {level:.4g} at {at:.4g} s")
+    lead = crossing(time, value, level, at) - at
+    if not least <= lead <= most:
+        raise MeasureError(f"rises {lead * 1e9:.2f} ns after {at:.4g} s, outside {least * 1e9:.1f} to {most * 1e9:.1f} ns")
+    return lead

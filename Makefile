@@ -54,7 +54,7 @@ refresh-step: deps cosim
 STARTUP_LOADS ?= 4,8,12,16,20
 STARTUP_CORNER ?= typical
 startup-loads: deps cosim
-	signoff sim benches/startup_loads.toml startup_load --corner $(STARTUP_CORNER) --at load_ma=$(STARTUP_LOADS)
+	signoff sim benches/startup_loads.toml startup_load --corner $(STARTUP_CORNER) --at load_ma=$(STARTUP_LOADS) -j 2
 
 clean:
 	rm -rf build

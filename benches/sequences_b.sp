@@ -1,10 +1,8 @@
 Coprail sequences B: 1 to 20 mA inside a refresh, 20 to 1 mA one cycle before one
 
 .param start_ma=1 resistive=0 steps=2 end_least=0.06 end_most=0.06
-.param refresh1=1 before1=0 settle1=0 later1=0 delta1=19
-.param refresh2=0 before2=1 settle2=0 later2=0 delta2=-19
-.param refresh3=0 before3=0 settle3=0 later3=0 delta3=0
-.param refresh4=0 before4=0 settle4=0 later4=0 delta4=0
+.param refresh1=1 before1=0 settle1=0 delta1=19
+.param refresh2=0 before2=1 settle2=0 delta2=-19
 .include $ROOT/benches/sequences.inc
 
 .control

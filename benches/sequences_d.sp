@@ -1,16 +1,14 @@
-Coprail sequences D: 1 to 3 mA inside a refresh, 3 to 20 mA, 20 to 18 mA inside a refresh
+Coprail sequences D: 1 to 3 mA inside a refresh
 
-.param start_ma=1 resistive=0 steps=3 end_least=0.2 end_most=0.4
-.param refresh1=1 before1=0 settle1=0 later1=0 delta1=2
-.param refresh2=0 before2=0 settle2=0 later2=1 delta2=17
-.param refresh3=1 before3=0 settle3=0 later3=0 delta3=-2
-.param refresh4=0 before4=0 settle4=0 later4=0 delta4=0
+.param start_ma=1 resistive=0 steps=1 end_least=0.2 end_most=0.4
+.param refresh1=1 before1=0 settle1=0 delta1=2
+.param refresh2=0 before2=0 settle2=0 delta2=0
 .include $ROOT/benches/sequences.inc
 
 .control
 set num_threads=1
 * done is saved only for the stop, which needs a saved vector
-save v(vreg) v(vref) v(en) v(lock) v(xdut.rst_x) v(xdut.src1) v(xdut.src2) v(xdut.snk1) v(xdut.snk2) v(s1) v(s2) v(s3) v(done)
+save v(vreg) v(vref) v(en) v(lock) v(xdut.rst_x) v(xdut.src1) v(xdut.src2) v(xdut.snk1) v(xdut.snk2) v(s1) v(done)
 
 * Without TMAX ngspice caps the step at TSTEP. The clock edges and the load's 1 ns ramps
 * force finer steps where they are needed.
@@ -28,10 +26,8 @@ let src2 = v(xdut.src2)
 let snk1 = v(xdut.snk1)
 let snk2 = v(xdut.snk2)
 let step1 = v(s1)
-let step2 = v(s2)
-let step3 = v(s3)
 set wr_singlescale
 set wr_vecnames
-wrdata sequences.dat vreg vref en lock rst_x src1 src2 snk1 snk2 step1 step2 step3
+wrdata sequences.dat vreg vref en lock rst_x src1 src2 snk1 snk2 step1
 .endc
 .end

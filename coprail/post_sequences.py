@@ -14,13 +14,13 @@ LEAD_LEAST, LEAD_MOST = 3e-9, 5e-9
 COMMANDS = ("src1", "src2", "snk1", "snk2")
 
 # step kinds, and each deck's steps in order
-INSIDE, BEFORE, SETTLE, LATER = ("inside a refresh", "one cycle before a refresh", "in the settle after a recovery",
-                                 "after the step before has settled")
+INSIDE, BEFORE, SETTLE = "inside a refresh", "one cycle before a refresh", "in the settle after a recovery"
 DECKS = {
     "a": (INSIDE,),
     "b": (INSIDE, BEFORE),
     "c": (BEFORE, SETTLE),
-    "d": (INSIDE, LATER, INSIDE),
+    "d": (INSIDE,),
+    "e": (INSIDE,),
 }
 
 
@@ -68,8 +68,13 @@ class Sequences:
             raise MeasureError(f"step {number} ({self.kinds[number - 1]}) never started") from None
 
     def stop(self, number):
-        """End of step number's phase: the next step, or the end of the run."""
-        return self.start(number + 1) if number < len(self.kinds) else self.end
+        """End of step number's phase: the next step, or the end of the run if there is none."""
+        if number < len(self.kinds):
+            try:
+                return self.start(number + 1)
+            except MeasureError:
+                pass
+        return self.end
 
     def placed(self, number):
         """Start of step number, checked against where its kind must put it."""
@@ -79,7 +84,7 @@ class Sequences:
             measure.inside_pulse(self.time, self.table["rst_x"], high, start, REFRESH_LONGEST)
         elif kind == BEFORE:
             measure.lead_to_rise(self.time, self.table["rst_x"], high, start, LEAD_LEAST, LEAD_MOST)
-        elif kind == SETTLE:
+        else:
             previous = self.start(number - 1)
             fall = measure.crossing(self.time, self.table["lock"], high, previous, rising=False)
             if fall >= start or measure.highest(self.time, self.table["lock"], fall, start) > high:
@@ -162,9 +167,11 @@ class Sequences:
                 "small_rise_command_ns": lambda: 1e9 * self.command_time(1),
                 "small_rise_undershoot_mv": lambda: 1e3 * self.depth(1),
                 "small_rise_overshoot_mv": lambda: 1e3 * self.height(1),
-                "small_fall_command_ns": lambda: 1e9 * self.command_time(3),
-                "small_fall_undershoot_mv": lambda: 1e3 * self.depth(3),
-                "small_fall_overshoot_mv": lambda: 1e3 * self.height(3),
+            },
+            "e": {
+                "small_fall_command_ns": lambda: 1e9 * self.command_time(1),
+                "small_fall_undershoot_mv": lambda: 1e3 * self.depth(1),
+                "small_fall_overshoot_mv": lambda: 1e3 * self.height(1),
             },
         }[self.deck]
         figures["cpu_s"] = lambda: read_cpu_time(self.folder / "cpu.txt")

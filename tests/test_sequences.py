@@ -175,22 +175,23 @@ FIGURES_C = {"rise_before_undershoot_mv": 80.0, "rise_before_lead_ns": 4.0, "set
 
 
 def case_d(folder):
-    vreg = [(0, 0), (20, 0), (600, 1.0), (1002, 1.0), (1010, 0.97), (1030, 1.01), (1050, 1.0), (1400, 1.0),
-            (1403, 0.9), (1450, 1.0), (2002, 1.0), (2010, 1.02), (2030, 0.995), (2050, 1.0), (END, 1.0)]
-    commands = {"src1": [(1004, 1020), (1402, 1420), (2040, 2060)], "snk1": [(1025, 1035), (2005, 2030)]}
-    return case(folder, vreg, [(800, 1410), (1500, None)], [(0, 810), (1000, 1004), (2000, 2004)], commands,
-                [1002, 1400, 2002])
+    vreg = [(0, 0), (20, 0), (600, 1.0), (1002, 1.0), (1010, 0.97), (1030, 1.01), (1050, 1.0), (END, 1.0)]
+    commands = {"src1": [(1004, 1020)], "snk1": [(1025, 1035)]}
+    return case(folder, vreg, [(800, 1410), (1500, None)], [(0, 810), (1000, 1004)], commands, [1002])
 
 
-FIGURES_D = {
-    "small_rise_command_ns": 33.0,
-    "small_rise_undershoot_mv": 30.0,
-    "small_rise_overshoot_mv": 10.0,
-    "small_fall_command_ns": 58.0,
-    "small_fall_undershoot_mv": 5.0,
-    "small_fall_overshoot_mv": 20.0,
-    "cpu_s": 321.5,
-}
+FIGURES_D = {"small_rise_command_ns": 33.0, "small_rise_undershoot_mv": 30.0, "small_rise_overshoot_mv": 10.0,
+             "cpu_s": 321.5}
+
+
+def case_e(folder):
+    vreg = [(0, 0), (20, 0), (600, 1.0), (2002, 1.0), (2010, 1.02), (2030, 0.995), (2050, 1.0), (END, 1.0)]
+    commands = {"src1": [(2040, 2060)], "snk1": [(2005, 2030)]}
+    return case(folder, vreg, [(1500, None)], [(0, 1510), (2000, 2004)], commands, [2002])
+
+
+FIGURES_E = {"small_fall_command_ns": 58.0, "small_fall_undershoot_mv": 5.0, "small_fall_overshoot_mv": 20.0,
+             "cpu_s": 321.5}
 
 
 def computed(figures):
@@ -205,6 +206,7 @@ def computed(figures):
 
 @pytest.mark.parametrize("deck, make, expected", [
     ("a", case_a, FIGURES_A), ("b", case_b, FIGURES_B), ("c", case_c, FIGURES_C), ("d", case_d, FIGURES_D),
+    ("e", case_e, FIGURES_E),
 ])
 def test_known_figures(tmp_path, deck, make, expected):
     figures = computed(Sequences(make(tmp_path), deck).figures())
@@ -236,22 +238,22 @@ def test_step_outside_a_refresh(tmp_path):
 
 
 def test_step_that_never_starts(tmp_path):
-    folder = case_d(tmp_path)
+    folder = case_b(tmp_path)
     path = folder / "sequences.dat"
     lines = path.read_text().splitlines()
-    column = lines[0].split().index("step3")
+    column = lines[0].split().index("step2")
     rows = [line.split() for line in lines[1:]]
     for row in rows:
         row[column] = "0"
     path.write_text("\n".join([lines[0]] + [" ".join(row) for row in rows]) + "\n")
-    figures = computed(Sequences(folder, "d").figures())
-    assert "step 3 (inside a refresh) never started" in figures["small_fall_command_ns"]
-    assert figures["small_rise_command_ns"] == pytest.approx(33.0)
-    assert figures["small_rise_undershoot_mv"] == pytest.approx(30.0)
+    figures = computed(Sequences(folder, "b").figures())
+    assert "step 2 (one cycle before a refresh) never started" in figures["fall_before_overshoot_mv"]
+    assert "step 2 (one cycle before a refresh) never started" in figures["fall_before_lead_ns"]
+    assert figures["rise_inside_undershoot_mv"] == pytest.approx(90.0)
 
 
 def test_small_step_with_a_command_at_the_end(tmp_path):
-    folder = case_d(tmp_path)
+    folder = case_e(tmp_path)
     path = folder / "sequences.dat"
     text = path.read_text().splitlines()
     names = text[0].split()
@@ -260,8 +262,9 @@ def test_small_step_with_a_command_at_the_end(tmp_path):
         if float(row[0]) > 2300 * NS:
             row[names.index("snk1")] = str(VDD)
     path.write_text("\n".join([text[0]] + [" ".join(row) for row in rows]) + "\n")
-    figures = computed(Sequences(folder, "d").figures())
+    figures = computed(Sequences(folder, "e").figures())
     assert "still high at" in figures["small_fall_command_ns"]
+    assert figures["small_fall_overshoot_mv"] == pytest.approx(20.0)
 
 
 def test_settle_step_after_a_relock(tmp_path):

@@ -234,3 +234,59 @@ Bench timer left floating
    The lock-timed decks first charged their timer capacitor from a current source with no DC path,
    and the operating point failed (singular matrix at the timer node). A 1 Gohm resistor to ground
    gives it one; its leakage over a microsecond is 0.1%.
+
+Sequences benches
+-----------------
+
+The entries below come from the sequences decks (``signoff sim signoff/coprail.toml sequences_X
+--corner typical``), in which the bench starts each load step from what the controller shows on
+its pins.
+
+Forced refresh in the middle of a step that came just before a refresh
+   With the 1 to 20 mA step starting 4.9 ns before an ordinary refresh (an earlier form of the
+   sequences_c deck, whose bench flop switched 0.1 ns after its clock edge instead of 1 ns), VREG
+   fell 493 mV. The LTTC latch did its part: src1 and src2 were on during the refresh. Traced with
+   ``make cosim-trace`` on that deck at typical (cycle N is the clock edge at 4N - 2 ns):
+
+   ::
+
+      cyc: 343 rel 1 en 1 st 4 cmp 1 src 00 snk 00 rst_x 1 arm 1 due 0/0 dis 0 blank 3 code 0/24
+      cyc: 344 rel 1 en 1 st 4 cmp 1 src 10 snk 00 rst_x 0 arm 1 due 0/0 dis 0 blank 2 code 0/24
+      cyc: 345 rel 1 en 1 st 4 cmp 1 src 10 snk 00 rst_x 0 arm 1 due 0/0 dis 0 blank 1 code 0/25
+      cyc: 346 rel 1 en 1 st 4 cmp 1 src 00 snk 10 rst_x 0 arm 1 due 0/0 dis 0 blank 0 code 0/25
+      cyc: 347 rel 1 en 1 st 4 cmp 1 src 00 snk 10 rst_x 0 arm 1 due 0/0 dis 1 blank 0 code 0/26
+      cyc: 348 rel 1 en 1 st 4 cmp 1 src 00 snk 10 rst_x 1 arm 0 due 0/0 dis 0 blank 3 code 0/26
+      cyc: 351 rel 1 en 1 st 4 cmp 1 src 11 snk 00 rst_x 0 arm 1 due 0/0 dis 0 blank 0 code 0/28
+      ctrl: cycle 352 state 5 coarse 4 fine 28
+
+   The step began at cycle 342. src1 came through the synchroniser in cycles 344 and 345, while the
+   three cycles of blanking after the refresh of cycle 343 were still counting, so its edge never
+   entered recover. The segments then took turns at about the clock period, with the sink's pulse
+   on the clock edge, so the synchroniser saw snk1 alone, against cmp, for two cycles, and the
+   controller took a forced refresh in cycle 348 with arm low while the rail was 19 mA short. X was
+   re-centred at the drooped level, every command dropped, and VREG reached 0.51 V before the
+   second segments came back in cycle 351. The plan's state table has a src1 edge in lock enter
+   recover, and knows no blanking. With the step 3.9 ns before the refresh, as the committed deck
+   places it, the synchroniser saw src2 once the blanking ended and the undershoot was 97.1 mV.
+   Open, with the controller.
+
+Undershoot of a step inside a refresh
+   sequences_b at typical gave 149.2 mV for the 1 to 20 mA step started inside a refresh, against
+   120 mV, close to the 148.3 mV of ``make refresh-step`` (the release latch lets S1 on about 1.9 ns
+   after the step begins, in the entry above on the deep undershoot). Open, with the detector.
+
+No lock after a large step at 20 mA or back to 1 mA
+   After the 20 to 1 mA step inside a refresh (an earlier form of sequences_a that ran on for 900
+   ns after it, typical) lock came back for 8 ns and was lost again; src1 and snk1 then pulsed in
+   turn every 32 ns, and lock had not returned at the end. In an earlier three-step form of
+   sequences_d, a 3 to 20 mA step left snk1 and snk2 pulsing every 3 to 7 ns, with VREG between
+   0.983 and 1.014 V and lock low, for the last 870 ns of the run. After the 20 to 1 mA step in the settle after a recovery (sequences_c, typical) VREG
+   went into a 40 ns cycle between 0.983 and 1.035 V with lock low to the end of the run, so the
+   recovery has no figure. This is the segments' oscillation of the entries above. Because a step
+   after such a one would never find a refresh, each sequences deck ends on its step at 20 mA or
+   its step back to 1 mA, and the cases take five decks where the plan has one.
+
+A comparison in a B-source read zero
+   The first sequences decks chose their last step by ``{steps == 3}`` inside a B-source, which
+   ngspice reads as 0, so a deck never saw its last step finish and ran on to its 900 ns idle limit.
+   The comparisons now sit in ``.param`` lines, where they read 1 or 0 as meant.

@@ -14,9 +14,10 @@ Bcommand_high command_high 0 V = min(max((max(max(v(xdut.src1), v(xdut.src2)), m
 + - 0.4*{vdd}) / (0.2*{vdd}), 0), 1)
 
 * A resistive start-up load (50 ohm for 20 mA) hands over to the programmed current 20 ns into the
-* first lock, where both draw the same within a few tenths of a mA.
+* first lock, where both draw the same within a few tenths of a mA. The resistor comes in over the
+* first 5 ns, because with it in place the operating point does not converge at slow.
 Bhandover handover 0 V = min(max((v(timer) - 0.02) / 0.01, 0), 1)
-Bstart vreg 0 I = {resistive} * (1 - v(handover)) * v(vreg) * {start_ma} * 1m
+Bstart vreg 0 I = {resistive} * (1 - v(handover)) * min(time / 5n, 1) * v(vreg) * {start_ma} * 1m
 
 * Step nodes rise at 0.6 V/ns once triggered and then hold themselves on. The load moves while a
 * step node passes 0.05 to 0.65 V, a 1 ns edge.

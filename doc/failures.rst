@@ -290,3 +290,23 @@ A comparison in a B-source read zero
    The first sequences decks chose their last step by ``{steps == 3}`` inside a B-source, which
    ngspice reads as 0, so a deck never saw its last step finish and ran on to its 900 ns idle limit.
    The comparisons now sit in ``.param`` lines, where they read 1 or 0 as meant.
+
+Operating point at slow with the 50 ohm start-up load
+   sequences_a failed at slow before its first time step: gmin and source stepping both failed,
+   and every node of the macro read NaN. With the 50 ohm load taken out, the operating point at
+   slow converged at once, and a ``.nodeset`` of VREG to 0 V did not help. The resistor now comes
+   in over the first 5 ns of the run, well before enable at 20 ns, so the operating point sees no
+   load and the rail starts from about 0.87 V and discharges into the domain's 10 ns time constant.
+
+Start-up into 50 ohm just over 1.5 us at slow
+   ``signoff sim signoff/coprail.toml sequences_a --corner slow`` gave 1510.8 ns from enable to
+   within 20 mV against 1500 ns (1362.9 ns at typical, 1235.9 ns at fast), with a peak of only
+   1.004 V. The plan's hand figure was about 1.4 us. The ramp reaches the 20 mA only by its
+   acceleration, so the next step is to start the doubling earlier than 160 cycles when cmp is
+   still high, or to raise its ceiling of 16 fine steps, and to check the light-load peak at fast
+   against 1.08 V after either change. Open.
+
+Overshoot of the step inside a refresh at fast
+   The 20 to 1 mA step inside a refresh overshot by 104.1 mV at fast against 100 mV (95.6 mV at
+   typical, 89.3 mV at slow, sequences_a), a few mV above the ordinary step's 93.9 mV at fast in
+   the regulator bench. It comes with the detector's delay. Open, with the detector.

@@ -6,7 +6,7 @@ COSIM_DIR := build/cosim
 RTL := rtl/coprail_ctrl.sv rtl/coprail_cosim.sv
 REGULATOR_RUN := build/signoff/coprail.sim.regulator/spec/regulator/typical
 
-.PHONY: all deps cosim cosim-trace tables test signoff check regulator refresh-step layout layout-plot \
+.PHONY: all deps cosim cosim-trace tables test signoff check regulator refresh-step startup-loads layout layout-plot \
 	crossings crossings-blocks tuning-edges tuning-sweep window-mismatch tuning-codes tuning-code-0 tuning-code-7 clean
 
 all: cosim
@@ -115,6 +115,12 @@ tuning-code-0 tuning-code-7: deps cosim
 		--at tune_lo0=$(BIT) --at tune_lo1=$(BIT) --at tune_lo2=$(BIT) \
 		--at tune_hi0=$(BIT) --at tune_hi1=$(BIT) --at tune_hi2=$(BIT) \
 		--out build/$@ | tee build/$@.log
+
+# Start-ups into constant load currents, outside CI; the figures go into doc/startup_loads.rst.
+STARTUP_LOADS ?= 4,8,12,16,20
+STARTUP_CORNER ?= typical
+startup-loads: deps cosim
+	signoff sim benches/startup_loads.toml startup_load --corner $(STARTUP_CORNER) --at load_ma=$(STARTUP_LOADS) -j 2
 
 clean:
 	rm -rf build

@@ -3,7 +3,8 @@
 import os
 import sys
 
-from devices import GAP, Block, Row, close_rows, label_ports, mim, mim_tapped, rhigh_tapped, two_rows
+from devices import (GAP, Block, Row, close_rows, label_ports, mim, mim_tapped, pack, pin_spans, rhigh_tapped,
+                     two_rows)
 
 OUT = os.path.join(os.path.dirname(__file__), "..", "build", "gds")
 
@@ -185,23 +186,40 @@ DETECTORS = {
 def lock_range(detectors=DETECTORS, source_command=(6, 3), sink_command=(2, 2), sink_output=(4, 2)):
     """Command gate sizes as (w, fingers): the source NAND's PMOS, the sink NAND's NMOS, the sink
     output inverter's PMOS."""
+    # The tracks are packed from the pins of a first drawing, then the block is drawn again on them.
+    probe = Block("lock_range")
+    _lock_range_devices(probe, 200, detectors, source_command, sink_command, sink_output)
+    nets = _lock_range_tracks(pin_spans(probe))
     block = Block("lock_range")
+    rows, x_end = _lock_range_devices(block, len(nets), detectors, source_command, sink_command, sink_output)
+
+    track_y, spans, left = close_rows(block, rows, x_end, nets)
+    ports = ["x", "ud", "arm", "hold_src2", "hold_snk2", "tune_lo0", "tune_lo1", "tune_lo2", "tune_hi0", "tune_hi1",
+             "tune_hi2", "pbias", "nbias", "src1", "src2", "snk1", "snk2", "in_range", "vdd", "vss"]
+    label_ports(block, ports, track_y, spans, rows, left, x_end)
+    return block
+
+
+def _lock_range_tracks(spans):
+    """Track order from the NMOS row up, nets of one region sharing tracks with those of another."""
     names = ["lo1", "hi1", "hi2", "lo2"]
-    # X beside quiet tracks only: a detector output next to it adds its Miller charge and moves the
-    # edges by millivolts. The first stages' outputs and the legs, mostly PMOS, take the tracks next
-    # to the PMOS row, so that their risers stay short: across the whole channel they doubled the
-    # load of the first stages and the path from X to a segment took 2.2 ns instead of 0.9 ns.
-    nets = ["x", None, "vss", None, "elo1", "ehi1", "ehi2", "elo2", "ud", "udb", "arm", "nse", "nke", "srcen_b",
-            "snken_b", "snken", "hold_src2", "hold_snk2", "nhs", "nhk", "ns2e1", "ns2e2", "src2en_b", "nk2e1", "nk2e2",
-            "snk2en_b", "snk2en", "ns1", "ns2", "src1", "src2", "nk1", "nk1s", "nk2", "nk2s", "snk1", "snk2", "ehb1",
-            "nr", "nrn", "in_range", "tune_hi0", "tune_hi1", "tune_hi2", "nbias", None, "vlo1", "vhi1", "vhi2",
-            "vlo2"]
-    for name in names:
-        nets += [f"s{name}{k}" for k in range(3)]
-    nets += ["tune_lo0", "tune_lo1", "tune_lo2", "thb0", "thb1", "thb2", "pbias", "vdd"]
+    nmos_only = ["nk1s", "nk2s", "nse", "nke", "ns2e1", "ns2e2", "nk2e1", "nk2e2", "nrn"]
+    middle = ["elo1", "ehi1", "elo2", "ehi2", "nk1", "nk2", "src1", "snk1", "src2", "snk2", "srcen_b", "snken",
+              "src2en_b", "snk2en", "ud", "udb", "arm", "snken_b", "hold_src2", "hold_snk2", "nhs", "nhk", "snk2en_b",
+              "ehb1", "nr", "in_range", "tune_hi0", "tune_hi1", "tune_hi2", "nbias"]
+    sense = ["v" + name for name in names]
+    pmos_only = [f"s{name}{k}" for name in names for k in range(3)] + ["ns1", "ns2"]
+    statics = ["tune_lo0", "tune_lo1", "tune_lo2", "thb0", "thb1", "thb2"]
+    order = ["x", None, "vss", None]
+    for group in (nmos_only, middle, sense, pmos_only, statics):
+        order += pack(spans, [net for net in group if net in spans])
+    return order + ["pbias", "vdd"]
+
+
+def _lock_range_devices(block, tracks, detectors, source_command, sink_command, sink_output):
     widest_p = max(max(d["source"], *d["legs"], d["second"][0]) for d in detectors.values())
     widest_p = max(widest_p, source_command[0] / source_command[1], sink_output[0] / sink_output[1])
-    rows = two_rows(block, 2.0, widest_p, len(nets))
+    rows = two_rows(block, 2.0, widest_p, tracks)
     n, p = rows["n"], rows["p"]
 
     def pair(nmos, pmos):
@@ -211,6 +229,10 @@ def lock_range(detectors=DETECTORS, source_command=(6, 3), sink_command=(2, 2), 
             n.mos(*nmos)
         if pmos:
             p.mos(*pmos)
+
+    def pad():
+        x = max(n.x, p.x) + Row.span(0.13, 1)
+        n.x = p.x = x
 
     # tuning inverters and direction enables
     for k in range(3):
@@ -233,34 +255,36 @@ def lock_range(detectors=DETECTORS, source_command=(6, 3), sink_command=(2, 2), 
     pair(("nk2e2", "nhk", "vss", 0.9, 0.13, 1), ("snk2en_b", "nhk", "vdd", 0.6, 0.13, 1))
     pair(("snk2en", "snk2en_b", "vss", 0.6, 0.13, 1), ("snk2en", "snk2en_b", "vdd", 1.2, 0.13, 1))
 
-    # Each command gate sits beside its own detector, to keep the starved second stages' outputs short.
-    def source_command_gate(src, e, ns, enable):
-        sw, sng = source_command
-        pair((src, enable, "vss", 0.6, 0.13, 1), (ns, enable, "vdd", sw, 0.13, sng))
-        pair((src, e, "vss", 0.6, 0.13, 1), (src, e, ns, sw, 0.13, sng))
-
-    def sink_command_gate(snk, e, nk, nks, enable):
-        kw, kng = sink_command
-        ow, ong = sink_output
-        pair((nk, e, nks, kw, 0.13, kng), (nk, e, "vdd", 0.6, 0.13, 1))
-        pair((nks, enable, "vss", kw, 0.13, kng), (nk, enable, "vdd", 0.6, 0.13, 1))
-        pair((snk, nk, "vss", 1, 0.13, 1), (snk, nk, "vdd", ow, 0.13, ong))
-
-    # in_range, high while neither first detector has tripped
-    pair(("ehb1", "ehi1", "vss", 0.3, 0.13, 1), ("ehb1", "ehi1", "vdd", 0.3, 0.13, 1))
-    pair(("nr", "elo1", "nrn", 0.3, 0.13, 1), ("nr", "elo1", "vdd", 0.3, 0.13, 1))
+    # in_range, high while neither first detector has tripped; the gates on elo1 and ehi1 sit
+    # beside their detectors
     pair(("nrn", "ehb1", "vss", 0.3, 0.13, 1), ("nr", "ehb1", "vdd", 0.3, 0.13, 1))
     pair(("in_range", "nr", "vss", 0.3, 0.13, 1), ("in_range", "nr", "vdd", 0.6, 0.13, 1))
-    sink_command_gate("snk1", "ehi1", "nk1", "nk1s", "snken")
-    source_command_gate("src1", "elo1", "ns1", "srcen_b")
 
-    # Detectors lo1 hi1 | hi2 lo2, each in a section of one width with its sense device in the
-    # middle, so the four sense devices lie mirrored about the centre of the X track.
+    def source_command_gate(src, e, ns, enable, outward):
+        sw, sng = source_command
+        gates = [((src, e, "vss", 0.6, 0.13, 1), (src, e, ns, sw, 0.13, sng)),
+                 ((src, enable, "vss", 0.6, 0.13, 1), (ns, enable, "vdd", sw, 0.13, sng))]
+        for item in gates if outward else reversed(gates):
+            pair(*item)
+
+    def sink_command_gate(snk, e, nk, nks, enable, outward):
+        kw, kng = sink_command
+        ow, ong = sink_output
+        gates = [((nk, e, nks, kw, 0.13, kng), (nk, e, "vdd", 0.6, 0.13, 1)),
+                 ((nks, enable, "vss", kw, 0.13, kng), (nk, enable, "vdd", 0.6, 0.13, 1)),
+                 ((snk, nk, "vss", 1, 0.13, 1), (snk, nk, "vdd", ow, 0.13, ong))]
+        for item in gates if outward else reversed(gates):
+            pair(*item)
+
+    # Each detector's first and second stages in a section of one width, its sense device in the
+    # middle and its second stage at the end that faces its command gate. The order snk1 | hi1 lo1 |
+    # src1 src2 | lo2 hi2 | snk2 keeps the four sense devices mirrored about the centre of the X track
+    # and every second-stage output within a few devices of its gates.
     section = 8 * Row.span(0.5, 1)
-    start = max(n.x, p.x) + 1.0
-    for index, name in enumerate(names):
+
+    def detector(name, inward):
         spec = detectors[name]
-        x0 = start + index * section
+        x0 = max(n.x, p.x)
         v, e = "v" + name, "e" + name
         rs, rn, rng = spec["second"]
         sources = [(v, "pbias", "vdd", spec["source"], 0.5, 1)]
@@ -268,29 +292,36 @@ def lock_range(detectors=DETECTORS, source_command=(6, 3), sink_command=(2, 2), 
             sources += [(f"s{name}{k}", f"{spec['tune']}{k}", "vdd", 0.6, 0.13, 1),
                         (v, "pbias", f"s{name}{k}", leg, 0.5, 1)]
         sources.append((e, "pbias", "vdd", rs, 0.5, 1))
-        right = index >= 2
         p.x = x0
-        for item in reversed(sources) if right else sources:
+        for item in reversed(sources) if inward else sources:
             p.mos(*item)
         fingers = 4 * spec["units"]
         sense = Row.span(0.14, fingers, 1) - GAP
         n.x = x0 + (section - sense) / 2
         n.mos(v, "x", "vss", 8 * spec["units"], 0.14, fingers, dummies=1)
-        n.x = x0 + GAP if right else x0 + section - Row.span(0.14, rng)
+        n.x = x0 + GAP if inward else x0 + section - Row.span(0.14, rng)
         n.mos(e, v, "vss", rn, 0.14, rng)
-    n.x = p.x = start + 4 * section
-    source_command_gate("src2", "elo2", "ns2", "src2en_b")
-    sink_command_gate("snk2", "ehi2", "nk2", "nk2s", "snk2en")
+        n.x = p.x = x0 + section
+
+    pair(None, None)
+    n.x = p.x = max(n.x, p.x) + 1.0
+    sink_command_gate("snk1", "ehi1", "nk1", "nk1s", "snken", False)
+    pair(("ehb1", "ehi1", "vss", 0.3, 0.13, 1), ("ehb1", "ehi1", "vdd", 0.3, 0.13, 1))
+    detector("hi1", True)
+    detector("lo1", False)
+    pair(("nr", "elo1", "nrn", 0.3, 0.13, 1), ("nr", "elo1", "vdd", 0.3, 0.13, 1))
+    source_command_gate("src1", "elo1", "ns1", "srcen_b", True)
+    source_command_gate("src2", "elo2", "ns2", "src2en_b", False)
+    pad()
+    detector("lo2", True)
+    detector("hi2", False)
+    pad()
+    sink_command_gate("snk2", "ehi2", "nk2", "nk2s", "snk2en", True)
     x_end = max(n.x, p.x)
 
     # nbias passes the detector by: a labelled stub keeps the port
     block.pins.append(("nbias", x_end - 1.0, block.channel_y0, "m4", "m4", 0))
-
-    track_y, spans, left = close_rows(block, rows, x_end, nets)
-    ports = ["x", "ud", "arm", "hold_src2", "hold_snk2", "tune_lo0", "tune_lo1", "tune_lo2", "tune_hi0", "tune_hi1", "tune_hi2", "pbias",
-             "nbias", "src1", "src2", "snk1", "snk2", "in_range", "vdd", "vss"]
-    label_ports(block, ports, track_y, spans, rows, left, x_end)
-    return block
+    return rows, x_end
 
 
 BLOCKS = {"coupling_cap": coupling_cap, "lttc": lttc, "strongarm": strongarm, "sink_array": sink_array,

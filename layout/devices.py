@@ -27,6 +27,7 @@ GATE_EXT = 0.18
 VIA = 0.19
 PITCH = 0.5        # columns and tracks: 0.26 lines at 0.24 spacing (Mn.e safe)
 LINE = 0.26
+SHARE_GAP = 1.0    # between the pins of two nets on one track
 PAD_W, PAD_H = 0.62, 0.32
 
 # row geometry, measured from the rail's inner edge
@@ -240,9 +241,10 @@ def channel(block, order, y0, x_links, rails):
     for net, *_ in block.pins:
         if net not in nets:
             nets.append(net)
-    assert set(nets) <= set(order), set(nets) - set(order)   # None in order is a blank track
-    nets = [net for net in order if net in nets]
-    track_y = {net: y0 + PITCH * (order.index(net) + 0.5) for net in nets}
+    slots = [entry if isinstance(entry, tuple) else (entry,) for entry in order]
+    listed = {net for slot in slots for net in slot}
+    assert set(nets) <= listed, set(nets) - listed   # None in order is a blank track
+    track_y = {net: y0 + PITCH * (k + 0.5) for k, slot in enumerate(slots) for net in slot if net in nets}
 
     # rail nets that a gate or drain needs are linked at the left end
     for net, (x, y, metal) in rails.items():
@@ -270,10 +272,36 @@ def channel(block, order, y0, x_links, rails):
         hi = max(spans[net][1] for net in pair)
         for net in pair:
             spans[net] = (lo, hi)
+    for slot in slots:
+        ends = sorted(spans[net] for net in slot if net in spans)
+        for (_, hi), (lo, _) in zip(ends, ends[1:]):
+            assert lo - hi >= SHARE_GAP, slot
     for net, (lo, hi) in spans.items():
         ty = track_y[net]
         block.rect("m4", lo - 0.3, ty - LINE / 2, hi + 0.3, ty + LINE / 2)
     return track_y, spans
+
+
+def pin_spans(block):
+    spans = {}
+    for net, x, *_ in block.pins:
+        lo, hi = spans.get(net, (x, x))
+        spans[net] = (min(lo, x), max(hi, x))
+    return spans
+
+
+def pack(spans, nets):
+    """Tracks shared by nets whose spans are apart, first fit in the given order."""
+    slots = []
+    for net in nets:
+        lo, hi = spans[net]
+        for slot in slots:
+            if all(lo - spans[other][1] >= SHARE_GAP or spans[other][0] - hi >= SHARE_GAP for other in slot):
+                slot.append(net)
+                break
+        else:
+            slots.append([net])
+    return [tuple(slot) for slot in slots]
 
 
 def mim(block, x0, y0, w, l):

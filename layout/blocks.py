@@ -3,7 +3,7 @@
 import os
 import sys
 
-from devices import (GAP, Block, Row, close_rows, label_ports, mim, mim_tapped, pack, pin_spans, rhigh_tapped,
+from devices import (GAP, SHARE_GAP, Block, Row, close_rows, label_ports, mim, mim_tapped, pack, pin_spans, rhigh_tapped,
                      two_rows)
 
 OUT = os.path.join(os.path.dirname(__file__), "..", "build", "gds")
@@ -183,6 +183,11 @@ DETECTORS = {
 }
 
 
+# Series devices whose gate is a second-stage output are drawn wide, to space the gate's riser
+# from the drain's and keep the gate-drain coupling of the command gates small.
+SERIES = 2.6
+
+
 def lock_range(detectors=DETECTORS, source_command=(6, 3), sink_command=(2, 2), sink_output=(4, 2)):
     """Command gate sizes as (w, fingers): the source NAND's PMOS, the sink NAND's NMOS, the sink
     output inverter's PMOS."""
@@ -201,19 +206,27 @@ def lock_range(detectors=DETECTORS, source_command=(6, 3), sink_command=(2, 2), 
 
 
 def _lock_range_tracks(spans):
-    """Track order from the NMOS row up, nets of one region sharing tracks with those of another."""
+    """Track order from the NMOS row up; the logic's own nets then fill the tracks where they fit."""
+    # The starved stages' outputs and the sink gates' middle nodes lie between tracks of static
+    # nets, since a switching neighbour (nr beside vlo1) added a few fF.
     names = ["lo1", "hi1", "hi2", "lo2"]
-    nmos_only = ["nk1s", "nk2s", "nse", "nke", "ns2e1", "ns2e2", "nk2e1", "nk2e2", "nrn"]
-    middle = ["elo1", "ehi1", "elo2", "ehi2", "nk1", "nk2", "src1", "snk1", "src2", "snk2", "srcen_b", "snken",
-              "src2en_b", "snk2en", "ud", "udb", "arm", "snken_b", "hold_src2", "hold_snk2", "nhs", "nhk", "snk2en_b",
-              "ehb1", "nr", "in_range", "tune_hi0", "tune_hi1", "tune_hi2", "nbias"]
-    sense = ["v" + name for name in names]
-    pmos_only = [f"s{name}{k}" for name in names for k in range(3)] + ["ns1", "ns2"]
-    statics = ["tune_lo0", "tune_lo1", "tune_lo2", "thb0", "thb1", "thb2"]
-    order = ["x", None, "vss", None]
-    for group in (nmos_only, middle, sense, pmos_only, statics):
-        order += pack(spans, [net for net in group if net in spans])
-    return order + ["pbias", "vdd"]
+    slots = [["x"], [None], ["vss"], [None], ["nk1s", "nk2s"], ["src2en_b"], ["elo1", "ehi1", "elo2", "ehi2"],
+             ["snk2en"], ["nk1", "nk2"], ["srcen_b"], ["src1", "src2", "snk1", "snk2", "in_range"], ["snken"],
+             ["nr"], ["nrn"], ["ehb1"], ["tune_lo0"], ["v" + name for name in names],
+             [f"s{name}{k}" for name in names for k in range(3)] + ["ns1", "ns2"],
+             ["tune_lo1"], ["tune_lo2"], ["thb0"], ["thb1"], ["thb2"], ["pbias"]]
+    logic = ["ud", "udb", "arm", "hold_src2", "hold_snk2", "nhs", "nhk", "snken_b", "snk2en_b", "tune_hi0",
+             "tune_hi1", "tune_hi2", "nbias", "nse", "nke", "ns2e1", "ns2e2", "nk2e1", "nk2e2"]
+    for net in logic:
+        lo, hi = spans[net]
+        for slot in slots[4:]:
+            if all(lo - spans[other][1] >= SHARE_GAP or spans[other][0] - hi >= SHARE_GAP
+                   for other in slot if other in spans):
+                slot.append(net)
+                break
+        else:
+            slots.append([net])
+    return [tuple(slot) for slot in slots] + ["vdd"]
 
 
 def _lock_range_devices(block, tracks, detectors, source_command, sink_command, sink_output):
@@ -221,6 +234,7 @@ def _lock_range_devices(block, tracks, detectors, source_command, sink_command, 
     widest_p = max(widest_p, source_command[0] / source_command[1], sink_output[0] / sink_output[1])
     rows = two_rows(block, 2.0, widest_p, tracks)
     n, p = rows["n"], rows["p"]
+    n.gate_aside = p.gate_aside = True
 
     def pair(nmos, pmos):
         x = max(n.x, p.x)
@@ -262,7 +276,7 @@ def _lock_range_devices(block, tracks, detectors, source_command, sink_command, 
 
     def source_command_gate(src, e, ns, enable, outward):
         sw, sng = source_command
-        gates = [((src, e, "vss", 0.6, 0.13, 1), (src, e, ns, sw, 0.13, sng)),
+        gates = [((src, e, "vss", 0.6, 0.13, 1), (src, e, ns, sw, 0.13, sng, 0, SERIES)),
                  ((src, enable, "vss", 0.6, 0.13, 1), (ns, enable, "vdd", sw, 0.13, sng))]
         for item in gates if outward else reversed(gates):
             pair(*item)
@@ -270,7 +284,7 @@ def _lock_range_devices(block, tracks, detectors, source_command, sink_command, 
     def sink_command_gate(snk, e, nk, nks, enable, outward):
         kw, kng = sink_command
         ow, ong = sink_output
-        gates = [((nk, e, nks, kw, 0.13, kng), (nk, e, "vdd", 0.6, 0.13, 1)),
+        gates = [((nk, e, nks, kw, 0.13, kng, 0, SERIES), (nk, e, "vdd", 0.6, 0.13, 1)),
                  ((nks, enable, "vss", kw, 0.13, kng), (nk, enable, "vdd", 0.6, 0.13, 1)),
                  ((snk, nk, "vss", 1, 0.13, 1), (snk, nk, "vdd", ow, 0.13, ong))]
         for item in gates if outward else reversed(gates):
@@ -309,7 +323,7 @@ def _lock_range_devices(block, tracks, detectors, source_command, sink_command, 
     pair(("ehb1", "ehi1", "vss", 0.3, 0.13, 1), ("ehb1", "ehi1", "vdd", 0.3, 0.13, 1))
     detector("hi1", True)
     detector("lo1", False)
-    pair(("nr", "elo1", "nrn", 0.3, 0.13, 1), ("nr", "elo1", "vdd", 0.3, 0.13, 1))
+    pair(("nr", "elo1", "nrn", 0.3, 0.13, 1, 0, SERIES), ("nr", "elo1", "vdd", 0.3, 0.13, 1))
     source_command_gate("src1", "elo1", "ns1", "srcen_b", True)
     source_command_gate("src2", "elo2", "ns2", "src2en_b", False)
     pad()

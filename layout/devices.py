@@ -109,6 +109,7 @@ class Row:
         self.reach = 0.0              # furthest extent from the rail
         self.limit = 0.0
         self.min_width = 1.6           # room for three columns
+        self.gate_aside = False        # gate column at the source's place when the source is the rail
 
     def y(self, local):
         return self.rail_y + self.sign * local
@@ -177,6 +178,8 @@ class Row:
         for cx in centres:
             self.rect("cont", cx - CONT / 2, strap0 + 0.07, cx + CONT / 2, strap0 + 0.07 + CONT)
         col_s, col_g, col_d = x0 + 0.3, x0 + width / 2, x0 + width - 0.3
+        if self.gate_aside and s == self.rail_net:
+            col_g = col_s
         gate_y = strap0 + STRAP / 2
         self.rect("m1", min(centres[0] - 0.15, col_g - 0.31), strap0 + 0.005,
                   max(centres[-1] + 0.15, col_g + 0.31), strap1 - 0.005)

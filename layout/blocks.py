@@ -208,13 +208,14 @@ def lock_range(detectors=DETECTORS, source_command=(6, 3), sink_command=(2, 2), 
 def _lock_range_tracks(spans):
     """Track order from the NMOS row up; the logic's own nets then fill the tracks where they fit."""
     # The starved stages' outputs and the sink gates' middle nodes lie between tracks of static
-    # nets, since a switching neighbour (nr beside vlo1) added a few fF.
+    # nets, since a switching neighbour (nr beside vlo1) added a few fF. Over the sections the sense
+    # outputs have no track on either side.
     names = ["lo1", "hi1", "hi2", "lo2"]
     slots = [["x"], [None], ["vss"], [None], ["nk1s", "nk2s"], ["src2en_b"], ["elo1", "ehi1", "elo2", "ehi2"],
              ["snk2en"], ["nk1", "nk2"], ["srcen_b"], ["src1", "src2", "snk1", "snk2", "in_range"], ["snken"],
-             ["nr"], ["nrn"], ["ehb1"], ["tune_lo0"], ["v" + name for name in names],
-             [f"s{name}{k}" for name in names for k in range(3)] + ["ns1", "ns2"],
-             ["tune_lo1"], ["tune_lo2"], ["thb0"], ["thb1"], ["thb2"], ["pbias"]]
+             ["nr"], ["nrn"], ["ehb1"], ["v" + name for name in names],
+             ["ns1", "ns2"],
+             ["tune_lo0"], ["tune_lo1"], ["tune_lo2"], ["thb0"], ["thb1"], ["thb2"], ["pbias"]]
     logic = ["ud", "udb", "arm", "hold_src2", "hold_snk2", "nhs", "nhk", "snken_b", "snk2en_b", "tune_hi0",
              "tune_hi1", "tune_hi2", "nbias", "nse", "nke", "ns2e1", "ns2e2", "nk2e1", "nk2e2"]
     for net in logic:
@@ -301,14 +302,19 @@ def _lock_range_devices(block, tracks, detectors, source_command, sink_command, 
         x0 = max(n.x, p.x)
         v, e = "v" + name, "e" + name
         rs, rn, rng = spec["second"]
-        sources = [(v, "pbias", "vdd", spec["source"], 0.5, 1)]
+        # Each tuning switch stands left of its leg, so that their middle node is a short Metal1 strap.
+        groups = [[(v, "pbias", "vdd", spec["source"], 0.5, 1)]]
         for k, leg in enumerate(spec["legs"]):
-            sources += [(f"s{name}{k}", f"{spec['tune']}{k}", "vdd", 0.6, 0.13, 1),
-                        (v, "pbias", f"s{name}{k}", leg, 0.5, 1)]
-        sources.append((e, "pbias", "vdd", rs, 0.5, 1))
+            groups.append([(f"s{name}{k}", f"{spec['tune']}{k}", "vdd", 0.6, 0.13, 1),
+                           (v, "pbias", f"s{name}{k}", leg, 0.5, 1)])
+        groups.append([(e, "pbias", "vdd", rs, 0.5, 1)])
         p.x = x0
-        for item in reversed(sources) if inward else sources:
-            p.mos(*item)
+        for group in reversed(groups) if inward else groups:
+            for item in group:
+                p.mos(*item)
+                if item[2] != "vdd":
+                    p.join(item[2], drain, p.strips[0])
+                drain = p.strips[-1]
         fingers = 4 * spec["units"]
         sense = Row.span(0.14, fingers, 1) - GAP
         n.x = x0 + (section - sense) / 2

@@ -109,7 +109,7 @@ class Row:
         self.reach = 0.0              # furthest extent from the rail
         self.limit = 0.0
         self.min_width = 1.6           # room for three columns
-        self.gate_aside = False        # gate column at the source's place when the source is the rail
+        self.gate_aside = False        # gate column at the end, away from the drain's
 
     def y(self, local):
         return self.rail_y + self.sign * local
@@ -145,6 +145,7 @@ class Row:
 
         # source/drain strips
         strips = [ax0 + CONT_IN_ACTIV + CONT / 2 + k * (l + mid) for k in range(ng + 1)]
+        self.strips = strips
         conts = contacts_along(wf, a0)
         centre = (a0 + a1) / 2
         s_lo = min(conts[0] - CONT / 2 - 0.05, centre - 0.17)
@@ -178,8 +179,8 @@ class Row:
         for cx in centres:
             self.rect("cont", cx - CONT / 2, strap0 + 0.07, cx + CONT / 2, strap0 + 0.07 + CONT)
         col_s, col_g, col_d = x0 + 0.3, x0 + width / 2, x0 + width - 0.3
-        if self.gate_aside and s == self.rail_net:
-            col_g = col_s
+        if self.gate_aside:
+            col_g, col_s = col_s, col_g
         gate_y = strap0 + STRAP / 2
         self.rect("m1", min(centres[0] - 0.15, col_g - 0.31), strap0 + 0.005,
                   max(centres[-1] + 0.15, col_g + 0.31), strap1 - 0.005)
@@ -221,6 +222,13 @@ class Row:
         total = sum(self.span(item[4], item[5], *(item[6:7] or (0,)), self.min_width) for item in devices) - GAP
         self.x = axis - total / 2
         return [self.mos(*item) for item in devices]
+
+    def join(self, net, drain, source):
+        """Metal1 on the rail side from a drain strip to the next device's source bar, for a net
+        that joins two neighbours only and so takes no track."""
+        self.rect("m1", drain - 0.145, SOURCE_BAR[0], drain + 0.145, ACTIV_START + 0.3)
+        self.rect("m1", drain - 0.145, SOURCE_BAR[0], source + 0.145, SOURCE_BAR[1])
+        self.block.pins = [pin for pin in self.block.pins if pin[0] != net]
 
     def pin(self, net, x, local_y, layer):
         self.block.pins.append((net, x, self.y(local_y), layer, self.vertical, self.sign))

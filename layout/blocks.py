@@ -183,8 +183,9 @@ DETECTORS = {
 }
 
 
-# Series devices whose gate is a second-stage output are drawn wide, to space the gate's riser
-# from the drain's and keep the gate-drain coupling of the command gates small.
+# Devices whose gate is a second-stage output or a sink gate's middle node are drawn wide, to space
+# the gate's riser from the drain's and keep the Miller coupling of the command gates small. Only
+# the source gates stand between the sense devices, so the sink gates are wide throughout.
 SERIES = 2.6
 
 
@@ -285,9 +286,9 @@ def _lock_range_devices(block, tracks, detectors, source_command, sink_command, 
     def sink_command_gate(snk, e, nk, nks, enable, outward):
         kw, kng = sink_command
         ow, ong = sink_output
-        gates = [((nk, e, nks, kw, 0.13, kng, 0, SERIES), (nk, e, "vdd", 0.6, 0.13, 1)),
+        gates = [((nk, e, nks, kw, 0.13, kng, 0, SERIES), (nk, e, "vdd", 0.6, 0.13, 1, 0, SERIES)),
                  ((nks, enable, "vss", kw, 0.13, kng), (nk, enable, "vdd", 0.6, 0.13, 1)),
-                 ((snk, nk, "vss", 1, 0.13, 1), (snk, nk, "vdd", ow, 0.13, ong))]
+                 ((snk, nk, "vss", 1, 0.13, 1, 0, SERIES), (snk, nk, "vdd", ow, 0.13, ong, 0, SERIES))]
         for item in gates if outward else reversed(gates):
             pair(*item)
 
@@ -326,7 +327,7 @@ def _lock_range_devices(block, tracks, detectors, source_command, sink_command, 
     pair(None, None)
     n.x = p.x = max(n.x, p.x) + 1.0
     sink_command_gate("snk1", "ehi1", "nk1", "nk1s", "snken", False)
-    pair(("ehb1", "ehi1", "vss", 0.3, 0.13, 1), ("ehb1", "ehi1", "vdd", 0.3, 0.13, 1))
+    pair(("ehb1", "ehi1", "vss", 0.3, 0.13, 1, 0, SERIES), ("ehb1", "ehi1", "vdd", 0.3, 0.13, 1, 0, SERIES))
     detector("hi1", True)
     detector("lo1", False)
     pair(("nr", "elo1", "nrn", 0.3, 0.13, 1, 0, SERIES), ("nr", "elo1", "vdd", 0.3, 0.13, 1))

@@ -212,9 +212,9 @@ def _lock_range_tracks(spans):
     # nets, since a switching neighbour (nr beside vlo1) added a few fF. Over the sections the sense
     # outputs have no track on either side.
     names = ["lo1", "hi1", "hi2", "lo2"]
-    slots = [["x"], [None], ["vss"], [None], ["nk1s", "nk2s"], ["src2en_b"], ["elo1", "ehi1", "elo2", "ehi2"],
-             ["snk2en"], ["nk1", "nk2"], ["srcen_b"], ["src1", "src2", "snk1", "snk2", "in_range"], ["snken"],
-             ["nr"], ["nrn"], ["ehb1"], ["v" + name for name in names],
+    slots = [["x"], [None], ["vss"], [None], ["nk1s", "nk2s"], ["nr"], ["nrn"], ["ehb1"], ["src2en_b"], [None],
+             ["elo1", "ehi1", "elo2", "ehi2"], [None], ["snk2en"], ["nk1", "nk2"], ["srcen_b"],
+             ["src1", "src2", "snk1", "snk2", "in_range"], ["snken"], ["v" + name for name in names],
              ["ns1", "ns2"],
              ["tune_lo0"], ["tune_lo1"], ["tune_lo2"], ["thb0"], ["thb1"], ["thb2"], ["pbias"]]
     logic = ["ud", "udb", "arm", "hold_src2", "hold_snk2", "nhs", "nhk", "snken_b", "snk2en_b", "tune_hi0",
@@ -289,7 +289,7 @@ def _lock_range_devices(block, tracks, detectors, source_command, sink_command, 
         gates = [((nk, e, nks, kw, 0.13, kng, 0, SERIES), (nk, e, "vdd", 0.6, 0.13, 1, 0, SERIES)),
                  ((nks, enable, "vss", kw, 0.13, kng), (nk, enable, "vdd", 0.6, 0.13, 1)),
                  ((snk, nk, "vss", 1, 0.13, 1, 0, SERIES), (snk, nk, "vdd", ow, 0.13, ong, 0, SERIES))]
-        for item in gates if outward else reversed(gates):
+        for item in gates if outward else gates[1:] + gates[:1]:
             pair(*item)
 
     # Each detector's first and second stages in a section of one width, its sense device in the

@@ -212,9 +212,10 @@ def _lock_range_tracks(spans):
     # nets, since a switching neighbour (nr beside vlo1) added a few fF. Over the sections the sense
     # outputs have no track on either side.
     names = ["lo1", "hi1", "hi2", "lo2"]
-    slots = [["x"], [None], ["vss"], [None], ["nk1s", "nk2s"], ["nr"], ["nrn"], ["ehb1"], ["src2en_b"], [None],
+    slots = [["x"], [None], ["vss"], [None], ["nk1s", "nk2s"], ["src2en_b"], [None],
              ["elo1", "ehi1", "elo2", "ehi2"], [None], ["snk2en"], ["nk1", "nk2"], ["srcen_b"],
-             ["src1", "src2", "snk1", "snk2", "in_range"], ["snken"], ["v" + name for name in names],
+             ["src1", "src2", "snk1", "snk2", "in_range"], ["snken"], ["nr"], ["nrn"], ["ehb1"],
+             ["v" + name for name in names],
              ["ns1", "ns2"],
              ["tune_lo0"], ["tune_lo1"], ["tune_lo2"], ["thb0"], ["thb1"], ["thb2"], ["pbias"]]
     logic = ["ud", "udb", "arm", "hold_src2", "hold_snk2", "nhs", "nhk", "snken_b", "snk2en_b", "tune_hi0",

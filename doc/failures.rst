@@ -305,6 +305,30 @@ Window edges wider and the path slower on the drawn detector
    lower edge is 24.2 mV at fast, still just outside 24 mV. The second stages' outputs still carry
    about 33 fF, running to the in_range gate at the left end. Open, with the detector's delay.
 
+Detector redrawn with short internal nodes
+   With the hold enables added, the whole-circuit window bench at typical on the drawn blocks took
+   1652 ps from X to 90% of S1's current and 2358 ps to snk1's, against 853 and 898 ps on the
+   schematic (``signoff sim signoff/coprail.toml window --corner typical``). Every detector node
+   ran on a Metal4 track of a 70-track channel, so the risers of the starved stages' outputs
+   crossed up to 35 um and the second stages' outputs ran to in_range at the left end. Sharing
+   tracks between nets that lie apart brought the channel to 24 tracks, and each command gate and
+   each in_range input was moved beside its own detector (1402 and 1808 ps). The extracted
+   couplings then showed that the gate and drain risers of one device, at the minimum pitch, put
+   up to 6 fF of Miller charge on ehi1 and elo1 and 4.5 fF of pbias on each sense output. Drawing
+   each gate's column at the device's end and the devices on the second-stage outputs 2.6 um wide
+   gave 1264 and 1501 ps. Joining each tuning switch to its leg by a Metal1 strap took the twelve
+   leg nodes off the channel (1179 and 1464 ps), and blank tracks about the second-stage outputs
+   gave 1183 and 1362 ps. A switching in_range track three tracks above X had moved the lower edge
+   out by 0.5 mV. Moved above the outputs, it gives 1167 and 1362 ps with edges of 21.8 and 15.3 mV
+   (schematic 19.9 and 16.9 mV). The block's window row now passes at every corner (``signoff run
+   -j 2 signoff/lock_range.toml``: 1.48, 4.11 and 3.62 mV at typical, slow and fast). The fast
+   nodes still carry 5 to 14 fF of wiring (on the sense outputs a third of it is the sense
+   devices' own strips), so the path is still 37% and 52% slower than on the schematic. Moving
+   the sense outputs' tracks next to the PMOS row, or a static track beside them, left their
+   extracted wiring within 2 fF of this and was not kept. The next step is a stacked drawing of
+   each leg with its switch and of the source devices on one diffusion, so that each sense output
+   has one riser from each row. Open, with the detector's delay.
+
 Coupling ratio against the comparator's real load
    With the comparator and the detector on X at their trip point, a 5 mV step of VREG moves X by
    0.858 of it at typical on the drawn capacitor, and 0.859 on the schematic

@@ -32,6 +32,15 @@ beside it, so no high-gain node couples onto it. Nets whose pins are mostly in t
 the tracks next to it: risers across the whole channel had doubled the wiring on the detector's
 first stages.
 
+In the detector the channel is kept short, because every riser of a fast node crosses it. Nets
+whose pins lie apart share one track (``pack()`` in the helper, or a list of nets for one track in
+the order), so the logic on the left and the four detectors on the right use the same tracks. A
+node that joins only two neighbours in one row, such as a tuning switch and its leg, is a Metal1
+strap on the rail side and takes no track (``Row.join()``). The detector's rows also draw each
+gate's column at the device's end (``gate_aside``), away from the drain's, and the devices whose
+gate is a second-stage output are drawn 2.6 um wide. Risers of a gate and its drain at the
+minimum pitch had put up to 6 fF of Miller coupling on the second stages' outputs.
+
 Blocks
 ------
 
@@ -68,13 +77,16 @@ Blocks
      - snk1's buffer and 11-finger power device, then snk2's buffer and 66-finger device, all on
        one vss rail. ``sink_array()`` takes both segments' and both buffers' widths and fingers.
    * - lock_range
-     - 120.6 x 42.5
-     - The four detectors in sections of one width, lo1 hi1 on the left and hi2 lo2 mirrored on the
-       right, each sense device (eight or four fingers, a tied dummy finger at each end) in the
-       middle of its section under its source and tuning legs, so the four lie mirrored about the
-       centre of the X track. The tuning inverters, direction enables, in_range and the snk1 and
-       src1 gates are on the left, the src2 and snk2 gates on the right, each command gate beside
-       its own detector. ``lock_range()`` takes the detector sizes and the command gate sizes.
+     - 151.3 x 27.0
+     - The tuning inverters, the direction and hold enables and the rest of in_range on the left,
+       then snk1's gate, hi1, lo1, src1's and src2's gates, lo2, hi2 and snk2's gate. Each detector
+       is a section of one width with its sense device (eight or four fingers, a tied dummy finger
+       at each end) in the middle under its source and tuning legs, and its second stage at the
+       end that faces its command gate, so the four sense devices lie mirrored about the centre of
+       the X track. The in_range inputs on elo1 and ehi1 sit beside their detectors, and a blank
+       device width on the right matches the one on elo1 in the middle. The channel has 27 tracks,
+       and only the bias, tuning, enable, port and logic nets use tracks that span more than one
+       section. ``lock_range()`` takes the detector sizes and the command gate sizes.
 
 The dummies are drawn as real fingers with gate, source and drain on the rail, which LVS drops as
 shorted devices, so no schematic changed.
@@ -129,23 +141,24 @@ signoff/BLOCK.toml`` on the layout of the commit that brought this page.
    * - lock_range
      - both window edges, furthest from 19 mV (``window_edges.sp``)
      - 5 mV max
-     - 2.46
-     - 2.94
-     - 5.19
-     - OPEN
+     - 1.48
+     - 4.11
+     - 3.62
+     - PASS
 
 DRC and LVS are clean on all five, and the planted fault of the coupling capacitor's
 configuration (``tests/faults/layout_no_vmim.patch``, the Vmim array drawn on the MIM layer) is
-caught by LVS. The runs took 30, 47, 108, 16 and 159 s of CPU in the order of the table.
+caught by LVS. The runs took 30, 47, 108, 16 and 174 s of CPU in the order of the table.
 
 The rows that miss stand in ``signoff/pending``. The coupling ratio is 0.859 on the schematic as
 well: the comparator and detector at their trip point load X with about 330 fF once their Miller
 charge is counted, against the plan's 100 fF. At slow the drawn StrongARM keeps 10.1 mV of
 hysteresis (1.1 mV at typical, -0.4 mV at fast), because the weaker precharge does not restore
 the latch nodes within the 2 ns, so it makes no decision at 1 mV there. Its systematic offset is
--2.3 mV at typical and slow and -3.0 mV at fast, against 0 on the schematic. The detector's edges
-move out by 1.2 to 2.1 mV against the schematic, and the lower one reaches 24.2 mV at fast. The
-failure notes have the details.
+-2.3 mV at typical and slow and -3.0 mV at fast, against 0 on the schematic. The redrawn
+detector's edges are 19.8 and 17.5 mV at typical, 17.5 and 14.9 mV at slow and 22.6 and 21.9 mV
+at fast (lower and upper), against 23.0 and 21.4 mV on the schematic at fast. The failure notes
+have the details.
 
 Whole circuit
 -------------
@@ -156,9 +169,10 @@ whole-circuit bench simulates their extracted netlists (capacitance only), and
 that configuration (``lttc.sp``, ``window.sp``) still add their own estimated wire loads in the deck.
 
 The extracted wiring on X is 7.7 fF in the coupling capacitor (5.2 fF to the substrate and 2.6 fF to
-VREG), 8.4 fF in the LTTC (2.9 fF to closeb, 1.9 fF to vss) and 9.3 fF in the detector (6.5 fF to
-vss, about 2 fF to the first and second stages' outputs), 25 fF in all against the former 5 fF
-estimate.
+VREG), 8.4 fF in the LTTC (2.9 fF to closeb, 1.9 fF to vss) and 10.7 fF in the detector (7.7 fF to
+vss, 0.8 fF to src2en_b and about 1.3 fF to the first stages' outputs), 27 fF in all against the
+former 5 fF estimate. The detector's X track is 66 um long, because the source gates stand
+between lo1 and lo2.
 
 Against the schematic, one run of each block bench of that configuration at typical
 (``signoff sim signoff/coprail.toml window --corner typical``, and the same for ``lttc``, each also
@@ -173,19 +187,19 @@ with ``--schematic``) gave:
      - Drawn blocks extracted
    * - lower window edge at VREG
      - 19.9 mV
-     - 23.5 mV
+     - 21.8 mV
    * - upper window edge at VREG
      - 16.9 mV
-     - 16.2 mV
+     - 15.3 mV
    * - second lower and upper edges
      - 37.5 and 47.3 mV
-     - 41.1 and 46.6 mV
+     - 39.8 and 45.9 mV
    * - X to 90% of S1's current
      - 853 ps
-     - 1595 ps
+     - 1167 ps
    * - X to 90% of snk1's current
      - 898 ps
-     - 2294 ps
+     - 1362 ps
    * - LTTC and detector current
      - 382 uA
      - 382 uA
@@ -193,9 +207,12 @@ with ``--schematic``) gave:
      - 38.4 ns (22.4, 38.4)
      - 38.4 ns (22.3, 38.4)
 
-The window run took 101 s of CPU and the LTTC run 17 s. The lower edge moves out by 3.6 mV, of
-which about 2 mV comes from the LTTC and the coupling capacitor (their extracted X moves the
-centre), and the proportional path takes 1.6 ns from X to S1's current and 2.3 ns to snk1's,
-against 0.85 and 0.9 ns on the schematic, because of the wiring on the detector's starved
-stages. The whole-circuit regulator and
-regulation benches were not run on the drawn blocks.
+The window run took 109 s of CPU and the LTTC run 17 s. The LTTC figures are from the layout before
+the detector was redrawn, which does not change them. The lower edge is 1.9 mV out, about what the
+extracted X of the LTTC and the coupling capacitor gave before the detector was redrawn (it moves
+the centre). The proportional path takes 1167 ps from X to S1's current and 1362 ps to snk1's, 37%
+and 52% more than on the schematic. The detector's fast nodes still carry 5 to 14 fF of wiring each
+in the netlist of ``signoff run -j 2 signoff/lock_range.toml`` (vlo1 14.0, vhi1 11.7, elo1 9.2, ehi1
+11.3 and nk1 10.4 fF), of which 3 to 5 fF on each sense output is the sense device's own strips
+beside its vss fingers. The whole-circuit regulator and regulation benches were not run on the drawn
+blocks.

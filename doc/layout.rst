@@ -77,14 +77,14 @@ Blocks
      - snk1's buffer and 11-finger power device, then snk2's buffer and 66-finger device, all on
        one vss rail. ``sink_array()`` takes both segments' and both buffers' widths and fingers.
    * - lock_range
-     - 151.3 x 27.0
+     - 147.1 x 27.0
      - The tuning inverters, the direction and hold enables and the rest of in_range on the left,
        then snk1's gate, hi1, lo1, src1's and src2's gates, lo2, hi2 and snk2's gate. Each detector
        is a section of one width with its sense device (eight or four fingers, a tied dummy finger
        at each end) in the middle under its source and tuning legs, and its second stage at the
        end that faces its command gate, so the four sense devices lie mirrored about the centre of
-       the X track. The in_range inputs on elo1 and ehi1 sit beside their detectors, and a blank
-       device width on the right matches the one on elo1 in the middle. The channel has 27 tracks,
+       the X track. The in_range inputs on elo1 and ehi1 sit beside their detectors. The channel has
+       27 tracks,
        and only the bias, tuning, enable, port and logic nets use tracks that span more than one
        section. ``lock_range()`` takes the detector sizes and the command gate sizes.
 
@@ -148,7 +148,7 @@ signoff/BLOCK.toml`` on the layout of the commit that brought this page.
 
 DRC and LVS are clean on all five, and the planted fault of the coupling capacitor's
 configuration (``tests/faults/layout_no_vmim.patch``, the Vmim array drawn on the MIM layer) is
-caught by LVS. The runs took 30, 47, 108, 16 and 174 s of CPU in the order of the table.
+caught by LVS. The runs took 30, 47, 108, 16 and 175 s of CPU in the order of the table.
 
 The rows that miss stand in ``signoff/pending``. The coupling ratio is 0.859 on the schematic as
 well: the comparator and detector at their trip point load X with about 330 fF once their Miller
@@ -169,9 +169,9 @@ whole-circuit bench simulates their extracted netlists (capacitance only), and
 that configuration (``lttc.sp``, ``window.sp``) still add their own estimated wire loads in the deck.
 
 The extracted wiring on X is 7.7 fF in the coupling capacitor (5.2 fF to the substrate and 2.6 fF to
-VREG), 8.4 fF in the LTTC (2.9 fF to closeb, 1.9 fF to vss) and 10.7 fF in the detector (7.7 fF to
+VREG), 8.4 fF in the LTTC (2.9 fF to closeb, 1.9 fF to vss) and 10.6 fF in the detector (7.6 fF to
 vss, 0.8 fF to src2en_b and about 1.3 fF to the first stages' outputs), 27 fF in all against the
-former 5 fF estimate. The detector's X track is 66 um long, because the source gates stand
+former 5 fF estimate. The detector's X track is 64 um long, because the source gates stand
 between lo1 and lo2.
 
 Against the schematic, one run of each block bench of that configuration at typical
@@ -207,7 +207,7 @@ with ``--schematic``) gave:
      - 38.4 ns (22.4, 38.4)
      - 38.4 ns (22.3, 38.4)
 
-The window run took 109 s of CPU and the LTTC run 17 s. The LTTC figures are from the layout before
+The window run took 106 s of CPU and the LTTC run 17 s. The LTTC figures are from the layout before
 the detector was redrawn, which does not change them. The lower edge is 1.9 mV out, about what the
 extracted X of the LTTC and the coupling capacitor gave before the detector was redrawn (it moves
 the centre). The proportional path takes 1167 ps from X to S1's current and 1362 ps to snk1's, 37%

@@ -208,9 +208,9 @@ def lock_range(detectors=DETECTORS, source_command=(6, 3), sink_command=(2, 2), 
 
 def _lock_range_tracks(spans):
     """Track order from the NMOS row up; the logic's own nets then fill the tracks where they fit."""
-    # The starved stages' outputs and the sink gates' middle nodes lie between tracks of static
-    # nets, since a switching neighbour (nr beside vlo1) added a few fF. Over the sections the sense
-    # outputs have no track on either side.
+    # The starved stages' outputs and the sink gates' middle nodes lie between blank or static
+    # tracks, since a switching neighbour (nr beside vlo1) added a few fF. in_range's own nets stay
+    # well above X, where nr had moved the lower edge by 0.5 mV.
     names = ["lo1", "hi1", "hi2", "lo2"]
     slots = [["x"], [None], ["vss"], [None], ["nk1s", "nk2s"], ["src2en_b"], [None],
              ["elo1", "ehi1", "elo2", "ehi2"], [None], ["snk2en"], ["nk1", "nk2"], ["srcen_b"],
@@ -246,10 +246,6 @@ def _lock_range_devices(block, tracks, detectors, source_command, sink_command, 
             n.mos(*nmos)
         if pmos:
             p.mos(*pmos)
-
-    def pad():
-        x = max(n.x, p.x) + Row.span(0.13, 1)
-        n.x = p.x = x
 
     # tuning inverters and direction enables
     for k in range(3):
@@ -325,7 +321,6 @@ def _lock_range_devices(block, tracks, detectors, source_command, sink_command, 
         n.mos(e, v, "vss", rn, 0.14, rng)
         n.x = p.x = x0 + section
 
-    pair(None, None)
     n.x = p.x = max(n.x, p.x) + 1.0
     sink_command_gate("snk1", "ehi1", "nk1", "nk1s", "snken", False)
     pair(("ehb1", "ehi1", "vss", 0.3, 0.13, 1, 0, SERIES), ("ehb1", "ehi1", "vdd", 0.3, 0.13, 1, 0, SERIES))
@@ -334,10 +329,8 @@ def _lock_range_devices(block, tracks, detectors, source_command, sink_command, 
     pair(("nr", "elo1", "nrn", 0.3, 0.13, 1, 0, SERIES), ("nr", "elo1", "vdd", 0.3, 0.13, 1))
     source_command_gate("src1", "elo1", "ns1", "srcen_b", True)
     source_command_gate("src2", "elo2", "ns2", "src2en_b", False)
-    pad()
     detector("lo2", True)
     detector("hi2", False)
-    pad()
     sink_command_gate("snk2", "ehi2", "nk2", "nk2s", "snk2en", True)
     x_end = max(n.x, p.x)
 

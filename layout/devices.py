@@ -27,6 +27,7 @@ GATE_EXT = 0.18
 VIA = 0.19
 PITCH = 0.5        # columns and tracks: 0.26 lines at 0.24 spacing (Mn.e safe)
 LINE = 0.26
+SHARE_GAP = 1.0    # between the pins of two nets on one track
 PAD_W, PAD_H = 0.62, 0.32
 
 # row geometry, measured from the rail's inner edge
@@ -108,6 +109,7 @@ class Row:
         self.reach = 0.0              # furthest extent from the rail
         self.limit = 0.0
         self.min_width = 1.6           # room for three columns
+        self.gate_aside = False        # gate column at the end, away from the drain's
 
     def y(self, local):
         return self.rail_y + self.sign * local
@@ -143,6 +145,7 @@ class Row:
 
         # source/drain strips
         strips = [ax0 + CONT_IN_ACTIV + CONT / 2 + k * (l + mid) for k in range(ng + 1)]
+        self.strips = strips
         conts = contacts_along(wf, a0)
         centre = (a0 + a1) / 2
         s_lo = min(conts[0] - CONT / 2 - 0.05, centre - 0.17)
@@ -176,6 +179,8 @@ class Row:
         for cx in centres:
             self.rect("cont", cx - CONT / 2, strap0 + 0.07, cx + CONT / 2, strap0 + 0.07 + CONT)
         col_s, col_g, col_d = x0 + 0.3, x0 + width / 2, x0 + width - 0.3
+        if self.gate_aside:
+            col_g, col_s = col_s, col_g
         gate_y = strap0 + STRAP / 2
         self.rect("m1", min(centres[0] - 0.15, col_g - 0.31), strap0 + 0.005,
                   max(centres[-1] + 0.15, col_g + 0.31), strap1 - 0.005)
@@ -218,6 +223,13 @@ class Row:
         self.x = axis - total / 2
         return [self.mos(*item) for item in devices]
 
+    def join(self, net, drain, source):
+        """Metal1 on the rail side from a drain strip to the next device's source bar, for a net
+        that joins two neighbours only and so takes no track."""
+        self.rect("m1", drain - 0.145, SOURCE_BAR[0], drain + 0.145, ACTIV_START + 0.3)
+        self.rect("m1", drain - 0.145, SOURCE_BAR[0], source + 0.145, SOURCE_BAR[1])
+        self.block.pins = [pin for pin in self.block.pins if pin[0] != net]
+
     def pin(self, net, x, local_y, layer):
         self.block.pins.append((net, x, self.y(local_y), layer, self.vertical, self.sign))
 
@@ -240,9 +252,10 @@ def channel(block, order, y0, x_links, rails):
     for net, *_ in block.pins:
         if net not in nets:
             nets.append(net)
-    assert set(nets) <= set(order), set(nets) - set(order)   # None in order is a blank track
-    nets = [net for net in order if net in nets]
-    track_y = {net: y0 + PITCH * (order.index(net) + 0.5) for net in nets}
+    slots = [entry if isinstance(entry, tuple) else (entry,) for entry in order]
+    listed = {net for slot in slots for net in slot}
+    assert set(nets) <= listed, set(nets) - listed   # None in order is a blank track
+    track_y = {net: y0 + PITCH * (k + 0.5) for k, slot in enumerate(slots) for net in slot if net in nets}
 
     # rail nets that a gate or drain needs are linked at the left end
     for net, (x, y, metal) in rails.items():
@@ -270,10 +283,36 @@ def channel(block, order, y0, x_links, rails):
         hi = max(spans[net][1] for net in pair)
         for net in pair:
             spans[net] = (lo, hi)
+    for slot in slots:
+        ends = sorted(spans[net] for net in slot if net in spans)
+        for (_, hi), (lo, _) in zip(ends, ends[1:]):
+            assert lo - hi >= SHARE_GAP, slot
     for net, (lo, hi) in spans.items():
         ty = track_y[net]
         block.rect("m4", lo - 0.3, ty - LINE / 2, hi + 0.3, ty + LINE / 2)
     return track_y, spans
+
+
+def pin_spans(block):
+    spans = {}
+    for net, x, *_ in block.pins:
+        lo, hi = spans.get(net, (x, x))
+        spans[net] = (min(lo, x), max(hi, x))
+    return spans
+
+
+def pack(spans, nets):
+    """Tracks shared by nets whose spans are apart, first fit in the given order."""
+    slots = []
+    for net in nets:
+        lo, hi = spans[net]
+        for slot in slots:
+            if all(lo - spans[other][1] >= SHARE_GAP or spans[other][0] - hi >= SHARE_GAP for other in slot):
+                slot.append(net)
+                break
+        else:
+            slots.append([net])
+    return [tuple(slot) for slot in slots]
 
 
 def mim(block, x0, y0, w, l):

@@ -163,10 +163,15 @@ have the details.
 Whole circuit
 -------------
 
-``signoff/coprail.toml`` gives each drawn block its layout in a ``[[cell]]`` entry, so every
-whole-circuit bench simulates their extracted netlists (capacitance only), and
-``cells/coprail_core.spice`` keeps only the estimated wires of the arrays. The block benches of
-that configuration (``lttc.sp``, ``window.sp``) still add their own estimated wire loads in the deck.
+The drawn blocks are not yet put back into the whole circuit. With a ``[[cell]]`` entry for each
+in ``signoff/coprail.toml`` the whole-circuit benches simulate their extracted netlists
+(capacitance only), and on the first drawing of the detector the regulator bench at typical gave
+284.9 mV of undershoot, 181.9 mV of overshoot and 178.9 ns of recovery, because the path from X to
+the segment current took 1595 and 2294 ps. The figures below were taken with those entries in
+place. They were then taken out again, and ``cells/coprail_core.spice`` got its estimated wire loads
+back, so the whole-circuit rows are judged on the schematic until the detector's path is near the
+schematic's (``whole_circuit_extracted`` in ``signoff/pending``). The block benches (``lttc.sp``,
+``window.sp``) add their own estimated wire loads in the deck.
 
 The extracted wiring on X is 7.7 fF in the coupling capacitor (5.2 fF to the substrate and 2.6 fF to
 VREG), 8.4 fF in the LTTC (2.9 fF to closeb, 1.9 fF to vss) and 10.6 fF in the detector (7.6 fF to

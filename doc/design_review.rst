@@ -56,7 +56,10 @@ not built or has not passed yet, and the item stands in ``signoff/pending``.
      - Sink split in two segments like the source; tuning from 12 to 30 mV; lowest usable code
        from the fast and cold crossing.
      - stability row at every corner; crossing runs at the end codes
-     - open
+     - open: ``make tuning-edges`` (cells of ba721f2) gives first edges of 0.55 to 5.04 mV at code
+       000 and 31.1 to 49.4 mV at code 111, outside 12 to 30 mV; the lowest usable code is 011,
+       decided at ff, 1.26 V, -20 C; at code 000 the regulator never releases X after the first
+       lock (doc/crossings.rst)
    * - B1
      - Residual coarse error left to the slow locked loop takes about 130 ns to clear at fast.
      - high
@@ -75,7 +78,9 @@ not built or has not passed yet, and the item stands in ``signoff/pending``.
      - medium
      - About 1.1 um2 a detector device, 2 pF coupling capacitor.
      - regulation bench's proportional-on time over 8 samples; a 100-sample window run
-     - open: the proportional path is on for 11 to 48, 11 to 61 and 21 to 86 ns while locked in the regulation samples at typical, slow and fast (CI script on a clean clone of f5b189d)
+     - open: ``make window-mismatch`` (100 samples at typical, cells of ba721f2) gives an edge sigma
+       of 5.80 mV (lower) and 6.32 mV (upper) against 3 mV, the smallest edge 3.86 mV
+       (doc/window_mismatch.rst)
    * - B4
      - X cannot settle from a rail within a 12 ns reset on the LTTC's current budget.
      - medium
@@ -95,26 +100,26 @@ not built or has not passed yet, and the item stands in ``signoff/pending``.
      - The fall of in_range with arm high sets a latch that opens the switch and ungates ud until rst
        falls.
      - both steps inside a refresh, sequences bench
-     - open
+     - open: undershoot of 1 to 20 mA inside a refresh 144.9, 186.4 and 119.5 mV at typical, slow and fast against 120 mV; overshoot of 20 to 1 mA inside a refresh 95.6 and 104.1 mV at typical and fast, no figure at slow where the run stops (sequences decks on the schematic, ``signoff sim signoff/coprail.toml sequences_X --corner C``, controller of the kept attempt)
    * - S2
      - A 2 mA step during a refresh re-centres the window 22 mV off VREF and snk1 stays on.
      - high
      - Commands held against cmp once armed; two cycles of disagreement take a forced refresh with
        arm low.
      - 2 mA rise at 1 mA and 2 mA fall at 20 mA inside a refresh, sequences bench
-     - open
+     - open: after 1 to 3 mA inside a refresh a command stays on 80.5 and 85.4 ns at typical and fast (no figure at slow), with 36.6 to 38.8 mV of undershoot and 22.1 to 59.4 mV of overshoot; after 20 to 18 mA 22.0 and 0 ns, no figure at slow where the run stops (sequences decks on the schematic, ``signoff sim signoff/coprail.toml sequences_X --corner C``, controller of the kept attempt)
    * - S3
      - A second step during settle is removed one fine step a cycle, about 1.7 us.
      - high
      - Once armed, a command that agrees with cmp in settle returns to recover.
      - 20 to 1 mA step during the settle after a recovery, sequences bench
-     - open
+     - open: the 20 to 1 mA step in the settle overshoots 95.6, 88.7 and 94.4 mV (met) and recovers in 36.0 ns at slow, 129.0 ns at fast, with no figure at typical (sequences decks on the schematic, ``signoff sim signoff/coprail.toml sequences_X --corner C``, controller of the kept attempt); in settle only a second segment now returns to recover (D3)
    * - S4
      - Start-up misses 1.5 us above about 2.6 mA at slow.
      - high
      - The ramp's increment doubles every 32 cycles once cmp is still high after 160 cycles.
      - start-up into 20 mA (50 ohm), sequences bench; 4 to 20 mA constant-current record
-     - open
+     - open: start-up into 50 ohm 1362.9 and 1235.9 ns at typical and fast, peak 1.007 and 1.010 V, no figure at slow where the run stops (sequences decks on the schematic, ``signoff sim signoff/coprail.toml sequences_X --corner C``, controller of the kept attempt); constant loads of 4 to 20 mA at typical start in 1077 to 1364 ns (``make startup-loads``, doc/startup_loads.rst)
    * - C1
      - A refresh that starts just after a step, with the switch closed, blinds one direction for
        4 ns.
@@ -122,13 +127,13 @@ not built or has not passed yet, and the item stands in ``signoff/pending``.
      - With arm high, in_range low during any reset keeps the switch open; only a reset with arm
        low closes it regardless.
      - steps one cycle before a refresh, sequences bench
-     - open
+     - met where measured: a step one cycle (3.9 ns) before a refresh undershoots 96.0, 114.3 and 102.3 mV and overshoots 88.2, 85.8 and 88.3 mV at typical, slow and fast (sequences decks on the schematic, ``signoff sim signoff/coprail.toml sequences_X --corner C``, controller of the kept attempt); with the step 4.9 ns before the refresh an earlier form of the deck fell 493 mV (failure notes)
    * - C2
      - A refresh forced late drops a segment the code relies on, about 170 mV.
      - high
      - The window offset is caught within two cycles of disagreement.
      - both polarities of the S2 case
-     - open
+     - open: covered by the S2 case above (sequences decks on the schematic, ``signoff sim signoff/coprail.toml sequences_X --corner C``, controller of the kept attempt)
    * - C3
      - In the S2 case snk1 sends the controller to recover before any refresh, and lock toggles.
      - high
@@ -140,22 +145,28 @@ not built or has not passed yet, and the item stands in ``signoff/pending``.
        recover whatever cmp says and is never counted as disagreement; a first segment alone is
        still held against cmp, so the S2 case's window offset is still caught.
      - controller bench case with the window 22 mV off each way; sequences bench
-     - open: not benched yet; after the change the undershoot is 107.2 mV at typical (``signoff
-       sim signoff/coprail.toml regulator --corner typical``) and the step inside a refresh gives
-       148.3 mV at typical (``make refresh-step``)
+     - open: the controller bench is not built yet; with the controller of the kept attempt the
+       regulator bench gives 101.6, 113.7 and 97.6 mV of undershoot at typical, slow and fast
+       (``signoff sim signoff/coprail.toml regulator --corner C``), and a second segment that
+       disagrees with cmp for long is still never taken for a window offset (regulation samples 6
+       and 7 at fast, failure notes)
    * - C4
      - The return from settle takes 70 ns.
      - high
      - One cycle of agreement; coarse tracker from 4 units with both segments on.
      - recovery of the step in settle, sequences bench
-     - open
+     - open: in settle only a second segment now returns to recover (D3); the step in the settle
+       recovers in 36.0 ns at slow and 129.0 ns at fast, no figure at typical (sequences_c)
    * - C5
      - The CPU budget sat below the measured simulation rate.
      - medium
      - Whole-circuit runs end on the lock pin's timer, print their CPU time, and keep within the
        plan's total.
      - cpu_s of every regulator and regulation run
-     - open: the regulator bench took 655, 622 and 563 s of CPU at typical, slow and fast with the cores shared (``signoff sim signoff/coprail.toml regulator --corner C`` at each corner, on the commit that brought these statuses), 4 to 5 minutes a simulated microsecond against 2
+     - open: the regulator bench took 1124, 1114 and 996 s of CPU at typical, slow and fast, a
+       regulation sample 428 to 633 s and a sequences deck 462 to 850 s, with the cores shared
+       (``signoff sim`` of each bench on the schematic), 4 to 5 minutes a simulated microsecond
+       against 2
 
 Changes found in simulation
 ---------------------------
@@ -185,7 +196,7 @@ not been through an independent review yet.
        finds both directions on goes up, because holding the sink's segment by mistake costs an
        overshoot and holding the source's a collapse of the rail.
      - regulation bench at every corner; sequences benches
-     - open
+     - open: every regulation sample now has a figure; 22 of 24 are within 20 mV (0.6 to 19.1 mV), samples 6 and 7 at fast give 59.9 and 29.7 mV with X left centred off VREF (``signoff sim signoff/coprail.toml regulation --corner C --samples 8`` on the schematic)
    * - D2
      - While a second segment relays the load, its own swing reverses cmp, the coarse tracker halves
        to one unit and hands over, and the fine tracker climbs the rest at half a unit a cycle
@@ -194,7 +205,7 @@ not been through an independent review yet.
      - In recover, while one second segment alone is on, the code moves by 4 units a cycle in its
        direction; cmp's tracker takes over once it is off.
      - recovery row at every corner
-     - open
+     - open: recovery 67.0, 81.2 and 94.9 ns at typical, slow and fast (242 ns at slow before), the up step 43.7, 54.7 and 71.7 ns (``signoff sim signoff/coprail.toml regulator --corner C`` on the schematic)
    * - D3
      - At 1 mA a first segment in settle sent the controller back to recover by two coarse units,
        twice the load, and the two states cycled every 100 ns; lock was also taken while a first
@@ -204,4 +215,4 @@ not been through an independent review yet.
        while they point one way and doubles its step again while they hold; lock needs its four
        reversals with the proportional path quiet.
      - recovery and regulation rows; sequences bench (step during settle)
-     - open
+     - open: the 1 mA cycle is gone, but the down step still sets the recovery, because lock is taken with the code about 0.5 mA short and S1 fires until the integral steps make it up

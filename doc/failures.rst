@@ -475,3 +475,18 @@ Overshoot of the step inside a refresh at fast
    The 20 to 1 mA step inside a refresh overshot by 104.1 mV at fast against 100 mV (95.6 mV at
    typical, 89.3 mV at slow, sequences_a), a few mV above the ordinary step's 93.9 mV at fast in
    the regulator bench. It comes with the detector's delay. Open, with the detector.
+
+Regulation samples with the window left off VREF at fast
+   With the controller kept above, ``signoff sim signoff/coprail.toml regulation --corner fast
+   --samples 8`` gave 59.9 and 29.7 mV in samples 6 and 7 (the others 2.6 to 19.1 mV). In sample 6
+   the sink segments stay on after the 10 mA step while VREG sits 80 to 100 mV below VREF, and the
+   source segments stay off: X was reset while the two second segments were taking turns, so the
+   window is centred far from VREF. A second segment is taken for a load step whatever cmp says,
+   so a second segment that disagrees with cmp for many cycles never forces the refresh that would
+   re-centre X. The next attempt is to force it after a few cycles of such disagreement. Open.
+
+Sequences deck a stopping at slow
+   With the controller kept above, ``signoff sim signoff/coprail.toml sequences_a --corner slow``
+   stops with "timestep too small" at 2.03 us, after its 20 to 1 mA step, so none of its figures
+   stand at slow (the run of the previous controller finished, with 1510.8 ns of start-up). Not
+   looked into yet. Open.

@@ -36,13 +36,20 @@ split in two:
                                                               |
    vref, vreg --> StrongARM --> cmp --> controller (soft start, search, settle,
                                         lock PI, recover, X reset, arm)
-                                        --> coarse, fine, fine_p, rst_x, arm, lock
+                                        --> coarse, fine, fine_p, rst_x, arm, lock, and the
+                                            holds of the second segments
 ```
 
 The blocks are hand-written SPICE on the kit's sg13_lv devices under `cells/`, one block a file. The
 controller is `rtl/coprail_ctrl.sv`; whole-regulator runs load it through ngspice's d_cosim with
-Verilator (`make cosim`). The plan behind the design and its review are summarised in
-`doc/design_review.rst`, and every design failure met so far is in `doc/failures.rst`.
+Verilator (`make cosim`). Five blocks are drawn with gdstk (`layout/`, `make layout`): the coupling
+capacitor, the LTTC comparator, the lock-range detector, the NMOS sink stage and the StrongARM, each
+signed off in its own configuration (`signoff/BLOCK.toml`) on its extracted netlist; the coarse and
+fine arrays are not drawn yet. `doc/layout.rst` describes the drawing. The review of the plan and
+the faults found since are in `doc/design_review.rst`, and every design failure met so far is in
+`doc/failures.rst`.
+
+![The drawn blocks](doc/layout_core.png)
 
 ## Pins
 
@@ -121,9 +128,9 @@ attempts so far.
 ## Running it
 
 The project needs the sign-off command `signoff`, installed on the design machines, together with
-ngspice, Verilator, Icarus Verilog and the IHP SG13G2 kit under `PDK_ROOT`. `signoff` judges every
-row; only a run whose last line is SIGNOFF PASS is signed off. While rows or parts of the
-specification are still open they are listed, with their reasons and best figures, in
+ngspice, Verilator, Icarus Verilog, KLayout, Magic, netgen and the IHP SG13G2 kit under `PDK_ROOT`.
+`signoff` judges every row; only a run whose last line is SIGNOFF PASS is signed off. While rows or
+parts of the specification are still open they are listed, with their reasons and best figures, in
 `signoff/pending`, and a run whose only failures are listed there ends SIGNOFF OPEN.
 
 On a fresh machine, two commands do all the set-up:
@@ -133,14 +140,14 @@ On a fresh machine, two commands do all the set-up:
   `build/regulator_typical.png`, VREG and the load against time.
 - `make test` installs the Python packages and runs the tests of the measurement code.
 
-CI runs `.ci/run`, which installs what the project uses and calls `make check`: the tests, then
-`signoff run signoff/coprail.toml`, after printing `signoff/pending`. The last run, on a clean
-clone of f5b189d on 8 cores with an empty HOME, ended SIGNOFF OPEN and exited 0; `make check` took
-3311 s (55 minutes), against the plan's aim of 30 minutes, almost all of it in the 24 regulation
-samples.
+CI runs `.ci/run`, which installs what the project uses and calls `make check`: the tests, the
+layout (`make layout`), then `signoff run` on each configuration in `signoff/` (the five drawn
+blocks, then `signoff/coprail.toml`), after printing `signoff/pending`. {CI_TIME}
 
-Other targets: `make tables` regenerates the gm/ID, inverter-delay and unit-current tables in
-`doc/tables/`; `make refresh-step` reruns the regulator bench with the up step started inside a
-refresh of X; `make cosim-trace` builds a controller model that prints its state changes and
-what it sees in every cycle with a command or a reset of X, for debugging a whole-circuit run by
+Other targets: `make layout-plot` remakes `doc/layout_core.png` from the GDS; `make tables`
+regenerates the gm/ID, inverter-delay and unit-current tables in `doc/tables/`; `make
+refresh-step` reruns the regulator bench with the up step started inside a refresh of X; `make
+crossings`, `make window-mismatch`, `make tuning-codes` and `make startup-loads` run the records
+outside CI named above; `make cosim-trace` builds a controller model that prints its state changes
+and what it sees in every cycle with a command or a reset of X, for debugging a whole-circuit run by
 hand.

@@ -488,5 +488,8 @@ Regulation samples with the window left off VREF at fast
 Sequences deck a stopping at slow
    With the controller kept above, ``signoff sim signoff/coprail.toml sequences_a --corner slow``
    stops with "timestep too small" at 2.03 us, after its 20 to 1 mA step, so none of its figures
-   stand at slow (the run of the previous controller finished, with 1510.8 ns of start-up). Not
-   looked into yet. Open.
+   stand at slow (the run of the previous controller finished, with 1510.8 ns of start-up).
+   ``sequences_e``, which starts up the same way, stops at the same instant, 2.02875 us. Its
+   written table shows VREG at 1.001 V and lock high with every command low for the last 130 ns, and
+   no step started yet, so the stop falls at the first refresh after lock, where the bench's step
+   trigger on rst_x and the LTTC's switch both move. The cause is not found yet. Open.

@@ -489,7 +489,8 @@ Sequences deck a stopping at slow
    With the controller kept above, ``signoff sim signoff/coprail.toml sequences_a --corner slow``
    stops with "timestep too small" at 2.03 us, after its 20 to 1 mA step, so none of its figures
    stand at slow (the run of the previous controller finished, with 1510.8 ns of start-up).
-   ``sequences_e``, which starts up the same way, stops at the same instant, 2.02875 us. Its
-   written table shows VREG at 1.001 V and lock high with every command low for the last 130 ns, and
-   no step started yet, so the stop falls at the first refresh after lock, where the bench's step
-   trigger on rst_x and the LTTC's switch both move. The cause is not found yet. Open.
+   ``sequences_e``, which starts up the same way, stops at the same instant, 2.02875 us. In the
+   table that deck a wrote, lock rose at 1683 ns and X was released at 1695 ns; from then to the stop
+   VREG stays at 1.001 V with every command low, no step has started, and the first refresh would
+   be due only at about 2195 ns. Nothing that the table holds moves at the stop, and the cause is
+   not found yet. Open.

@@ -66,64 +66,123 @@ the faults found since are in `doc/design_review.rst`, and every design failure 
 
 ## Results
 
-Every row of the specification's limits file, with its figure at each corner. All figures are from
-the schematic (no block is drawn yet), with the estimated wire loads of `cells/coprail_core.spice`.
-They are from the CI script (`.ci/run`) run on a clean clone of commit f5b189d, read from the run
-folders that `signoff run` left (each run's post log) and from its verdict, SIGNOFF OPEN. A
-regulation sample that never held lock after a step, or ran out of its 25 minutes, has no figure.
-"Pending" rows stand in `signoff/pending` with their reasons.
+Every row of the specification's limits file, with its figure at each corner. The figures are from
+the CI script (`.ci/run`) run on a clean clone of commit 1397606 with an empty HOME on 8 cores,
+read from the run folders that `signoff run` left (each run's log and post log) and from its
+verdicts: SIGNOFF OPEN for `signoff/coprail.toml`, exit 0, with SIGNOFF PASS for the LTTC, the
+detector and the sink stage and SIGNOFF OPEN for the coupling capacitor and the StrongARM. The
+whole-circuit rows are judged on the schematic with the estimated wire loads of
+`cells/coprail_core.spice`, because the drawn detector is still too slow to be put back (below). The block rows of the drawn blocks' own configurations are judged on their extracted
+netlists. "Pending" rows stand in `signoff/pending` with their reasons.
 
 | Row | Limit | Typical | Slow | Fast | Status |
 | --- | --- | --- | --- | --- | --- |
-| function_typical (settled error) | 20 mV max | 7.8 | | | met |
-| function (settled error) | 20 mV max | 7.8 | 0.9 | 1.9 | met |
-| undershoot, 1 to 20 mA in 1 ns | 120 mV max | 107.2 | 113.8 | 105.5 | met |
-| overshoot, 20 to 1 mA | 100 mV max | 94.5 | 88.7 | 93.9 | met |
-| recovery, worse step | 60 ns max | not settled | 111.4 | 246.6 | pending |
-| regulation, 8 samples a corner | 20 mV max | 2.0 to 4.9 (5 of 8) | 5.2 (1 of 8) | 1.4 to 8.3 (5 of 8) | pending |
-| ripple, locked at 1 mA | 12 mV max | 5.40 | 2.26 | 13.61 | pending |
+| function_typical (settled error) | 20 mV max | 1.8 |  |  | met |
+| function (settled error) | 20 mV max | 1.8 | 0.9 | 1.4 | met |
+| undershoot, 1 to 20 mA in 1 ns | 120 mV max | 101.6 | 113.7 | 97.6 | met |
+| overshoot, 20 to 1 mA | 100 mV max | 94.6 | 88.6 | 97.5 | met |
+| recovery, worse step | 60 ns max | 67.0 | 81.2 | 94.9 | pending |
+| regulation, 8 samples a corner | 20 mV max | 0.6 to 10.4 | 1.3 to 7.8 | 2.6 to 59.9 | pending |
+| ripple, locked at 1 mA | 12 mV max | 5.40 | 2.26 | 12.20 | pending |
 | stability (proportional path on in lock) | 0 ns | 0 | 0 | 0 | met |
 | startup_time | 1500 ns max | 839 | 735 | 841 | met |
 | startup_peak | 1.08 V max | 1.067 | 1.044 | 1.064 | met |
-| quiescent, 1 mA | 800 uA max | 430 | | | met |
-| prop_source | 19 mA min | | 20.2 | | met |
-| prop_sink | 19 mA min | | 20.9 | | met |
+| quiescent, 1 mA | 800 uA max | 430 |  |  | met |
+| prop_source | 19 mA min |  | 20.2 |  | met |
+| prop_sink | 19 mA min |  | 20.9 |  | met |
 | lttc_reset | 100 ns max | 38.4 | 93.9 | 19.6 | met |
-| undershoot_slow (stretch) | 90 mV max | | 113.8 | | missed |
-| efficiency at 20 mA (stretch) | 98% min | 97.9 | | | missed |
-| model_undershoot | 15% max | | | | pending, not built |
-| logic_bench, logic_reset | 0 | | | | pending, not built |
-| flow_route, flow_setup, flow_hold, flow_power | | | | | pending, not built |
+| undershoot_slow (stretch) | 90 mV max |  | 113.7 |  | missed (stretch) |
+| efficiency at 20 mA (stretch) | 98% min | 97.9 |  |  | missed (stretch) |
+| model_undershoot | | | | | pending, not built |
+| logic_bench | | | | | pending, not built |
+| logic_reset | | | | | pending, not built |
+| flow_route | | | | | pending, not built |
+| flow_setup | | | | | pending, not built |
+| flow_hold | | | | | pending, not built |
+| flow_power | | | | | pending, not built |
 
 ![VREG and the load at typical](doc/regulator_typical.png)
 
 VREG and the load current at typical, from the regulator run of that CI run (plotted by
-`python3 -m coprail.plot`). The start-up rings for about 300 ns before the first lock. After the 1
-to 20 mA step the rail dips 107 mV and then chatters for about 100 ns while the source and sink
-segments take turns and the coarse tracker takes the current over; after the step back it swings
-by about 40 mV to the end of the run, so the recovery is not met.
+`python3 -m coprail.plot`). The rail dips 102 mV on the 1 to 20 mA step and is back within 20 mV
+in 44 ns. After the step back it takes 67 ns, because lock is taken with the code still about
+0.5 mA short at 1 mA and S1 fires every 16 ns until the integral steps make it up.
 
-Block figures that the plan bounds, held by `[[goal]]` entries:
+The second review's sequences are rows of the project's own configuration, held to the
+specification's limits, on the schematic. Each of five decks (`benches/sequences_a.sp` to `_e`)
+starts up and places its steps from what the controller shows on its pins: inside a refresh from
+the rise of rst_x, one cycle before a refresh from the refresh counter's cycle, in the settle from
+the first cycle with lock low and the fine code moving.
+
+| Row | Limit | Typical | Slow | Fast | Status |
+| --- | --- | --- | --- | --- | --- |
+| start-up into 50 ohm (20 mA) | 1500 ns max | 1363 | none | 1236 | pending |
+| start-up peak into 50 ohm | 1.08 V max | 1.007 | none | 1.010 | pending |
+| overshoot, 20 to 1 mA inside a refresh | 100 mV max | 95.6 | none | 104.1 | pending |
+| undershoot, 1 to 20 mA inside a refresh | 120 mV max | 144.9 | 186.4 | 119.5 | pending |
+| overshoot, 20 to 1 mA one cycle before a refresh | 100 mV max | 88.2 | 85.8 | 88.3 | met |
+| undershoot, 1 to 20 mA one cycle before a refresh | 120 mV max | 96.0 | 114.3 | 102.3 | met |
+| overshoot, 20 to 1 mA in the settle | 100 mV max | 95.6 | 88.7 | 94.4 | met |
+| recovery, 20 to 1 mA in the settle | 60 ns max | none | 36.0 | 129.0 | pending |
+| command on after 1 to 3 mA inside a refresh | 1000 ns max | 80.5 | none | 85.4 | pending |
+| undershoot after 1 to 3 mA | 120 mV max | 36.6 | 38.6 | 38.8 | met |
+| overshoot after 1 to 3 mA | 100 mV max | 33.2 | 22.1 | 59.4 | met |
+| command on after 20 to 18 mA inside a refresh | 1000 ns max | 22.0 | none | 0.0 | pending |
+| undershoot after 20 to 18 mA | 120 mV max | 0.0 | none | 0.0 | pending |
+| overshoot after 20 to 18 mA | 100 mV max | 23.1 | none | 30.6 | pending |
+
+"none" is a run without that figure: decks a and e stop at slow with "timestep too small" at 2.03
+us, before their step, deck d's commands at slow were not quiet long enough before the end of the
+run, and deck c's rail at typical settled only 24 ns before its end.
+
+The drawn blocks, each in its own configuration of kind analog, pass DRC and LVS, and their rows run
+on their extracted netlists (capacitance only). The planted layout fault (the coupling capacitor's
+Vmim cut array drawn on the wrong layer) is caught by LVS.
+
+| Block | Row | Limit | Typical | Slow | Fast | Verdict |
+| --- | --- | --- | --- | --- | --- | --- |
+| coupling_cap | X to VREG coupling ratio | 0.95 min | 0.858 | 0.852 | 0.866 | OPEN |
+| lttc | lttc_reset | 100 ns max | 38.4 | 93.7 | 19.7 | PASS |
+| lock_range | window edges from 19 mV | 5 mV max | 1.48 | 4.11 | 3.62 | PASS |
+| sink_array | snk1 plus snk2 | 21 mA min | 29.9 | 21.0 | 37.7 | PASS |
+| strongarm | decision at 1 mV | 2000 ps max | 1003 | 56902 (no decision) | 811 | OPEN |
+
+On the extracted netlists the detector's path from X to 90% of the segment current takes 1167 ps to
+S1 and 1362 ps to snk1 at typical against 853 and 898 ps on the schematic (window bench with the
+drawn blocks' layout keys, `doc/layout.rst`). With the first drawing (1595 and 2294 ps) the
+whole regulator at typical gave 284.9 mV of undershoot, so the layout keys stay out of
+`signoff/coprail.toml` until the detector's wiring comes down further.
+
+Block figures that the plan bounds, held by `[[goal]]` entries (schematic):
 
 | Figure | Bound | Typical | Slow | Fast |
 | --- | --- | --- | --- | --- |
-| X to 90% of S1's current | 350 ps typical, 500 ps slow | 853 | 994 | 725 |
-| X to 90% of snk1's current | 350 ps typical, 500 ps slow | 898 | 1174 | 703 |
+| X to 90% of S1's current | 350 ps typical, 500 ps slow | 853 | 995 | 725 |
+| X to 90% of snk1's current | 350 ps typical, 500 ps slow | 898 | 1173 | 703 |
 | lower window edge at VREG | 14 to 24 mV | 19.9 | 17.5 | 23.0 |
 | upper window edge at VREG | 14 to 24 mV | 16.9 | 14.1 | 21.4 |
 | StrongARM decision at 1 mV | | 624 ps | 814 ps | 523 ps |
 | StrongARM offset sigma, 8 samples | 3 mV max | 5.91 | | |
 | 48 coarse units at ss, 1.14 V, 100 C | 26 mA min | | 28.1 | |
-| fine unit | 0.1 mA max at fast | 0.046 | 0.028 | 0.073 |
+| fine unit | 0.1 mA max at fast | | 0.028 | 0.073 |
 | coarse unit spread, fast to slow-hot | 4.4 max | | | 2.91 |
 
-In that CI run the regulator bench took 954, 940 and 812 s of CPU at typical, slow and fast, and a
-regulation sample 466 to 1422 s, about 4 to 6 minutes a simulated microsecond against the plan's 2;
-three regulation samples (two at slow, one at fast) ran past their 25 minutes. The proportional
-path is the main open problem: its detector takes about 0.9 ns from X to segment current against
-the plan's 0.35 ns, so after a step the second segments carry VREG past the opposite edge and the
-source and sink segments take turns, at worst oscillating on their own. `doc/failures.rst` has the
-attempts so far.
+In that CI run the regulator bench took 807, 809 and 753 s of CPU at typical, slow and fast, a regulation
+sample 377 to 635 s, and the sequences decks 414 to 771 s, about 4 to 5 minutes a simulated
+microsecond against the plan's 2. The proportional path is the main open problem: its detector takes
+about 0.9 ns from X to segment current against the plan's 0.35 ns, so after a step the second
+segments carry VREG past the opposite edge. The controller now holds the opposite second segment
+off for the first cycles of a recovery and moves the code 4 units a cycle while one second segment
+is on, which gives every regulation sample a figure and brought the recovery from 242 to 81 ns at
+slow, but the recovery still misses 60 ns at every corner. `doc/failures.rst` has the attempts.
+
+Runs outside CI, each by a make target and recorded in `doc/`: the block benches at the crossings
+and the window at the end tuning codes (`make crossings`, `doc/crossings.rst`; the lowest usable
+code is 011 on both pins, and 000 leaves the regulator without its proportional path), 100
+mismatch samples of the window edges (`make window-mismatch`, `doc/window_mismatch.rst`: 5.80 and
+6.32 mV of edge sigma against 3 mV), the regulator at the end tuning codes (`make tuning-codes`) and
+start-ups into constant loads of 4 to 20 mA (`make startup-loads`, `doc/startup_loads.rst`). Those
+runs were made with the cells and controller named in each document.
 
 ## Running it
 
@@ -142,7 +201,7 @@ On a fresh machine, two commands do all the set-up:
 
 CI runs `.ci/run`, which installs what the project uses and calls `make check`: the tests, the
 layout (`make layout`), then `signoff run` on each configuration in `signoff/` (the five drawn
-blocks, then `signoff/coprail.toml`), after printing `signoff/pending`. {CI_TIME}
+blocks, then `signoff/coprail.toml`), after printing `signoff/pending`. The last run, on a clean clone of 1397606 on 8 cores with an empty HOME, ended SIGNOFF OPEN and exited 0; `make check` took 3382 s (56 minutes), against the plan's aim of 30 minutes, almost all of it in the 24 regulation samples, the three regulator runs and the fifteen sequences runs.
 
 Other targets: `make layout-plot` remakes `doc/layout_core.png` from the GDS; `make tables`
 regenerates the gm/ID, inverter-delay and unit-current tables in `doc/tables/`; `make

@@ -13,9 +13,9 @@ ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
 
 
-def run(module, folder):
+def run(module, folder, *arguments):
     environment = dict(os.environ, SIGNOFF_DIR=str(folder))
-    return subprocess.run([sys.executable, "-m", module], cwd=ROOT, env=environment,
+    return subprocess.run([sys.executable, "-m", module, *arguments], cwd=ROOT, env=environment,
                           capture_output=True, text=True, timeout=60)
 
 

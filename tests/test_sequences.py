@@ -1,6 +1,3 @@
-import os
-import subprocess
-import sys
 from pathlib import Path
 
 import numpy
@@ -10,11 +7,12 @@ from coprail import measure
 from coprail.measure import MeasureError
 from coprail.post_sequences import Sequences, columns
 from coprail.post_startup import Startup
+from make_cases import logic
+from test_post import computed, printed, run
 
 ROOT = Path(__file__).resolve().parent.parent
 NS = 1e-9
 VDD = 1.2
-EDGE = 0.1
 
 
 def wave(*points):
@@ -94,15 +92,6 @@ def test_lead_to_rise():
 
 
 # sequences tables of known figures, from corners in ns
-def logic(*intervals, end):
-    points = [(0.0, 0.0)]
-    for start, stop in intervals:
-        points += [(start - EDGE / 2, 0.0), (start + EDGE / 2, VDD)]
-        if stop is not None:
-            points += [(stop - EDGE / 2, VDD), (stop + EDGE / 2, 0.0)]
-    return points + [(end, points[-1][1])]
-
-
 def step(start, end):
     """A step node crossing 0.05 V at start, rising at 0.6 V/ns to 1.5 V."""
     return [(0.0, 0.0), (start - 0.05 / 0.6, 0.0), (start + 1.45 / 0.6, 1.5), (end, 1.5)]
@@ -194,16 +183,6 @@ FIGURES_E = {"small_fall_command_ns": 58.0, "small_fall_undershoot_mv": 5.0, "sm
              "cpu_s": 321.5}
 
 
-def computed(figures):
-    results = {}
-    for name, figure in figures.items():
-        try:
-            results[name] = figure()
-        except ValueError as error:
-            results[name] = str(error)
-    return results
-
-
 @pytest.mark.parametrize("deck, make, expected", [
     ("a", case_a, FIGURES_A), ("b", case_b, FIGURES_B), ("c", case_c, FIGURES_C), ("d", case_d, FIGURES_D),
     ("e", case_e, FIGURES_E),
@@ -279,16 +258,6 @@ def test_columns():
 
 
 # end to end
-def run(module, folder, *arguments):
-    environment = dict(os.environ, SIGNOFF_DIR=str(folder))
-    return subprocess.run([sys.executable, "-m", module, *arguments], cwd=ROOT, env=environment,
-                          capture_output=True, text=True, timeout=60)
-
-
-def printed(stdout):
-    return {name: float(value) for name, value in (line.split(" = ") for line in stdout.splitlines())}
-
-
 def test_post_script_prints_figures(tmp_path):
     result = run("coprail.post_sequences", case_c(tmp_path), "c")
     assert result.returncode == 0, result.stderr

@@ -51,28 +51,31 @@ class Regulation:
                 return self.error(interval)
         raise MeasureError(f"no plateau at {load} mA after the first lock")
 
-    def prop_on_lock(self):
+    @once
+    def commands(self):
+        """Intervals with any proportional command high."""
         time = self.table["time"]
-        level = self.vdd / 2
-        locked = measure.intersection(measure.high_intervals(time, self.table["lock"], level),
-                                      [(self.lock_rise, time[-1])])
-        commands = measure.union(*(measure.high_intervals(time, self.table[name], level) for name in COMMANDS))
-        return measure.duration(measure.intersection(commands, locked))
+        return measure.union(*(measure.high_intervals(time, self.table[name], self.vdd / 2) for name in COMMANDS))
+
+    @once
+    def locked(self):
+        return measure.high_intervals(self.table["time"], self.table["lock"], self.vdd / 2)
+
+    def prop_on_lock(self):
+        locked = measure.intersection(self.locked, [(self.lock_rise, self.table["time"][-1])])
+        return measure.duration(measure.intersection(self.commands, locked))
 
     def settled_windows(self):
         return [interval for _, interval in self.plateaus]
 
     def prop_on_settled(self):
         """Time any command is high in the windows where the error is taken, whatever lock does."""
-        time = self.table["time"]
-        commands = measure.union(*(measure.high_intervals(time, self.table[name], self.vdd / 2) for name in COMMANDS))
-        return measure.duration(measure.intersection(commands, self.settled_windows()))
+        return measure.duration(measure.intersection(self.commands, self.settled_windows()))
 
     def unlocked_settled(self):
         """Time lock is low in the windows where the error is taken."""
-        locked = measure.high_intervals(self.table["time"], self.table["lock"], self.vdd / 2)
         windows = self.settled_windows()
-        return measure.duration(windows) - measure.duration(measure.intersection(locked, windows))
+        return measure.duration(windows) - measure.duration(measure.intersection(self.locked, windows))
 
     def figures(self):
         figures = {"error_mv": lambda: 1e3 * max(self.plateau_error(load) for load in LOADS_MA)}

@@ -86,8 +86,9 @@ XKE4 snken_b arm vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
 XKE5 snken snken_b vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1
 XKE6 snken snken_b vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1
 
-* Second segments' own enables: the controller holds one off for a few cycles after the opposite
-* second segment fired. Static by the time X reaches the second edge, so NAND3s are fast enough.
+* Second segments' own enables: for the first cycles of a recovery the controller holds off the
+* second segment opposite to the step. Static by the time X reaches the second edge, so NAND3s are
+* fast enough.
 XHSI nhs hold_src2 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 XHSP nhs hold_src2 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
 XHKI nhk hold_snk2 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1

@@ -60,6 +60,19 @@ Detector slow in the source direction, attempt 2
    the plan's 220 uA. Still open: a low-gain first stage whose load does not move the trip point,
    bounded positive feedback, and a bias that rises with absolute temperature were not tried.
 
+Detector slow in the source direction, attempt 3
+   The third attempt probed where the time goes, on a copy of the window bench's deck at typical
+   with the internal nodes saved. From X crossing the lower edge, elo1 reached 0.6 V after 590 ps
+   and src1 150 ps later; from X crossing the upper edge, vhi1 fell through 0.6 V within 30 ps but
+   ehi1 rose only 620 ps later. Both waits are the first stage's lag behind X near its trip point,
+   not the second stage's pull-up: the upper second stages at twice and three times their width
+   (same current density, so the edges stay put) gave 896 and 952 ps to snk1 against 898 ps, and
+   the lower second stages at twice and four times gave 818 and 847 ps to S1 against 853 ps. On
+   the slow second edge they shortened the path to src2 by about 140 ps (1165 against 1304 ps
+   when X only just passes the edge). None was kept, for 40 to 80 uA more. The delay is the first
+   stage's output capacitance over its output conductance, which a wider second stage does not
+   touch. Open, with a first stage of lower gain or bounded positive feedback not yet tried.
+
 Source and sink segments fighting after a step
    With the detector's delay near 0.9 ns instead of the plan's 0.35 ns, S1 at 15 mA (14 coarse
    units) carried VREG about 70 mV in its turn-off delay, across the whole 37 mV window, so snk1
@@ -349,6 +362,26 @@ Detector redrawn with short internal nodes
    extracted wiring within 2 fF of this and was not kept. The next step is a stacked drawing of
    each leg with its switch and of the source devices on one diffusion, so that each sense output
    has one riser from each row. Open, with the detector's delay.
+
+Whole circuit on the redrawn blocks
+   With the layout keys of all five drawn blocks back in a copy of ``signoff/coprail.toml`` and
+   only the wires between blocks estimated, ``signoff sim ... regulator --corner typical`` gave
+   168.7 mV of undershoot against 120 mV, 123.9 mV of overshoot against 100 mV and 189.3 ns of
+   recovery (schematic in CI: 101.6 mV, 94.6 mV and 67.0 ns), with the function, ripple (9.3 mV),
+   start-up and quiescent rows still met. The run took 2150 s of CPU against 807 s on the
+   schematic. The window bench on the same netlists gave 1167 and 1362 ps to S1 and snk1; on the
+   second edge, with X just past it, 2132 ps to src2 against 1304 ps, because elo2's pull-down is a
+   quarter unit against the 6 um PMOS gate of the source command and its wiring. The second
+   segments carry most of the current, so their slower path is the likely cause of most of the
+   added undershoot, rather than the first segments' 314 ps. The first 0.5 us of the same run took
+   117 s against 107 s on the schematic, so the extra CPU comes later, in the steps, and not from
+   the 385 single-finger devices that Magic writes for the drawn blocks. Merging those fingers into
+   multi-finger devices was tried as a speed-up and dropped, because the kit's model gives a
+   multi-finger device less gate capacitance than its fingers apart (7.3 against 9.7 fF for 8/0.14
+   in four fingers), which moved the edges by 1 mV and the path by 60 to 85 ps. At that CPU rate
+   the regulation samples (377 to 635 s on the schematic) would come near or past their 25 minutes,
+   so the whole-circuit rows stay on the schematic with its estimated wire loads. Open, with the
+   detector's delay.
 
 Coupling ratio against the comparator's real load
    With the comparator and the detector on X at their trip point, a 5 mV step of VREG moves X by

@@ -8,6 +8,7 @@ REGULATOR_RUN := build/signoff/coprail.sim.regulator/spec/regulator/typical
 
 .PHONY: all deps cosim cosim-trace tables test signoff check regulator refresh-step startup-loads layout layout-plot \
 	crossings crossings-blocks tuning-edges tuning-sweep window-mismatch tuning-codes tuning-code-0 tuning-code-7 clean
+.PHONY: window-codes datasheet
 
 all: cosim
 
@@ -132,3 +133,16 @@ cosim-trace: $(RTL)
 	cd build/cosim_trace && ngspice -b $$(dirname $$(command -v ngspice))/../share/ngspice/scripts/vlnggen -- \
 		-Wno-fatal -DCOPRAIL_TRACE --top-module coprail_cosim coprail_ctrl.sv coprail_cosim.sv > vlnggen.log 2>&1
 	mv build/cosim_trace/.so build/cosim_trace/coprail_cosim.so
+
+# The drawn detector's edges at tuning codes 1 to 7 and the three corners, outside CI, for the
+# datasheet. A run that fails leaves its point out and the target fails.
+window-codes: deps layout
+	mkdir -p build/window_codes
+	set -o pipefail; signoff sim signoff/lock_range.toml edges --corner typical,slow,fast \
+		--at code=1,2,3,4,5,6,7 -j 2 --out build/window_codes | tee build/window_codes.log
+
+# The datasheet's generated table and plots, from the run folders that `make check` leaves and the
+# window-codes record. RUN names the run in the generated text.
+RUN ?= the last local sign-off run
+datasheet: deps
+	$(PYTHON) tools/datasheet.py build/signoff "$(RUN)" build/window_codes.log

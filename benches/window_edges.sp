@@ -22,13 +22,14 @@ Vsnkreg vreg_snk 0 1.0
 Vrst rst 0 pwl(0 0 2n 0 2.05n {vdd} 150n {vdd} 150.05n 0)
 Varm arm 0 pwl(0 0 120n 0 120.05n {vdd})
 
-* default tune code 100
-Vtl0 tl0 0 0
-Vtl1 tl1 0 0
-Vtl2 tl2 0 {vdd}
-Vth0 th0 0 0
-Vth1 th1 0 0
-Vth2 th2 0 {vdd}
+* tune code on both sides, 4 (100) unless code is given
+.param code=4
+Vtl0 tl0 0 {vdd*(code - 2*floor(code/2))}
+Vtl1 tl1 0 {vdd*(floor(code/2) - 2*floor(code/4))}
+Vtl2 tl2 0 {vdd*floor(code/4)}
+Vth0 th0 0 {vdd*(code - 2*floor(code/2))}
+Vth1 th1 0 {vdd*(floor(code/2) - 2*floor(code/4))}
+Vth2 th2 0 {vdd*floor(code/4)}
 Voff off 0 0
 
 * the coupling capacitor, comparator and segments, as schematics

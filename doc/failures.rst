@@ -423,6 +423,22 @@ Window edge mismatch twice its budget
    estimate leaves out. Next step: a sensitivity run, one device at a time, then longer sense
    devices with the gate load on X held.
 
+Tuning code 011 to 100 moving the edges by half a millivolt
+   ``make window-codes`` (the drawn detector on its extracted netlist, tune_lo = tune_hi) gave
+   edges of 19.3 and 16.8 mV at 011 and 19.8 and 17.5 mV at 100 at typical, where every other code
+   step moves them by 4 to 8 mV. Each adjacent pair of codes differs by the same 0.6 unit widths of
+   tuning leg, but every leg has the same 0.6/0.13 um switch, so the 2.4 um leg of bit 2 is held
+   back by its switch and gives less than the 0.6 and 1.2 um legs together. The next step is
+   switches scaled with their legs, then the default code re-centred. Open. The same record lost
+   its run at code 101 at typical to "timestep too small" in the operating point.
+
+Swing above VREF after the up step
+   The datasheet's step plot (from the regulator runs of the CI run on a clean clone of 1397606)
+   shows VREG at up to 1.089, 1.063 and 1.111 V within 100 ns of the 1 to 20 mA step at typical,
+   slow and fast, as the source and sink segments take turns for about 30 ns. The overshoot row
+   takes only the 20 to 1 mA step, so no row holds this swing. It comes with the detector's delay.
+   Open.
+
 Regulator blind at tuning code 000
    With 000 on both pins the regulator bench at typical locked at 835 ns but never released X:
    rst_x stayed high, arm never rose, no segment command rose, and the 1 to 20 mA step pulled VREG

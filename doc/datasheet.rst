@@ -1,0 +1,252 @@
+Coprail datasheet
+=================
+
+Coprail is an output-capacitorless digital LDO hard macro for SG13G2 core domains. It takes a
+1.14 to 1.26 V supply to a 1.0 V rail for a domain of 1 to 20 mA whose only capacitance is its own
+200 pF. Two loops share the rail. A clockless proportional path couples VREG through a 2 pF MIM onto
+the node X, where an LTTC comparator gives the direction and a lock-range detector of skewed,
+starved inverters gives a dead band of about 19 mV each way. Outside the band it switches PMOS
+source segments (S1, S2) or NMOS sink segments (snk1, snk2) within about a nanosecond. A 250 MHz
+integral loop, a StrongARM comparator against VREF driving 48 coarse and 64 fine PMOS units
+through the controller, then takes the load current over, and the proportional path goes idle.
+
+Block diagram
+-------------
+
+::
+
+                 vdd
+        +---------+---------------------------+---------------+
+        |         |                           |               |
+   coarse[47:0]  fine[63:0], fine_p      S1, S2 (src)         |
+   PMOS array    PMOS array              in coarse array      |
+        |         |                           |               |
+        +---------+------------+--------------+---------------+---- vreg ---- domain (200 pF + load)
+                               |                              |
+                        NMOS sink snk1, snk2            MIM 2 pF
+                               |                              |
+                              vss                             X
+                                                              |
+                               +------------------------------+
+                               |                              |
+                      LTTC comparator (ud, bias,      lock-range detector
+                      reset switch, release latch)    (edges, tune_lo, tune_hi)
+                               |                              |
+                               +--------- src1 src2 snk1 snk2, in_range
+                                                              |
+   vref, vreg --> StrongARM --> cmp --> controller (soft start, search, settle,
+                                        lock PI, recover, X reset, arm)
+                                        --> coarse, fine, fine_p, rst_x, arm, lock, and the
+                                            holds of the second segments
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Function
+   * - vdd, vss
+     - supply
+     - 1.14 to 1.26 V supply and ground
+   * - vreg
+     - output
+     - regulated 1.0 V rail
+   * - vref
+     - input
+     - 1.0 V reference, high impedance (StrongARM gate and its kickback capacitor)
+   * - clk
+     - input
+     - 250 MHz clock of the integral loop
+   * - en
+     - input
+     - enable, synchronised inside; low holds every unit off and X in reset
+   * - rst_n
+     - input
+     - asynchronous reset of the controller, active low
+   * - tune_lo[2:0], tune_hi[2:0]
+     - input
+     - static window tuning, 100 on both by default, 011 the lowest usable code
+   * - lock
+     - output
+     - high while the integral loop is locked
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Min
+     - Typ
+     - Max
+     - Unit
+   * - Supply vdd
+     - 1.14
+     - 1.20
+     - 1.26
+     - V
+   * - Reference vref
+     -
+     - 1.00
+     -
+     - V
+   * - Load current
+     - 1
+     -
+     - 20
+     - mA
+   * - Load step edge
+     - 1
+     -
+     -
+     - ns
+   * - Domain capacitance on vreg
+     -
+     - 200
+     -
+     - pF
+   * - Junction temperature
+     - -20
+     - 27
+     - 100
+     - C
+   * - Clock
+     -
+     - 250
+     -
+     - MHz
+
+The corners are typical (tt, 1.20 V, 27 C), slow (ss, 1.14 V, -20 C, passives wcs) and fast (ff,
+1.26 V, 100 C, passives bcs), with vref at 1.0 V.
+
+Electrical characteristics
+--------------------------
+
+The table below is generated from the run folders of the last CI run. The whole-regulator rows run
+on the schematic with estimated wire loads between and inside the blocks, because on the drawn
+blocks' extracted netlists the detector is too slow (see Known limits). Each drawn block's own
+rows run on its extracted netlist. The model's row comes from the model bench, which feeds block
+simulations at the same corner into the Python model.
+
+.. include:: datasheet_figures.rst
+
+Load steps and start-up
+-----------------------
+
+.. image:: datasheet_step.png
+
+VREG around the 1 to 20 mA step and the step back, both with 1 ns edges, at the three corners
+(regulator bench). The undershoot row takes the lowest VREG after the up step and the overshoot
+row the highest after the down step. Note that after the up step the source and sink segments
+take turns for about 30 ns, so VREG also swings above VREF there (in the CI run on a clean clone
+of 1397606 up to 1.089, 1.063 and 1.111 V at typical, slow and fast). No row of the specification
+bounds that swing, and it comes with the detector's delay.
+
+.. image:: datasheet_startup.png
+
+Start-up from enable into 1 mA (regulator bench) and into a 50 ohm domain that draws 20 mA at
+1.0 V (sequences_a bench). The spikes towards the right are the load steps that follow.
+
+Start-up into constant currents of 4 to 20 mA was run at typical outside CI
+(``make startup-loads``). Those loads keep cmp high longer than a resistive domain does, so the
+ramp accelerates further, and start-up took 1077 to 1364 ns with peaks of 1.00 to 1.05 V
+(doc/startup_loads.rst has the table and its run).
+
+Window and tuning
+-----------------
+
+.. image:: datasheet_window.png
+
+Left, the window edges at VREG at the default code against the corner's temperature (the corners
+also differ in process and supply). Right, the drawn detector's edges against the tuning code at
+the three corners. The tuning legs add current to the lower detectors while their bit is low and
+to the upper ones while it is high, so a higher code widens both sides. Codes below 011 are not
+usable: at 000 the first edges fall under 6 mV at every corner and src1 is already high at the
+reset level at fast, and the regulator at 000 never releases X (doc/crossings.rst). Code 111
+puts the first edges at 31 to 49 mV, beyond the 30 mV that the crossings record holds them to.
+
+Integral and proportional units
+-------------------------------
+
+.. image:: datasheet_units.png
+
+Unit and segment currents with VREG held at 1.0 V (units bench, at the corners where CI runs it).
+A coarse unit is worth 24 fine units. S1 and snk1 are small on purpose: with the detector's delay
+a larger first segment carried VREG across the whole window before it turned off.
+
+Model against the transistors
+-----------------------------
+
+The model bench gives the model's undershoot beside a short transistor run at each corner. Its
+figures are in the table above (row model_undershoot) and the model is described in
+doc/model.rst.
+
+The drawn core
+--------------
+
+.. image:: layout_core.png
+
+The coupling capacitor, LTTC comparator, lock-range detector, NMOS sink stage and StrongARM as
+drawn (``make layout-plot``). The coarse and fine arrays are not drawn.
+
+Controller states
+-----------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - State
+     - What it does
+     - Leaves for
+   * - OFF
+     - every unit off, X held in reset
+     - SOFT_START when en is seen high
+   * - SOFT_START
+     - raises the code one fine step every three cycles, the step doubling every 32 cycles after
+       160 cycles with cmp still high, up to 16
+     - SEARCH at the first cmp low (SETTLE if coarse is 0)
+   * - SEARCH
+     - lowers coarse one unit a cycle
+     - SETTLE at cmp high or coarse 0
+   * - SETTLE
+     - halving fine tracker, by the proportional commands while they point one way, by cmp
+       otherwise
+     - LOCKED after four reversals at a step of one with the proportional path quiet; RECOVER on
+       a second segment; a forced refresh with arm low after two cycles of a first segment alone
+       against cmp
+   * - LOCKED
+     - PI loop: fine integral every second cycle, fine_p proportional; X released one cycle after
+       a cmp change inside the window, then refreshed every 128 cycles for one cycle, skipped
+       while a command is high
+     - RECOVER on a second segment or a command that agrees with cmp; forced refresh as in SETTLE
+   * - RECOVER
+     - coarse tracker from 4 units (2 with only a first segment), doubling to 8 until the first
+       reversal, then halving; 4 units a cycle while one second segment alone is on; the second
+       segment opposite to the step held off for its first 6 cycles
+     - SETTLE at a reversal with a step of one, or at the end of the coarse array
+
+Dropping en from any state turns every unit off and returns to OFF; rst_n does the same at once.
+
+Known limits
+------------
+
+Every open item stands in the pending list, which the table above repeats with its reasons. The
+ones that matter to an integrator:
+
+- The detector takes about 0.9 ns from X to segment current at typical against the plan's
+  0.35 ns. Its consequences are the recovery (67 to 95 ns against 60 ns), the swing above VREF
+  after the up step, the undershoot of a step that falls inside a refresh of X, and the ripple at
+  fast (12.2 mV against 12 mV).
+- On the drawn blocks' extracted netlists the whole regulator gave 168.7 mV of undershoot at
+  typical against 120 mV, so the whole-circuit figures above hold for the schematic only.
+- The StrongARM's random offset sigma is about 5.9 mV against the plan's 3 mV, and two of the 24
+  regulation samples at fast settle 30 and 60 mV from VREF. Trim of the window or the comparator
+  is not provided.
+- The window edges' mismatch sigma is about 6 mV against 3 mV (100 samples, doc/window_mismatch.rst).
+- Codes 011 and 100 give nearly the same window (19.3 and 19.8 mV for the lower edge at typical),
+  because the tuning leg of bit 2 is held back by its switch. Every other step of the code moves
+  the edges by 4 to 8 mV.

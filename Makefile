@@ -132,3 +132,8 @@ cosim-trace: $(RTL)
 	cd build/cosim_trace && ngspice -b $$(dirname $$(command -v ngspice))/../share/ngspice/scripts/vlnggen -- \
 		-Wno-fatal -DCOPRAIL_TRACE --top-module coprail_cosim coprail_ctrl.sv coprail_cosim.sv > vlnggen.log 2>&1
 	mv build/cosim_trace/.so build/cosim_trace/coprail_cosim.so
+
+# The controller's testbench (Verilator) and reset test (Icarus), as the logic bench runs them.
+.PHONY: logic
+logic:
+	tools/logic_bench.sh

@@ -146,3 +146,8 @@ window-codes: deps layout
 RUN ?= the last local sign-off run
 datasheet: deps
 	$(PYTHON) tools/datasheet.py build/signoff "$(RUN)" build/window_codes.log
+
+# The controller's testbench (Verilator) and reset test (Icarus), as the logic bench runs them.
+.PHONY: logic
+logic:
+	tools/logic_bench.sh

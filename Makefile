@@ -132,3 +132,9 @@ cosim-trace: $(RTL)
 	cd build/cosim_trace && ngspice -b $$(dirname $$(command -v ngspice))/../share/ngspice/scripts/vlnggen -- \
 		-Wno-fatal -DCOPRAIL_TRACE --top-module coprail_cosim coprail_ctrl.sv coprail_cosim.sv > vlnggen.log 2>&1
 	mv build/cosim_trace/.so build/cosim_trace/coprail_cosim.so
+
+# The controller through the stock OpenROAD flow, outside sign-off. Figures in doc/flow.rst.
+.PHONY: flow
+flow:
+	/usr/bin/time -f 'flow: %e s wall, %U s user, %S s system' flow/run.sh build/flow/run
+	python3 flow/figures.py build/flow/run

@@ -28,7 +28,7 @@ Every stage times both Liberty corners, slow (1.08 V, 125 C) and fast (1.32 V, -
      - hold repair aims past zero, so the final extracted timing keeps a margin
    * - ``TNS_END_PERCENT``
      - 10
-     - repair works on the worst tenth of failing endpoints, which halves the run time
+     - repair works on the worst tenth of failing endpoints: 12.9 CPU minutes against 18.2 with all of them, with the same slack to 20 ps
    * - ``CTS_CLUSTER_SIZE``, ``CTS_BUF_DISTANCE``
      - 8, 100 um
      - the Liberty fanout limit of 8 binds the clock tree too

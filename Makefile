@@ -151,3 +151,9 @@ datasheet: deps
 .PHONY: logic
 logic:
 	tools/logic_bench.sh
+
+# The controller through the stock OpenROAD flow, outside sign-off. Figures in doc/flow.rst.
+.PHONY: flow
+flow:
+	/usr/bin/time -f 'flow: %e s wall, %U s user, %S s system' flow/run.sh build/flow/run
+	python3 flow/figures.py build/flow/run

@@ -181,9 +181,12 @@ a larger first segment carried VREG across the whole window before it turned off
 Model against the transistors
 -----------------------------
 
-The model bench gives the model's undershoot beside a short transistor run at each corner. Its
-figures are in the table above (row model_undershoot) and the model is described in
-doc/model.rst.
+The model bench simulates the StrongARM, the detector's edges and delays, the units and a short
+transistor run of the 1 to 20 mA step at each corner, feeds the block figures to the Python model
+(``coprail/model.py``) and prints the model's undershoot beside the transistors'. Row
+model_undershoot in the table above holds their difference to 15%. The short transistor run holds
+the integral code at its 1 mA value, so its undershoot is that of the proportional path alone; the
+regulator bench's figure includes the controller as well.
 
 The drawn core
 --------------

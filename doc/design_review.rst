@@ -216,3 +216,19 @@ not been through an independent review yet.
        reversals with the proportional path quiet.
      - recovery and regulation rows; sequences bench (step during settle)
      - open: the 1 mA cycle is gone, but the down step still sets the recovery, because lock is taken with the code about 0.5 mA short and S1 fires until the integral steps make it up
+
+Controller testbench
+--------------------
+
+The controller's own testbench (``make logic``, ``doc/logic_bench.rst``) runs the findings again
+against a behavioural regulator with each corner's figures typed in. In its first run
+(``signoff sim signoff/coprail.toml logic --corner typical``, 23 failed checks) R1, R2, R4, S2,
+S4 and D3 were met, and the step back of R3 and the fall of C1. It missed R3 for a second step
+the same way (recover never ends while S2 and snk2 take turns after the 6-cycle hold), B1 at
+slow (39 and 49 cycles against 13), S1 (199.7 mV of undershoot in the plant), C1 on the rise, C3
+both ways (a 22 mV window offset is never caught, because the first segment pulses and the
+synchroniser never sees it against cmp twice) and C4 (the settle after recover is blanked for 3
+cycles although X is not reset, so a second segment sends it back to recover late). These misses
+stand under logic_bench in ``signoff/pending``. The plant switches each segment's current in
+fully after the detector's delay, so its undershoot figures are the plant's, not the circuit's.
+

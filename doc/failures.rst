@@ -543,3 +543,26 @@ Sequences deck a stopping at slow
    VREG stays at 1.001 V with every command low, no step has started, and the first refresh would
    be due only at about 2195 ns. Nothing that the table holds moves at the stop, and the cause is
    not found yet. Open.
+
+Controller
+----------
+
+Controller misses found by its own testbench
+   The first run of the controller's testbench (``signoff sim signoff/coprail.toml logic --corner
+   typical``) gave 23 failed checks. After a second step in the same direction, recover never ends:
+   once the 6-cycle hold has expired S2 and snk2 take turns, and recover moves the code 4 units a
+   cycle each way without reaching a reversal at a step of one. From a proportional edge to lock
+   took 39 and 49 cycles at slow against 13, 17 of them in settle, whose four reversals at a step
+   of one alone take at least 8. A 22 mV window offset is never caught, because the first segment
+   pulses and the synchroniser never sees it against cmp on two edges in a row. The settle after
+   recover is blanked for 3 cycles although X is not reset. Each case and its fix are open, in
+   ``doc/logic_bench.rst``.
+
+Setup missed in the stock flow
+   The flow bench gave -4.227 ns of setup slack at slow and -1.095 ns at fast (``signoff sim
+   signoff/coprail.toml flow --corner typical``). At the slow Liberty corner the next-state logic
+   from the step through the code arithmetic to the thermometer registers takes about 5.5 ns
+   against the 4 ns cycle, and cmp, valid 1 ns after the falling edge, feeds that logic directly.
+   Synthesis against the slow library or with tighter ABC targets left the depth the same. The
+   next step is cmp registered and the thermometers decoded from registered counts, which costs
+   loop cycles that the plan's latency budget must allow. Open, in ``doc/flow.rst``.

@@ -137,6 +137,12 @@ def electrical_table(runs, run_name, codes_log):
     (DOC / "datasheet_figures.rst").write_text("\n".join(lines))
 
 
+def save(figure, name):
+    figure.tight_layout()
+    figure.savefig(DOC / name)
+    pyplot.close(figure)
+
+
 def step_plot(runs):
     figure, axes = pyplot.subplots(1, 2, figsize=(9, 3.6), dpi=100, sharey=True)
     for corner in CORNERS:
@@ -155,9 +161,7 @@ def step_plot(runs):
         panel.set_xlabel("Time from the step (ns)")
         panel.grid(True, linewidth=0.3)
     axes[0].legend(fontsize=8)
-    figure.tight_layout()
-    figure.savefig(DOC / "datasheet_step.png")
-    pyplot.close(figure)
+    save(figure, "datasheet_step.png")
 
 
 def startup_plot(runs):
@@ -180,9 +184,7 @@ def startup_plot(runs):
         panel.grid(True, linewidth=0.3)
         panel.legend(fontsize=8)
     axes[0].set_ylabel("VREG (V)")
-    figure.tight_layout()
-    figure.savefig(DOC / "datasheet_startup.png")
-    pyplot.close(figure)
+    save(figure, "datasheet_startup.png")
     if "regulator at typical" in missing or "sequences_a at typical" in missing:
         raise DatasheetError("a start-up waveform at typical is missing")
     return missing
@@ -255,9 +257,7 @@ def window_plot(runs, codes_log):
         panel.set_ylabel("Edge at VREG (mV)")
         panel.grid(True, linewidth=0.3)
     axes[0].legend(fontsize=8)
-    figure.tight_layout()
-    figure.savefig(DOC / "datasheet_window.png")
-    pyplot.close(figure)
+    save(figure, "datasheet_window.png")
     return gaps
 
 
@@ -281,9 +281,7 @@ def units_plot(runs):
         panel.set_ylabel("Current (mA)")
         panel.grid(True, axis="y", linewidth=0.3)
         panel.legend(fontsize=8)
-    figure.tight_layout()
-    figure.savefig(DOC / "datasheet_units.png")
-    pyplot.close(figure)
+    save(figure, "datasheet_units.png")
     return corners
 
 

@@ -163,7 +163,8 @@ Window and tuning
 
 Left, the window edges at VREG at the default code against the corner's temperature (the corners
 also differ in process and supply). Right, the drawn detector's edges against the tuning code at
-the three corners. The tuning legs add current to the lower detectors while their bit is low and
+the three corners, from ``make window-codes`` run on the cells and layout of f46d380, which are
+those of the CI run. The tuning legs add current to the lower detectors while their bit is low and
 to the upper ones while it is high, so a higher code widens both sides. Codes below 011 are not
 usable: at 000 the first edges fall under 6 mV at every corner and src1 is already high at the
 reset level at fast, and the regulator at 000 never releases X (doc/crossings.rst). Code 111

@@ -8,7 +8,7 @@ REGULATOR_RUN := build/signoff/coprail.sim.regulator/spec/regulator/typical
 
 .PHONY: all deps cosim cosim-trace tables test signoff check regulator refresh-step startup-loads layout layout-plot \
 	crossings crossings-blocks tuning-edges tuning-sweep window-mismatch tuning-codes tuning-code-0 tuning-code-7 clean
-.PHONY: window-codes datasheet
+.PHONY: window-codes datasheet phases supply-grid
 
 all: cosim
 
@@ -54,11 +54,12 @@ check: cosim test layout
 	failed=0; for config in $(BLOCK_CONFIGS); do signoff run -j $$(nproc) $$config || failed=1; done; \
 	signoff run -j $$(nproc) signoff/coprail.toml && exit $$failed
 
-# The main job: the whole regulator at typical, and a plot of VREG and the load.
+# The main job: the whole regulator at typical, and a plot of VREG and the load. The plot is
+# written whatever the rows say; the target then exits with the simulation's verdict.
 regulator: deps cosim
-	signoff sim signoff/coprail.toml regulator --corner typical
-	SIGNOFF_CORNER=typical $(PYTHON) -m coprail.plot $(REGULATOR_RUN) build/regulator_typical.png
-	@echo "plot: build/regulator_typical.png"
+	status=0; signoff sim signoff/coprail.toml regulator --corner typical || status=$$?; \
+	if SIGNOFF_CORNER=typical $(PYTHON) -m coprail.plot $(REGULATOR_RUN) build/regulator_typical.png; \
+	then echo "plot: build/regulator_typical.png"; else status=1; fi; exit $$status
 
 # The 1 to 20 mA step started inside a refresh of X (review finding R4), outside CI.
 refresh-step: deps cosim
@@ -116,6 +117,24 @@ tuning-code-0 tuning-code-7: deps cosim
 		--at tune_lo0=$(BIT) --at tune_lo1=$(BIT) --at tune_lo2=$(BIT) \
 		--at tune_hi0=$(BIT) --at tune_hi1=$(BIT) --at tune_hi2=$(BIT) \
 		--out build/$@ | tee build/$@.log
+
+# The regulator bench with both steps at eight phases across one clock cycle at each corner, and at a
+# grid of supply and temperature at typical process, outside CI. Each run takes about 13 CPU
+# minutes: `make phases JOBS=4` takes about 40 minutes of wall time a corner. Figures in
+# doc/crossings.rst.
+PHASES ?= 0,0.5,1,1.5,2,2.5,3,3.5
+PHASE_CORNERS ?= typical,slow,fast
+JOBS ?= 2
+phases: deps cosim
+	mkdir -p build/phases
+	set -o pipefail; signoff sim benches/phases.toml regulator --corner $(PHASE_CORNERS) --at phase=$(PHASES) \
+		-j $(JOBS) --out build/phases/corners | tee build/phases/corners.log
+
+supply-grid: deps cosim
+	mkdir -p build/phases
+	set -o pipefail; signoff sim benches/phases.toml regulator \
+		--corner tt_low_cold,tt_low_hot,tt_high_cold,tt_high_hot,tt_mid -j $(JOBS) --out build/phases/grid \
+		| tee build/phases/grid.log
 
 # Start-ups into constant load currents, outside CI; the figures go into doc/startup_loads.rst.
 STARTUP_LOADS ?= 4,8,12,16,20

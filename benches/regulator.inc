@@ -1,13 +1,13 @@
 * The regulator bench's circuit and run, shared by the plain deck and its refresh variant
 
 .include $ROOT/benches/supplies.inc
-.param lock_up=0.78
+.param lock_up=0.78 phase=0
 
 * The up step comes after 780 ns of lock (64 cycles, then a locked window of 128 cycles with its
-* refresh). With in_refresh=1 it waits for the next rise of rst_x, so that the step starts inside
-* a refresh. The step node rises at 0.6 V/ns and its 0.2 to 0.8 V span is the 1 ns edge; a second
+* refresh), and phase ns later, so that a sweep of phase moves both steps across the clock cycle.
+* With in_refresh=1 it waits for the next rise of rst_x, so that the step starts inside a refresh. The step node rises at 0.6 V/ns and its 0.2 to 0.8 V span is the 1 ns edge; a second
 * timer then puts the down step and the end 450 ns apart.
-Bstep 0 step I = 0.6m * min(max((v(timer) - {lock_up})/1m, 0), 1)
+Bstep 0 step I = 0.6m * min(max((v(timer) - {lock_up + phase*1m})/1m, 0), 1)
 + * ({1 - in_refresh} + {in_refresh} * min(max((v(xdut.rst_x) - 0.4*{vdd}) / (0.2*{vdd}), 0), 1))
 Cstep step 0 1p
 Rstep step 0 1g

@@ -19,42 +19,37 @@ XCN nbias vss cap_cmim w=8u l=8u
 XMCS c1 pbias vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1
 XMCN c1 x vss vss sg13_lv_nmos w=8u l=0.14u ng=4
 
-* reset switch
+* reset switches
+* The strong switch centres X from anywhere while rst is high and arm is low (enable to the first
+* lock, a forced refresh). The weak switch is never opened: eight long NMOS in series, gates on vdd,
+* whose resistance the centre inverter's gain divides by about 35, so it pulls X back to the trip
+* point in about 0.5 us (0.47, 0.51 and 0.64 us at typical, slow and fast). It removes drift,
+* follows no droop, and a refresh with arm high gates nothing.
 XMSN c1 close x vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 XMSP c1 closeb x vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
+XMW1 c1 vdd nw1 vss sg13_lv_nmos w=0.15u l=10u ng=1
+XMW2 nw1 vdd nw2 vss sg13_lv_nmos w=0.15u l=10u ng=1
+XMW3 nw2 vdd nw3 vss sg13_lv_nmos w=0.15u l=10u ng=1
+XMW4 nw3 vdd nw4 vss sg13_lv_nmos w=0.15u l=10u ng=1
+XMW5 nw4 vdd nw5 vss sg13_lv_nmos w=0.15u l=10u ng=1
+XMW6 nw5 vdd nw6 vss sg13_lv_nmos w=0.15u l=10u ng=1
+XMW7 nw6 vdd nw7 vss sg13_lv_nmos w=0.15u l=10u ng=1
+XMW8 nw7 vdd x vss sg13_lv_nmos w=0.15u l=10u ng=1
 
 * gain stage, a replica of the centre
-* Its supply is cut and its output held low while the switch is closed.
+* Its supply is cut and its output held low while the strong switch is closed.
 XMGS vg pbias vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1
 XMGE c2 close vg vdd sg13_lv_pmos w=1u l=0.13u ng=1
 XMGN c2 c1 vss vss sg13_lv_nmos w=8u l=0.14u ng=4
 XMGC c2 close vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 
-* release latch
-* Set by in_range low while arm is high and cleared when rst falls; it opens the switch and ungates ud
-* while rst is still high.
-XMI1 irb in_range vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
-XMI2 irb in_range vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
-XMS1 setb arm ns1 vss sg13_lv_nmos w=0.6u l=0.13u ng=1
-XMS2 ns1 irb vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1
-XMS3 setb arm vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
-XMS4 setb irb vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
-XMS5 set setb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
-XMS6 set setb vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
-XML1 qb set nl1 vss sg13_lv_nmos w=0.6u l=0.13u ng=1
-XML2 qb q nl1 vss sg13_lv_nmos w=0.6u l=0.13u ng=1
-XML3 nl1 rst vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1
-XML4 qb rst vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
-XML5 pl1 set vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1
-XML6 qb q pl1 vdd sg13_lv_pmos w=1.2u l=0.13u ng=1
-XML7 q qb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
-XML8 q qb vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
-
-* switch drive
+* switch drive, close = rst and not arm
+XMA1 armb arm vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+XMA2 armb arm vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
 XMD1 closeb rst nd1 vss sg13_lv_nmos w=0.6u l=0.13u ng=1
-XMD2 nd1 qb vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1
+XMD2 nd1 armb vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1
 XMD3 closeb rst vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
-XMD4 closeb qb vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
+XMD4 closeb armb vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
 XMD5 close closeb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 XMD6 close closeb vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
 

@@ -28,28 +28,41 @@ class Regulation:
         return measure.crossing(self.table["time"], self.table["lock"], self.vdd / 2, self.table["time"][0])
 
     @once
-    def plateaus(self):
-        """Load plateaus after the first lock, as (load in mA, interval)."""
+    def spans(self):
+        """Load plateaus after the first lock, as (load in mA, whole interval)."""
         time, load = self.table["time"], self.table["iload_ma"]
         found = []
         for start, stop in measure.plateaus(time, load, SETTLED_SPAN):
             start = max(start, self.lock_rise)
             if start < stop:
-                found.append((load[time.searchsorted(stop) - 1], tail(start, stop)))
+                found.append((load[time.searchsorted(stop) - 1], (start, stop)))
         if len(found) != len(LOADS_MA):
             levels = ", ".join(f"{level:g}" for level, _ in found) or "none"
             raise MeasureError(f"{len(found)} load plateaus after the first lock ({levels} mA) where {len(LOADS_MA)} are expected")
         return found
+
+    @once
+    def plateaus(self):
+        """The settled end of each plateau, as (load in mA, interval)."""
+        return [(level, tail(*span)) for level, span in self.spans]
+
+    def span(self, load):
+        for level, interval in self.spans:
+            if abs(level - load) < 0.5:
+                return interval
+        raise MeasureError(f"no plateau at {load} mA after the first lock")
 
     def error(self, interval):
         time = self.table["time"]
         return abs(measure.mean(time, self.table["vreg"], *interval) - measure.mean(time, self.table["vref"], *interval))
 
     def plateau_error(self, load):
-        for level, interval in self.plateaus:
-            if abs(level - load) < 0.5:
-                return self.error(interval)
-        raise MeasureError(f"no plateau at {load} mA after the first lock")
+        return self.error(tail(*self.span(load)))
+
+    def peak_after_rise(self, load):
+        """Highest VREG above VREF over the plateau that a load rise starts: the rebound of a ringing rail."""
+        time, interval = self.table["time"], self.span(load)
+        return measure.height_above(time, self.table["vreg"], *interval, measure.mean(time, self.table["vref"], *interval))
 
     @once
     def commands(self):
@@ -81,6 +94,8 @@ class Regulation:
         figures = {"error_mv": lambda: 1e3 * max(self.plateau_error(load) for load in LOADS_MA)}
         for load in LOADS_MA:
             figures[f"error_{load}ma_mv"] = lambda load=load: 1e3 * self.plateau_error(load)
+        for load in LOADS_MA[1:]:
+            figures[f"peak_after_{load}ma_mv"] = lambda load=load: 1e3 * self.peak_after_rise(load)
         figures["prop_on_lock_ns"] = lambda: 1e9 * self.prop_on_lock()
         figures["prop_on_settled_ns"] = lambda: 1e9 * self.prop_on_settled()
         figures["unlocked_settled_ns"] = lambda: 1e9 * self.unlocked_settled()

@@ -79,6 +79,16 @@ class Regulator:
         return measure.overshoot(self.table["time"], self.table["vreg"], self.down_step, self.end,
                                  self.mean("vreg", self.before_down))
 
+    def peak_after_up(self):
+        """Highest VREG above VREF from the up step to the down step: the rebound of a ringing rail."""
+        interval = (self.up_step, self.down_step)
+        return measure.height_above(self.table["time"], self.table["vreg"], *interval, self.mean("vref", interval))
+
+    def dip_after_down(self):
+        """Lowest VREG below VREF from the down step to the end."""
+        interval = (self.down_step, self.end)
+        return measure.depth_below(self.table["time"], self.table["vreg"], *interval, self.mean("vref", interval))
+
     def recovery(self):
         time, vreg = self.table["time"], self.table["vreg"]
         up = measure.settle_time(time, vreg, self.up_step, self.down_step, self.mean("vreg", self.before_down),
@@ -116,6 +126,8 @@ class Regulator:
             "settle_error_mv": lambda: 1e3 * self.settle_error(),
             "undershoot_mv": lambda: 1e3 * self.undershoot(),
             "overshoot_mv": lambda: 1e3 * self.overshoot(),
+            "peak_after_up_mv": lambda: 1e3 * self.peak_after_up(),
+            "dip_after_down_mv": lambda: 1e3 * self.dip_after_down(),
             "recovery_ns": lambda: 1e9 * self.recovery(),
             "ripple_mv": lambda: 1e3 * self.ripple(),
             "prop_on_ns": lambda: 1e9 * self.prop_on(),

@@ -72,6 +72,15 @@ def test_recovery_takes_the_worse_step(tmp_path, up, down):
     assert figures["recovery_ns"]() == pytest.approx(max(up, down), rel=1e-6)
 
 
+@pytest.mark.parametrize("up, down", [(1.048, 0.930), (1.080, 0.960)])
+def test_ringing_after_each_step(tmp_path, up, down):
+    figures = computed(Regulator(regulator_case(tmp_path, rebound_up=up, rebound_down=down)).figures())
+    assert figures["peak_after_up_mv"] == pytest.approx(1e3 * (up - 0.998), rel=1e-6)
+    assert figures["dip_after_down_mv"] == pytest.approx(1e3 * (0.998 - down), rel=1e-6)
+    for name in ("undershoot_mv", "overshoot_mv", "recovery_ns"):
+        assert figures[name] == pytest.approx(make_cases.REGULATOR_FIGURES[name], rel=1e-6), name
+
+
 # events that never happen
 def test_never_locks(tmp_path):
     figures = computed(Regulator(regulator_case(tmp_path, lock_at=None)).figures())
@@ -83,7 +92,8 @@ def test_never_locks(tmp_path):
 
 def test_step_missing(tmp_path):
     figures = computed(Regulator(regulator_case(tmp_path, steps=False)).figures())
-    for name in ("settle_error_mv", "undershoot_mv", "overshoot_mv", "recovery_ns", "startup_ns", "efficiency_pct"):
+    for name in ("settle_error_mv", "undershoot_mv", "overshoot_mv", "peak_after_up_mv", "dip_after_down_mv",
+                 "recovery_ns", "startup_ns", "efficiency_pct"):
         assert "no rising crossing of 10.5" in figures[name], name
     assert figures["cpu_s"] == pytest.approx(123.4)
 
@@ -113,7 +123,8 @@ def test_regulation_plateau_missing(tmp_path):
     columns["iload_ma"] = columns["iload_ma"].clip(max=10.0)
     make_cases.write_table(tmp_path / "regulation.dat", columns)
     figures = computed(Regulation(tmp_path).figures())
-    for name in ("error_mv", "error_1ma_mv", "error_10ma_mv", "error_20ma_mv", "prop_on_settled_ns", "unlocked_settled_ns"):
+    for name in ("error_mv", "error_1ma_mv", "error_10ma_mv", "error_20ma_mv", "peak_after_10ma_mv", "peak_after_20ma_mv",
+                 "prop_on_settled_ns", "unlocked_settled_ns"):
         assert "2 load plateaus after the first lock (1, 10 mA)" in figures[name], name
     assert figures["prop_on_lock_ns"] == pytest.approx(8.0)
 
@@ -143,7 +154,7 @@ def test_post_script_fails_on_a_truncated_table(tmp_path):
     assert result.returncode == 1
     assert result.stdout == "cpu_s = 123.4\n"
     errors = result.stderr.splitlines()
-    assert len(errors) == 11
+    assert len(errors) == 13
     assert all(line.startswith("error: ") and f"regulator.dat:{lines}: 12 fields" in line for line in errors)
 
 
@@ -173,7 +184,7 @@ def test_post_script_fails_on_a_missing_file(tmp_path):
     (folder / "cpu.txt").unlink()
     result = run("coprail.post_regulator", folder)
     assert result.returncode == 1
-    assert len(printed(result.stdout)) == 11
+    assert len(printed(result.stdout)) == 13
     assert result.stderr == f"error: cpu_s: {folder / 'cpu.txt'}: no such rusage file\n"
 
 

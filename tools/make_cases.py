@@ -15,6 +15,8 @@ REGULATOR_FIGURES = {
     "settle_error_mv": 8.0,
     "undershoot_mv": 60.0,
     "overshoot_mv": 75.0,
+    "peak_after_up_mv": 6.0,
+    "dip_after_down_mv": 8.0,
     "recovery_ns": 45.0,
     "ripple_mv": 8.0,
     "prop_on_ns": 6.0,
@@ -31,6 +33,8 @@ REGULATION_FIGURES = {
     "error_1ma_mv": 3.0,
     "error_10ma_mv": 5.0,
     "error_20ma_mv": 11.0,
+    "peak_after_10ma_mv": 30.0,
+    "peak_after_20ma_mv": 12.0,
     "prop_on_lock_ns": 8.0,
     "prop_on_settled_ns": 6.0,
     "unlocked_settled_ns": 20.0,
@@ -74,8 +78,12 @@ def sample(signals, extra, end):
     return columns
 
 
-def regulator_table(up_recovery=30.0, down_recovery=45.0, lock_at=900.0, steps=True, settles=True):
-    """Columns of a regulator.dat whose figures are REGULATOR_FIGURES for the default arguments."""
+def regulator_table(up_recovery=30.0, down_recovery=45.0, lock_at=900.0, steps=True, settles=True,
+                    rebound_up=None, rebound_down=None):
+    """Columns of a regulator.dat whose figures are REGULATOR_FIGURES for the default arguments.
+
+    rebound_up puts VREG at that level 6 ns after the up step, and rebound_down 6 ns after the down step.
+    """
     end = 3000.0
     up, down = 2000.0, 2600.0
     vref = 0.998
@@ -85,8 +93,10 @@ def regulator_table(up_recovery=30.0, down_recovery=45.0, lock_at=900.0, steps=T
     vreg += triangle(896.0, 1996.0, 20.0, 1.004, 0.004)
     vreg += [(up, 1.004)]
     if steps:
-        vreg += [(up + 2, 0.944), (up + up_recovery, 0.970), (up + up_recovery + 10, 0.990), (down, 0.990),
-                 (down + 2, 1.065), (down + down_recovery, 1.022), (down + down_recovery + 15, 1.002)]
+        vreg += [(up + 2, 0.944)] + ([(up + 6, rebound_up)] if rebound_up else [])
+        vreg += [(up + up_recovery, 0.970), (up + up_recovery + 10, 0.990), (down, 0.990), (down + 2, 1.065)]
+        vreg += [(down + 6, rebound_down)] if rebound_down else []
+        vreg += [(down + down_recovery, 1.022), (down + down_recovery + 15, 1.002)]
         if not settles:
             vreg += triangle(down + 100, end, 10.0, 1.002, 0.030)
     if vreg[-1][0] < end:
@@ -121,7 +131,8 @@ def regulation_table():
     end = 1500.0
     vreg = [(0.0, 0.0), (20.0, 0.0), (500.0, 1.030)]
     vreg += triangle(560.0, 900.0, 20.0, 1.003, 0.002)
-    vreg += [(902.0, 0.950), (930.0, 0.995), (1200.0, 0.995), (1202.0, 0.940), (1240.0, 0.989), (end, 0.989)]
+    vreg += [(902.0, 0.950), (915.0, 1.030), (930.0, 0.995), (1200.0, 0.995), (1202.0, 0.940), (1215.0, 1.012),
+             (1240.0, 0.989), (end, 0.989)]
 
     signals = {
         "vreg": vreg,

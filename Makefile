@@ -8,7 +8,7 @@ REGULATOR_RUN := build/signoff/coprail.sim.regulator/spec/regulator/typical
 
 .PHONY: all deps cosim cosim-trace tables test signoff check regulator refresh-step startup-loads layout layout-plot \
 	crossings crossings-blocks tuning-edges tuning-sweep window-mismatch tuning-codes tuning-code-0 tuning-code-7 clean
-.PHONY: window-codes datasheet phases supply-grid
+.PHONY: window-codes datasheet phases supply-grid relay
 
 all: cosim
 
@@ -135,6 +135,17 @@ supply-grid: deps cosim
 	set -o pipefail; signoff sim benches/phases.toml regulator \
 		--corner tt_low_cold,tt_low_hot,tt_high_cold,tt_high_hot,tt_mid -j $(JOBS) --out build/phases/grid \
 		| tee build/phases/grid.log
+
+# The relay table of the proportional path (doc/relay.rst) from the window and proportional-unit
+# benches at the three corners, outside CI. RUN names the run in the generated table. The table is
+# written whatever the rows say, from the figures the benches printed; the target then exits with
+# the simulation's verdict.
+relay: deps
+	mkdir -p build/relay
+	status=0; signoff sim signoff/coprail.toml window prop_units --corner typical,slow,fast -j 3 \
+		--out build/relay/run > build/relay/run.log 2>&1 || status=$$?; cat build/relay/run.log; \
+	$(PYTHON) tools/relay_table.py build/relay/run "$(RUN)" > build/relay/relay_table.rst || exit 1; \
+	cp build/relay/relay_table.rst doc/relay_table.rst; exit $$status
 
 # Start-ups into constant load currents, outside CI; the figures go into doc/startup_loads.rst.
 STARTUP_LOADS ?= 4,8,12,16,20

@@ -21,20 +21,13 @@ XMCN c1 x vss vss sg13_lv_nmos w=8u l=0.14u ng=4
 
 * reset switches
 * The strong switch centres X from anywhere while rst is high and arm is low (enable to the first
-* lock, a forced refresh). The weak switch is never opened: eight long NMOS in series, gates on vdd,
-* whose resistance the centre inverter's gain divides by about 35, so it pulls X back to the trip
-* point in about 0.5 us (0.47, 0.51 and 0.64 us at typical, slow and fast). It removes drift,
-* follows no droop, and a refresh with arm high gates nothing.
+* lock, a forced refresh). The weak switch is never opened: one 80 um NMOS, gate on vdd, whose
+* resistance the centre inverter's gain divides by about 35, so it pulls X back to the trip point in
+* about 0.4 us at typical. It removes drift, follows no droop, and a refresh with arm high gates
+* nothing. One device, not a stack: the stack's inner nodes stopped the trapezoidal rule.
 XMSN c1 close x vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 XMSP c1 closeb x vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
-XMW1 c1 vdd nw1 vss sg13_lv_nmos w=0.15u l=10u ng=1
-XMW2 nw1 vdd nw2 vss sg13_lv_nmos w=0.15u l=10u ng=1
-XMW3 nw2 vdd nw3 vss sg13_lv_nmos w=0.15u l=10u ng=1
-XMW4 nw3 vdd nw4 vss sg13_lv_nmos w=0.15u l=10u ng=1
-XMW5 nw4 vdd nw5 vss sg13_lv_nmos w=0.15u l=10u ng=1
-XMW6 nw5 vdd nw6 vss sg13_lv_nmos w=0.15u l=10u ng=1
-XMW7 nw6 vdd nw7 vss sg13_lv_nmos w=0.15u l=10u ng=1
-XMW8 nw7 vdd x vss sg13_lv_nmos w=0.15u l=10u ng=1
+XMW c1 vdd x vss sg13_lv_nmos w=0.15u l=80u ng=1
 
 * gain stage, a replica of the centre
 * Its supply is cut and its output held low while the strong switch is closed.

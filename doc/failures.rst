@@ -566,3 +566,25 @@ Setup missed in the stock flow
    Synthesis against the slow library or with tighter ABC targets left the depth the same. The
    next step is cmp registered and the thermometers decoded from registered counts, which costs
    loop cycles that the plan's latency budget must allow. Open, in ``doc/flow.rst``.
+
+Weak switch
+-----------
+
+Weak switch as a stack of long NMOS stopped the trapezoidal rule
+   The first weak switch of the LTTC was eight NMOS of 0.15/10 um in series between c1 and X,
+   gates on vdd (a time constant on X of 0.47, 0.51 and 0.64 us at typical, slow and fast in a
+   probe of the LTTC, detector and coupling capacitor). The regulator and sequences_b benches at
+   typical both stopped with "timestep too small" at node X, at 1.83 and 1.53 us, in a quiet
+   locked stretch (``signoff sim signoff/coprail.toml regulator --corner typical``). One 0.15/80 um
+   device with the same resistance has no inner nodes and ran through (0.40, 0.41 and 0.57 us, and
+   lttc_reset 38.3, 90.7 and 19.8 ns against 39.1, 99.3 and 19.9 ns with the stack).
+
+Rail ringing for the whole window after the LTTC change alone
+   With the weak switch always on, the strong switch only with arm low and the release latch
+   removed, and the first cut's detector and segments, the regulator at typical gave 169.6 mV of
+   undershoot, a recovery of 164.5 ns and a peak of 105.8 mV above VREF after the up step, against
+   101.6 mV, 67.0 ns and 88.8 mV before (``signoff sim signoff/coprail.toml regulator --corner
+   typical``, 843 s of CPU). S2 and snk1 took turns for the whole 150 ns after the step, where
+   they had stopped after about 20 ns. The first cut breaks the relay rule by a wide margin (its
+   turn-off delays are two to three times its turn-on), so whether the turns die out depends on
+   small changes on X; the change is kept for the detector and segment repairs that close the rule.

@@ -130,36 +130,20 @@ Whole-regulator runs too slow
    no corner simulates idle time.
 
 Reltol 1e-3 against 1e-4 in the whole regulator
-   The regulator bench was run at typical at both settings with the same netlist and controller
-   (ngspice run directly on the deck that ``signoff sim`` writes, the 1e-4 run with the deck's
-   reltol line removed). Every figure moved by less than a tenth of its row's margin but one:
-   settle error 1.65 and 1.62 mV, undershoot 107.1 and 107.4 mV, overshoot 90.26 and 90.28 mV, ripple
-   5.41 and 5.41 mV, start-up 838.6 and 838.6 ns, peak 1.0669 and 1.0669 V, quiescent 432.7 and
-   433.6 uA, efficiency 97.86 and 97.85%, at 1e-3 and 1e-4. The recovery went from 58.2 ns to
-   104.5 ns: after the 20 to 1 mA step the 1e-4 run had one more excursion past 20 mV at 104 ns,
-   where the 1e-3 run had its last at 57.5 ns. The recovery is that sensitive because the
-   proportional path is still active then; it is listed as unmet with the 1e-4 figure. The 1e-4
-   run took 2127 s of CPU against 913 s, and at 1e-4 the whole-regulator runs would not fit CI's
-   time limit, so the decks keep 1e-3 although this one figure moved by more than a tenth of its
-   margin.
+   The regulator bench at typical at both settings (the deck that ``signoff sim`` writes, run
+   directly) moved every figure by less than a tenth of its margin but the recovery: 58.2 ns at 1e-3
+   and 104.5 ns at 1e-4, where the 1e-4 run had one more excursion past 20 mV while the proportional
+   path was still active. The 1e-4 run took 2127 s of CPU against 913 s and would not fit CI, so the
+   decks keep 1e-3, and the recovery is listed unmet with the 1e-4 figure.
 
 Trapezoidal rule and the logic input delay
-   The whole-regulator decks now share one include (``benches/supplies.inc``) that takes the
-   trapezoidal rule in place of the header's gear, and the controller's input bridge delay went from
-   1 ps to 20 ps, a standard cell's input buffer. On 500 ns of start-up at typical, run directly
-   with ngspice on the deck that ``signoff sim`` writes, gear took 57097 iterations and 17758 time
-   points, the trapezoidal rule 44981 and 13807; trtol 14 and 50, TMAX 0.5 ns, KLU and slower clock
-   edges (100 and 150 ps) changed the counts by under 6%; a sine clock with no edges took 36974
-   iterations and was not kept, the specification's clock having real edges. The whole regulator
-   bench at typical, both runs with the 20 ps delay and the controller as it was before the fix in
-   the entry on deep undershoot below, gear against trapezoidal: settle error 1.564 and 1.564 mV,
-   undershoot 325.7 and 326.4 mV, overshoot 91.63 and 91.63 mV, recovery 186.0 and 186.1 ns, ripple
-   5.393 and 5.396 mV, start-up 838.6 and 838.6 ns, peak 1.0669 and 1.0669 V, quiescent 429.6 and
-   430.2 uA, efficiency 97.876 and 97.872%: every figure moved by less than a tenth of its row's
-   margin. The CPU times of that pair, 825 and 755 s, were taken with nine runs sharing eight cores,
-   so they only bound the gain. The delay change itself moved the chaotic figures (settle error 4.9
-   to 1.6 mV and recovery from unsettled to 186 ns at typical, against the clean-clone run of
-   2253b81 with 1 ps), because it moves where the controller samples its inputs against the clock.
+   The whole-regulator decks take the trapezoidal rule in place of gear and a 20 ps controller input
+   delay in place of 1 ps. On 500 ns of start-up at typical gear took 17758 time points and the
+   trapezoidal rule 13807; trtol, TMAX, KLU and slower clock edges moved the counts by under 6%. The
+   regulator bench at typical under both rules moved every figure by less than a tenth of its row's
+   margin (settle error 1.564 and 1.564 mV, undershoot 325.7 and 326.4 mV, recovery 186.0 and
+   186.1 ns). The delay change itself moved the chaotic figures, because it moves where the
+   controller samples its inputs against the clock.
 
 Proportional path oscillating at the fast corner
    At fast the source and sink segments take turns with a period near 8 ns after the 1 to 20 mA
@@ -190,45 +174,17 @@ Segments oscillating on their own after a 9 or 10 mA step
    the detector delay stays inside the window at every corner (about 8 mA at 0.9 ns into 200 pF).
 
 Deep undershoot when a reset of X follows the step
-   With the load steps retimed (the up step's edge now comes from a latch node and lands about 1 ns
-   later against the clock, the down step 450 ns after it), the regulator at typical gave 325 mV of
-   undershoot. For 15 ns after the 1 to 20 mA step the source and sink segments took turns every 4
-   ns while lock stayed high; then rst_x was high for one cycle, every command stayed low through
-   it, and VREG fell from 1.04 V to 0.68 V in 4 ns before the segments came back. A first controller
-   change (recover on any cycle of agreement, a disagreement counted only while the other direction
-   is quiet, refreshes only after 4 quiet cycles) gave the very same figures and was not kept.
-
-   Traced with ``make cosim-trace`` (the controller's view each cycle, on the deck that ``signoff
-   sim signoff/coprail.toml regulator --corner typical`` writes): S1 and S2 reached the controller
-   through the synchroniser 8 ns after the step, by which time they had carried VREG past VREF, so
-   cmp was already low. Lock entered recover only on a first-segment edge that agreed with cmp, so
-   the edge was passed over, the command counted as disagreeing with cmp for two cycles, and the
-   controller took the forced refresh meant for a window centred off VREF. With arm low the switch
-   closed, X followed VREG, and every command dropped while the rail still lacked 19 mA.
-
-   Fix, attempt 1: in lock, a rising edge of src1 or snk1 entered recover in its own direction
-   whatever cmp said, as the plan's state table has it. ``signoff sim signoff/coprail.toml regulator
-   --corner C`` then gave 107.2, 113.8 and 105.5 mV of undershoot at typical, slow and fast (325.7,
-   113.8 and 381 mV before) and a settled error of 7.8, 0.9 and 1.9 mV. But with mismatch a first
-   segment chattering at the window edge now threw lock back to recover at each edge: in ``signoff
-   sim signoff/coprail.toml regulation --corner slow --samples 8``, five of the six samples that
-   finished before the run was stopped never held lock at 10 mA, src1 or snk1 switching every 8 ns
-   with VREG within 17 mV of VREF; a variant that took only an edge with its second segment on left
-   four of five failing the same way. The refresh-step variant (``make refresh-step``) still gave
-   333 mV at typical: the step fell in the blanking after the refresh, its edge was never seen, and
-   a forced refresh came 20 ns later while the segments took turns.
-
-   Fix, attempt 2: a second segment on is taken as the mark of a load step, since it needs twice the
-   window edge, which a window centred off VREF cannot give. In lock, a second segment on enters
-   recover in its direction whatever cmp says, a first segment that agrees with cmp enters recover,
-   and a first segment that disagrees with cmp for two cycles, with both second segments off, takes
-   the forced refresh. The regulator bench at typical gave the same figures as attempt 1 (107.2 mV
-   of undershoot, 7.8 mV settled), and ``make refresh-step`` at typical 148.3 mV instead of 333 mV,
-   still above 120 mV: the LTTC's release latch let S1 on only 1.9 ns after the step began, when
-   VREG was already 135 mV down. With mismatch the regulation samples still lose lock. In the CI run
-   on a clean clone of f5b189d, 13 of the 24 samples gave no figure (3 at typical, 7 at slow, 3 at
-   fast), because the segments' own oscillation of the previous entry, or a first segment chattering
-   at the window edge, goes on whatever lock does. Open, with the detector.
+   With the up step about 1 ns later against the clock the regulator at typical gave 325 mV of
+   undershoot. The synchroniser passed S1 and S2 on 8 ns after the step, when they had already
+   carried VREG past VREF, so cmp disagreed, the controller took the forced refresh meant for a
+   window centred off VREF, and with arm low X followed VREG and every command dropped while the rail
+   was 19 mA short (traced with ``make cosim-trace``). Fix: a second segment on is taken as a load
+   step whatever cmp says, a first segment that agrees with cmp enters recover, and only a first
+   segment that disagrees for two cycles with both second segments off forces the refresh. The
+   regulator then gave 107.2, 113.8 and 105.5 mV at typical, slow and fast (``signoff sim
+   signoff/coprail.toml regulator --corner C``), but ``make refresh-step`` still 148.3 mV, because
+   the release latch let S1 on 1.9 ns after the step began, and 13 of 24 regulation samples gave no
+   figure in the CI run of f5b189d while the segments oscillated. Open, with the detector.
 
 A post script voided the whole run for one figure
    The post scripts first exited with an error whenever any figure could not be measured, and
@@ -249,50 +205,19 @@ Bench timer left floating
    gives it one; its leakage over a microsecond is 0.1%.
 
 Second segments taking turns, and the trackers misled by them
-   The detector's delay of about 0.9 ns lets a second segment carry VREG past the opposite second
-   edge (S2 gives about 30 mA at typical, so 0.9 ns moves 200 pF by about 135 mV against a window
-   of 57 mV from the lower second edge to the upper first one). In ``signoff sim
-   signoff/coprail.toml regulation --corner typical --samples 8`` the two second segments then took
-   turns every 5 ns after the 10 mA step, and the swing hid the rail's mean from cmp, so the coarse
-   tracker wandered. Five attempts were run on the controller, on the schematic, each with
-   ``signoff sim signoff/coprail.toml regulator --corner C`` and the regulation bench with its 8
-   samples (or the first few, where noted), at typical and, from attempt 4, at every corner.
-
-   Attempt 1: after a second segment was seen, the opposite second segment was held off for 4
-   cycles, the direction from the same rule as the recovery's. The regulator's up step recovered in
-   about 60 ns, but in regulation sample 2 both second segments were seen in one cycle with cmp
-   low, the source's was held, and VREG fell to 0.34 V at 20 mA. Not kept.
-
-   Attempt 2: the recovery's coarse tracker followed the commands' direction, doubling. A first
-   segment that stayed on while the rail came back drove the code 8 units a cycle past the load
-   (regulation sample 1 at typical: 31 mV of error at 10 mA). Not kept.
-
-   Attempt 3: the hold only for the first 6 cycles of recover, the second segment opposite to the
-   step; a recovery that finds both directions on goes up; in settle only a second segment returns
-   to recover (a first segment alone had sent it back by two coarse units each time, a 100 ns limit
-   cycle at 1 mA after the down step), and the settle tracker follows the commands while they
-   point one way. Regulation at typical (first 3 samples): 5.0, 7.1 and 4.0 mV, every sample with
-   a figure; the regulator at typical recovered the up step in about 60 ns, but the 1 mA limit
-   cycle after the down step remained, with lock taken while a first segment still carried part of
-   the load.
-
-   Attempt 4: lock needs its four reversals with the proportional path quiet, and a command that
-   holds its direction in settle doubles the settle step again. Regulator (typical, slow, fast):
-   recovery 67.5, 241.8 and 94.9 ns, ripple 5.4, 2.3 and 12.2 mV, undershoot 102.4, 113.7 and
-   97.6 mV, overshoot 94.6, 88.5 and 97.5 mV. Regulation at typical, 8 samples: 2.8 to 10.8 mV.
-   At slow both source segments stayed on for 170 ns after the up step: the swing reversed cmp,
-   the coarse tracker halved to one unit and handed over, and the settle tracker climbed the
-   remaining 19 mA at half a coarse unit a cycle.
-
-   Attempt 5, kept: in recover, while one second segment alone is on, the coarse code moves by 4
-   units a cycle in its direction whatever cmp says, and cmp's doubling and halving tracker takes
-   over once it is off. Regulator (typical, slow, fast): recovery 67.0, 81.2 and 94.9 ns (the up
-   step 43.7, 54.7 and 71.7 ns, the down step 67.0, 81.2 and 94.9 ns), undershoot 101.6, 113.7 and
-   97.6 mV, overshoot 94.6, 88.6 and 97.5 mV, ripple 5.4, 2.3 and 12.2 mV, settled error 1.8, 0.9
-   and 1.4 mV, 1124, 1114 and 996 s of CPU. Regulation at slow, first 4 of 8 samples: 1.3 to 7.6
-   mV. After the down step the code is still about 0.5 mA short at 1 mA when lock is taken, and S1
-   fires every 16 ns until the integral steps have made it up, so the down step sets the recovery.
-   Open: recovery misses 60 ns at every corner.
+   With the detector's 0.9 ns delay a second segment carries VREG past the opposite second edge
+   (about 135 mV in 0.9 ns at typical against a 57 mV window), so the two second segments took turns
+   every 5 ns after the 10 mA step and the swing hid the rail's mean from cmp (``signoff sim
+   signoff/coprail.toml regulation --corner typical --samples 8``). Five controller attempts were run
+   on the schematic with the regulator and regulation benches. Holding the opposite second segment
+   for 4 cycles once collapsed the rail to 0.34 V when the source's was held; a coarse tracker that
+   followed the commands overran the load by 31 mV; both were dropped. Kept: the opposite second
+   segment is held for the first 6 cycles of recover, a recovery that finds both directions on goes
+   up, in settle only a second segment returns to recover, lock needs its reversals with the path
+   quiet, and while one second segment alone is on the code moves 4 units a cycle. Regulator at
+   typical, slow and fast: recovery 67.0, 81.2 and 94.9 ns (242 ns at slow before), undershoot
+   101.6, 113.7 and 97.6 mV. Open: the down step sets the recovery, because lock is taken with the
+   code about 0.5 mA short and S1 fires every 16 ns until the integral steps make it up.
 
 Locked ripple at fast
    With the controller of the previous entry the locked window at fast (regulator bench on the
@@ -308,80 +233,40 @@ Drawn blocks
 ------------
 
 StrongARM with hysteresis once drawn
-   The first drawing of the StrongARM made no decision at 1 mV at any corner, where the schematic
-   decides in 624 ps at typical. In the StrongARM bench on the extracted block (typical) it showed
-   23.6 mV of hysteresis. A drain track beside VREF kicked it through its 2.4 pF, so the inputs
-   were moved to the two tracks next to the NMOS row, the paired nodes were given tracks of one
-   length in mirror order with blank tracks between them, and the input pair went from eight
-   units of two fingers to four of four. That left 7.1 mV. Runs with part of the extracted
-   capacitance removed showed that the 8.8 fF between the two latch nodes alone gave it: the
-   latch node that fell is still rising at the end of the 2 ns precharge and pushes its partner
-   above vdd, so the next decision starts biased. Drawing every device 3.2 um wide spaced the
-   risers of its terminals and brought the hysteresis to 1.1 mV at typical and -0.4 mV at fast,
-   with a decision in 1003 and 811 ps. At slow the weaker precharge still leaves 10.1 mV and the
-   row is missed (``signoff run signoff/strongarm.toml``). Mirroring the columns of the devices
-   right of the axis made the systematic offset worse (-12 mV against -3 mV) and was taken back.
-   The next step is a compact drawing of the latch and precharge devices around the pair, or
-   larger precharge devices. Open.
+   The first drawing of the StrongARM showed 23.6 mV of hysteresis (StrongARM bench on the extracted
+   block, typical). The 8.8 fF between the two latch nodes left the node that fell still rising at the
+   end of the precharge. Inputs beside the NMOS row, matched tracks and devices drawn 3.2 um wide
+   brought it to 1.1 mV at typical and -0.4 mV at fast (decisions in 1003 and 811 ps), but at slow the
+   weaker precharge leaves 10.1 mV and the row is missed (``signoff run signoff/strongarm.toml``).
+   Next: a compact drawing of the latch and precharge about the pair, or larger precharge devices.
+   Open.
 
 Window edges wider and the path slower on the drawn detector
-   The first drawing of the detector moved both window edges out by about 1.6 mV
-   (``benches/window_edges.sp``, fast: 24.5 and 22.8 mV against 23.0 and 21.4 mV on the schematic),
-   and in the whole-circuit window bench at typical it took 2.2 to 2.3 ns from X to 90% of the first
-   segment's current against 0.85 to 0.9 ns (``signoff sim`` of a copy of ``signoff/coprail.toml``
-   with the detector alone drawn). Runs with the extracted capacitance in part showed that X's own
-   wiring gave 0.2 mV, the sense outputs about 0.8 mV and the starved second stages' outputs about
-   0.7 mV. The sense outputs carried about 40 fF of wiring each, most of it in the risers of their
-   four PMOS legs, which crossed the whole 28 um channel to tracks next to the NMOS row. Moving the
-   first stages' outputs, the legs, the tuning gates and pbias to the tracks next to the PMOS row
-   halved that to about 19 fF, and placing each command gate beside its own detector helped a
-   little. The path now takes 1.5 ns to S1 and 2.2 ns to snk1 with the detector alone drawn, and the
-   lower edge is 24.2 mV at fast, still just outside 24 mV. The second stages' outputs still carry
-   about 33 fF, running to the in_range gate at the left end. Open, with the detector's delay.
+   The first drawing of the detector took 2.2 to 2.3 ns from X to 90% of the first segment's
+   current against 0.85 to 0.9 ns on the schematic (window bench at typical, detector alone drawn),
+   and moved the edges out by about 1.6 mV. The sense outputs carried about 40 fF of wiring each
+   (their PMOS legs' risers crossed the 28 um channel) and the second stages' outputs about 33 fF
+   (to in_range at the left end). Moving the first stages' nets beside the PMOS row and each command
+   gate beside its detector gave 1.5 ns to S1 and 2.2 ns to snk1. Open, with the detector's delay.
 
 Detector redrawn with short internal nodes
-   With the hold enables added, the whole-circuit window bench at typical on the drawn blocks took
-   1652 ps from X to 90% of S1's current and 2358 ps to snk1's, against 853 and 898 ps on the
-   schematic (``signoff sim signoff/coprail.toml window --corner typical``). Every detector node
-   ran on a Metal4 track of a 70-track channel, so the risers of the starved stages' outputs
-   crossed up to 35 um and the second stages' outputs ran to in_range at the left end. Sharing
-   tracks between nets that lie apart brought the channel to 24 tracks, and each command gate and
-   each in_range input was moved beside its own detector (1402 and 1808 ps). The extracted
-   couplings then showed that the gate and drain risers of one device, at the minimum pitch, put
-   up to 6 fF of Miller charge on ehi1 and elo1 and 4.5 fF of pbias on each sense output. Drawing
-   each gate's column at the device's end and the devices on the second-stage outputs 2.6 um wide
-   gave 1264 and 1501 ps. Joining each tuning switch to its leg by a Metal1 strap took the twelve
-   leg nodes off the channel (1179 and 1464 ps), and blank tracks about the second-stage outputs
-   gave 1183 and 1362 ps. A switching in_range track three tracks above X had moved the lower edge
-   out by 0.5 mV. Moved above the outputs, it gives 1167 and 1362 ps with edges of 21.8 and 15.3 mV
-   (schematic 19.9 and 16.9 mV). The block's window row now passes at every corner (``signoff run
-   -j 2 signoff/lock_range.toml``: 1.48, 4.11 and 3.62 mV at typical, slow and fast). The fast
-   nodes still carry 5 to 14 fF of wiring (on the sense outputs a third of it is the sense
-   devices' own strips), so the path is still 37% and 52% slower than on the schematic. Moving
-   the sense outputs' tracks next to the PMOS row, or a static track beside them, left their
-   extracted wiring within 2 fF of this and was not kept. The next step is a stacked drawing of
-   each leg with its switch and of the source devices on one diffusion, so that each sense output
-   has one riser from each row. Open, with the detector's delay.
+   Redrawn with shared tracks (24 instead of 70), each command gate and in_range input beside its
+   detector, gate columns at the device ends and the tuning switches strapped to their legs, the
+   drawn detector takes 1167 ps to S1 and 1362 ps to snk1 against 853 and 898 ps on the schematic
+   (``signoff sim signoff/coprail.toml window --corner typical``; 1652 and 2358 ps before), with
+   edges of 21.8 and 15.3 mV, and its own row passes at every corner (``signoff run -j 2
+   signoff/lock_range.toml``). The fast nodes still carry 5 to 14 fF of wiring. Next: a stacked
+   drawing of each leg with its switch, so that each sense output has one riser from each row.
+   Open, with the detector's delay.
 
 Whole circuit on the redrawn blocks
-   With the layout keys of all five drawn blocks back in a copy of ``signoff/coprail.toml`` and
-   only the wires between blocks estimated, ``signoff sim ... regulator --corner typical`` gave
-   168.7 mV of undershoot against 120 mV, 123.9 mV of overshoot against 100 mV and 189.3 ns of
-   recovery (schematic in CI: 101.6 mV, 94.6 mV and 67.0 ns), with the function, ripple (9.3 mV),
-   start-up and quiescent rows still met. The run took 2150 s of CPU against 807 s on the
-   schematic. The window bench on the same netlists gave 1167 and 1362 ps to S1 and snk1; on the
-   second edge, with X just past it, 2132 ps to src2 against 1304 ps, because elo2's pull-down is a
-   quarter unit against the 6 um PMOS gate of the source command and its wiring. The second
-   segments carry most of the current, so their slower path is the likely cause of most of the
-   added undershoot, rather than the first segments' 314 ps. The first 0.5 us of the same run took
-   117 s against 107 s on the schematic, so the extra CPU comes later, in the steps, and not from
-   the 385 single-finger devices that Magic writes for the drawn blocks. Merging those fingers into
-   multi-finger devices was tried as a speed-up and dropped, because the kit's model gives a
-   multi-finger device less gate capacitance than its fingers apart (7.3 against 9.7 fF for 8/0.14
-   in four fingers), which moved the edges by 1 mV and the path by 60 to 85 ps. At that CPU rate
-   the regulation samples (377 to 635 s on the schematic) would come near or past their 25 minutes,
-   so the whole-circuit rows stay on the schematic with its estimated wire loads. Open, with the
-   detector's delay.
+   With the five drawn blocks' layout keys in a copy of ``signoff/coprail.toml``, ``signoff sim ...
+   regulator --corner typical`` gave 168.7 mV of undershoot, 123.9 mV of overshoot and 189.3 ns of
+   recovery (schematic 101.6 mV, 94.6 mV and 67.0 ns) in 2150 s of CPU against 807 s. On the same
+   netlists the path to src2 near the second edge takes 2132 ps against 1304 ps, so the second
+   segments' slower path likely gives most of the added undershoot. Merging Magic's fingers into
+   multi-finger devices was dropped, because the kit's model gives them less gate capacitance. The
+   whole-circuit rows stay on the schematic. Open, with the detector's delay.
 
 Coupling ratio against the comparator's real load
    With the comparator and the detector on X at their trip point, a 5 mV step of VREG moves X by
@@ -457,32 +342,13 @@ The entries below come from the sequences decks (``signoff sim signoff/coprail.t
 its pins.
 
 Forced refresh in the middle of a step that came just before a refresh
-   With the 1 to 20 mA step starting 4.9 ns before an ordinary refresh (an earlier form of the
-   sequences_c deck, whose bench flop switched 0.1 ns after its clock edge instead of 1 ns), VREG
-   fell 493 mV. The LTTC latch did its part: src1 and src2 were on during the refresh. Traced with
-   ``make cosim-trace`` on that deck at typical (cycle N is the clock edge at 4N - 2 ns):
-
-   ::
-
-      cyc: 343 rel 1 en 1 st 4 cmp 1 src 00 snk 00 rst_x 1 arm 1 due 0/0 dis 0 blank 3 code 0/24
-      cyc: 344 rel 1 en 1 st 4 cmp 1 src 10 snk 00 rst_x 0 arm 1 due 0/0 dis 0 blank 2 code 0/24
-      cyc: 345 rel 1 en 1 st 4 cmp 1 src 10 snk 00 rst_x 0 arm 1 due 0/0 dis 0 blank 1 code 0/25
-      cyc: 346 rel 1 en 1 st 4 cmp 1 src 00 snk 10 rst_x 0 arm 1 due 0/0 dis 0 blank 0 code 0/25
-      cyc: 347 rel 1 en 1 st 4 cmp 1 src 00 snk 10 rst_x 0 arm 1 due 0/0 dis 1 blank 0 code 0/26
-      cyc: 348 rel 1 en 1 st 4 cmp 1 src 00 snk 10 rst_x 1 arm 0 due 0/0 dis 0 blank 3 code 0/26
-      cyc: 351 rel 1 en 1 st 4 cmp 1 src 11 snk 00 rst_x 0 arm 1 due 0/0 dis 0 blank 0 code 0/28
-      ctrl: cycle 352 state 5 coarse 4 fine 28
-
-   The step began at cycle 342. src1 came through the synchroniser in cycles 344 and 345, while the
-   three cycles of blanking after the refresh of cycle 343 were still counting, so its edge never
-   entered recover. The segments then took turns at about the clock period, with the sink's pulse
-   on the clock edge, so the synchroniser saw snk1 alone, against cmp, for two cycles, and the
-   controller took a forced refresh in cycle 348 with arm low while the rail was 19 mA short. X was
-   re-centred at the drooped level, every command dropped, and VREG reached 0.51 V before the
-   second segments came back in cycle 351. The plan's state table has a src1 edge in lock enter
-   recover, and knows no blanking. With the step 3.9 ns before the refresh, as the committed deck
-   places it, the synchroniser saw src2 once the blanking ended and the undershoot was 97.1 mV.
-   Open, with the controller.
+   With the 1 to 20 mA step 4.9 ns before an ordinary refresh (an earlier form of sequences_c),
+   VREG fell 493 mV. Traced with ``make cosim-trace`` at typical: src1 came through the synchroniser
+   during the three blanking cycles after the refresh, so its edge never entered recover; the
+   segments then took turns at about the clock period, the synchroniser saw snk1 alone against cmp
+   for two cycles, and the forced refresh with arm low re-centred X at the drooped level while the
+   rail was 19 mA short. With the step 3.9 ns before the refresh, as the committed deck places it,
+   the undershoot was 97.1 mV. Open, with the controller.
 
 Undershoot of a step inside a refresh
    sequences_b at typical gave 149.2 mV for the 1 to 20 mA step started inside a refresh, against

@@ -443,7 +443,8 @@ Weak switch as a stack of long NMOS stopped the trapezoidal rule
    typical both stopped with "timestep too small" at node X, at 1.83 and 1.53 us, in a quiet
    locked stretch (``signoff sim signoff/coprail.toml regulator --corner typical``). One 0.15/80 um
    device with the same resistance has no inner nodes and ran through (0.40, 0.41 and 0.57 us, and
-   lttc_reset 38.3, 90.7 and 19.8 ns against 39.1, 99.3 and 19.9 ns with the stack).
+   lttc_reset 38.3, 90.7 and 19.8 ns against 39.1, 99.3 and 19.9 ns with the stack). The stack ran
+   through under gear (a copy of the decks, for the diagnosis only), so the single device is the fix.
 
 Rail ringing for the whole window after the LTTC change alone
    With the weak switch always on, the strong switch only with arm low and the release latch

@@ -11,10 +11,18 @@ FINGER_WIDTH = 0.5
 LENGTH = 0.13
 COARSE_FINGERS = 24
 FINE_FINGERS = 1
-SEGMENT_UNITS = {"src1": 4, "src2": 27}
+SEGMENT_UNITS = {"src1": 6, "src2": 40}
 
 # Segment drivers, widths in um: (nmos, pmos, fingers)
-SEGMENT_DRIVERS = {"src1": (6, 6, 6), "src2": (20, 20, 20)}
+SEGMENT_DRIVERS = {"src1": (8, 6, 8), "src2": (30, 20, 30)}
+
+# Source level decoupling, MIM sides in um, split between the rails so that the level starts
+# near its final value when the supply ramps
+LEVEL_CAP_TOP = 40
+LEVEL_CAP_BOTTOM = 100
+
+# Reference resistor units in um, rppd 0.5 um wide
+REFERENCE_UNIT = 72
 
 
 def width(value):
@@ -26,9 +34,9 @@ def pmos(name, drain, gate, fingers):
         name, drain, gate, width(FINGER_WIDTH * fingers), LENGTH, fingers)
 
 
-def driver(name, control, gate, nmos_width, pmos_width, fingers=1):
+def driver(name, control, gate, nmos_width, pmos_width, fingers=1, low="vss"):
     return [
-        "{}n {} {} vss vss sg13_lv_nmos w={} l=0.13u ng={}".format(name, gate, control, width(nmos_width), fingers),
+        "{}n {} {} {} vss sg13_lv_nmos w={} l=0.13u ng={}".format(name, gate, control, low, width(nmos_width), fingers),
         "{}p {} {} vdd vdd sg13_lv_pmos w={} l=0.13u ng={}".format(name, gate, control, width(pmos_width), fingers),
     ]
 
@@ -40,18 +48,54 @@ def header(name, ports):
     return lines + [""]
 
 
+def source_replica():
+    lines = ["* source level: a replica of half a finger, two 0.15 um fingers in series, is held at VREG"]
+    lines.append("* by the amplifier while it carries VREG / 204 kohm, so the level gives the segments about")
+    lines.append("* 21 mA at slow; rppd's own spread keeps fast to slow near 1.2")
+    lines.append("XPreplica_top replica_mid source_level vdd vdd sg13_lv_pmos w=0.15u l=0.13u ng=1")
+    lines.append("XPreplica_bottom replica_drain source_level replica_mid vdd sg13_lv_pmos w=0.15u l=0.13u ng=1")
+    lines.append("")
+
+    lines.append("* reference and VREG dividers, both taken at 0.4 so that the PMOS pair has headroom at slow")
+    chain = ["replica_drain", "reference_3", "reference_2", "reference_tap", "reference_1", "vss"]
+    for index in range(5):
+        lines.append("XRreference{} {} {} vss rppd w=0.5u l={}u".format(index, chain[index], chain[index + 1], REFERENCE_UNIT))
+    chain = ["vreg", "divider_3", "divider_2", "vreg_tap", "divider_1", "vss"]
+    for index in range(5):
+        lines.append("XRdivider{} {} {} vss rppd w=0.5u l={}u".format(index, chain[index], chain[index + 1], 2 * REFERENCE_UNIT))
+    lines.append("")
+
+    lines.append("* amplifier, PMOS pair into an NMOS mirror, output on the level")
+    lines.append("* the tail is a long PMOS held on by its grounded gate, so the loop needs no bias start-up")
+    lines.append("XPtail amplifier_tail vss vdd vdd sg13_lv_pmos w=0.5u l=4u ng=1")
+    lines.append("XPin_reference amplifier_mirror reference_tap amplifier_tail vdd sg13_lv_pmos w=2u l=0.5u ng=2")
+    lines.append("XPin_vreg source_level vreg_tap amplifier_tail vdd sg13_lv_pmos w=2u l=0.5u ng=2")
+    lines.append("XNmirror_in amplifier_mirror amplifier_mirror vss vss sg13_lv_nmos w=2u l=1u ng=2")
+    lines.append("XNmirror_out source_level amplifier_mirror vss vss sg13_lv_nmos w=2u l=1u ng=2")
+    lines.append("")
+
+    lines.append("* level decoupling: one switching of S2 moves the level by a few mV")
+    lines.append("XClevel_top source_level vdd cap_cmim w={0}u l={0}u".format(LEVEL_CAP_TOP))
+    lines.append("XClevel_bottom source_level vss cap_cmim w={0}u l={0}u".format(LEVEL_CAP_BOTTOM))
+    lines.append("")
+    return lines
+
+
 def coarse_array():
     bits = ["coarse{}".format(index) for index in range(48)]
     lines = header("coarse_array", bits + ["src1", "src2", "vdd", "vreg", "vss"])
 
-    lines.append("* proportional segments, 4 and 27 coarse units, about 20 mA together at the slow corner")
-    lines.append("* S1 is kept to 4.4 mA at typical so that it carries VREG less than the window in the")
+    lines += source_replica()
+
+    lines.append("* proportional segments, 6 and 40 coarse units, pulled down to the source level and not")
+    lines.append("* to ground, so the pair carries about 21 mA at slow and about 25 mA at fast")
+    lines.append("* S1 keeps its share of the set so that it carries VREG less than the window in the")
     lines.append("* detector's delay of about 0.9 ns; S2 carries the rest of the step")
     for segment, units in SEGMENT_UNITS.items():
         nmos_width, pmos_width, fingers = SEGMENT_DRIVERS[segment]
         gate = "g" + segment
         lines.append(pmos("XP" + segment, "vreg", gate, COARSE_FINGERS * units))
-        lines += driver("XD" + segment, segment, gate, nmos_width, pmos_width, fingers)
+        lines += driver("XD" + segment, segment, gate, nmos_width, pmos_width, fingers, "source_level")
     lines.append("")
 
     lines.append("* thermometer units, 0.6 mA each at ss 1.14 V 100 C, 1.7 mA at fast")

@@ -49,10 +49,10 @@ let s1_on_level = 0.9 * s1_final
 let snk1_on_level = 0.9 * snk1_final
 let s2_on_level = s1_final + 0.9 * (source_total - s1_final)
 let snk2_on_level = snk1_final + 0.9 * (sink_total - snk1_final)
-meas tran s1_on trig v(src1) val=command_half rise=1 targ isource val=s1_on_level rise=1
-meas tran s2_on trig v(src2) val=command_half rise=1 targ isource val=s2_on_level rise=1
-meas tran snk1_on trig v(snk1) val=command_half rise=1 targ isink val=snk1_on_level rise=1
-meas tran snk2_on trig v(snk2) val=command_half rise=1 targ isink val=snk2_on_level rise=1
+meas tran s1_on trig v(src1) val=command_half rise=1 targ isource val=s1_on_level td=0.1n rise=1
+meas tran s2_on trig v(src2) val=command_half rise=1 targ isource val=s2_on_level td=0.6n rise=1
+meas tran snk1_on trig v(snk1) val=command_half rise=1 targ isink val=snk1_on_level td=1.1n rise=1
+meas tran snk2_on trig v(snk2) val=command_half rise=1 targ isink val=snk2_on_level td=1.6n rise=1
 
 * turn-off, command at half swing to 10% of the segment's own current
 meas tran source_before_off avg isource from=3.3n to=3.5n
@@ -63,10 +63,10 @@ let s2_off_level = s1_before_off + 0.1 * (source_before_off - s1_before_off)
 let s1_off_level = 0.1 * s1_before_off
 let snk2_off_level = snk1_before_off + 0.1 * (sink_before_off - snk1_before_off)
 let snk1_off_level = 0.1 * snk1_before_off
-meas tran s2_off trig v(src2) val=command_half fall=1 targ isource val=s2_off_level fall=1
-meas tran s1_off trig v(src1) val=command_half fall=1 targ isource val=s1_off_level fall=1
-meas tran snk2_off trig v(snk2) val=command_half fall=1 targ isink val=snk2_off_level fall=1
-meas tran snk1_off trig v(snk1) val=command_half fall=1 targ isink val=snk1_off_level fall=1
+meas tran s2_off trig v(src2) val=command_half fall=1 targ isource val=s2_off_level td=3.5n fall=1
+meas tran s1_off trig v(src1) val=command_half fall=1 targ isource val=s1_off_level td=4.0n fall=1
+meas tran snk2_off trig v(snk2) val=command_half fall=1 targ isink val=snk2_off_level td=4.5n fall=1
+meas tran snk1_off trig v(snk1) val=command_half fall=1 targ isink val=snk1_off_level td=5.0n fall=1
 
 let source_ma = 1000 * source_total
 let sink_ma = 1000 * sink_total
@@ -83,5 +83,17 @@ let s2_off_ps = 1e12 * s2_off
 let snk1_off_ps = 1e12 * snk1_off
 let snk2_off_ps = 1e12 * snk2_off
 print source_ma sink_ma source_edge_ma sink_edge_ma s1_ma snk1_ma source_on_ps sink_on_ps s2_on_ps snk2_on_ps s1_off_ps s2_off_ps snk1_off_ps snk2_off_ps
+
+* the sets again at the same process and supply, hot
+option temp=100
+tran 2p 2.1n
+let isource = i(Vsource)
+let isink = -i(Vsink)
+meas tran source_hot_total avg isource from=1.9n to=2.1n
+meas tran sink_hot_total avg isink from=1.9n to=2.1n
+let source_hot_ma = 1000 * source_hot_total
+let sink_hot_ma = 1000 * sink_hot_total
+
+print source_hot_ma sink_hot_ma
 .endc
 .end

@@ -14,15 +14,16 @@ FINE_FINGERS = 1
 SEGMENT_UNITS = {"src1": 6, "src2": 40}
 
 # Segment drivers, widths in um: (nmos, pmos, fingers)
-SEGMENT_DRIVERS = {"src1": (8, 6, 8), "src2": (30, 20, 30)}
+SEGMENT_DRIVERS = {"src1": (20, 14, 20), "src2": (60, 40, 60)}
 
 # Source level decoupling, MIM sides in um, split between the rails so that the level starts
 # near its final value when the supply ramps
-LEVEL_CAP_TOP = 40
-LEVEL_CAP_BOTTOM = 100
+LEVEL_CAP_TOP = 66
+LEVEL_CAP_BOTTOM = 117
 
 # Reference resistor units in um, rppd 0.5 um wide
-REFERENCE_UNIT = 72
+REFERENCE_UNIT = 57
+REFERENCE_SILICIDE = 900
 
 
 def width(value):
@@ -57,24 +58,38 @@ def source_replica():
     lines.append("")
 
     lines.append("* reference and VREG dividers, both taken at 0.4 so that the PMOS pair has headroom at slow")
-    chain = ["replica_drain", "reference_3", "reference_2", "reference_tap", "reference_1", "vss"]
-    for index in range(5):
+    chain = ["replica_drain", "reference_3", "reference_2", "reference_tap", "reference_1"]
+    for index in range(4):
         lines.append("XRreference{} {} {} vss rppd w=0.5u l={}u".format(index, chain[index], chain[index + 1], REFERENCE_UNIT))
+    lines.append("* about a third of a unit of rsil in the lower leg: its rise with temperature at fast trims the")
+    lines.append("* reference by about 2% and lowers the tap ratio target, which holds the replica's drain")
+    lines.append("* where the amplifier's own offset would leave it high")
+    lines.append("XRreference4 reference_1 reference_0 vss rppd w=0.5u l={:g}u".format(0.63 * REFERENCE_UNIT))
+    lines.append("XRreference5 reference_0 vss vss rsil w=0.5u l={}u".format(REFERENCE_SILICIDE))
     chain = ["vreg", "divider_3", "divider_2", "vreg_tap", "divider_1", "vss"]
     for index in range(5):
         lines.append("XRdivider{} {} {} vss rppd w=0.5u l={}u".format(index, chain[index], chain[index + 1], 2 * REFERENCE_UNIT))
     lines.append("")
 
-    lines.append("* amplifier, PMOS pair into an NMOS mirror, output on the level")
+    lines.append("* amplifier, PMOS pair into an NMOS mirror; its output trims the current of the level diode")
     lines.append("* the tail is a long PMOS held on by its grounded gate, so the loop needs no bias start-up")
     lines.append("XPtail amplifier_tail vss vdd vdd sg13_lv_pmos w=0.5u l=4u ng=1")
-    lines.append("XPin_reference amplifier_mirror reference_tap amplifier_tail vdd sg13_lv_pmos w=2u l=0.5u ng=2")
-    lines.append("XPin_vreg source_level vreg_tap amplifier_tail vdd sg13_lv_pmos w=2u l=0.5u ng=2")
-    lines.append("XNmirror_in amplifier_mirror amplifier_mirror vss vss sg13_lv_nmos w=2u l=1u ng=2")
-    lines.append("XNmirror_out source_level amplifier_mirror vss vss sg13_lv_nmos w=2u l=1u ng=2")
+    lines.append("XPin_reference level_trim reference_tap amplifier_tail vdd sg13_lv_pmos w=4u l=8u ng=2")
+    lines.append("XPin_vreg amplifier_mirror vreg_tap amplifier_tail vdd sg13_lv_pmos w=4u l=8u ng=2")
+    lines.append("XNmirror_in amplifier_mirror amplifier_mirror vss vss sg13_lv_nmos w=4u l=16u ng=2")
+    lines.append("XNmirror_out level_trim amplifier_mirror vss vss sg13_lv_nmos w=4u l=16u ng=2")
+    lines.append("* dominant pole of the loop, about 5 pF, split so that the trim starts near its final value")
+    lines.append("XCtrim_top level_trim vdd cap_cmim w=40u l=40u")
+    lines.append("XCtrim_bottom level_trim vss cap_cmim w=44u l=44u")
     lines.append("")
 
-    lines.append("* level decoupling: one switching of S2 moves the level by a few mV")
+    lines.append("* the level is a PMOS diode of about 10 uA, so its own 1/gm and not the slow loop")
+    lines.append("* brings it back after a switching; the loop only sets the diode's current")
+    lines.append("XPlevel source_level source_level vdd vdd sg13_lv_pmos w=0.5u l=0.5u ng=1")
+    lines.append("XNlevel source_level level_trim vss vss sg13_lv_nmos w=1u l=1u ng=1")
+    lines.append("")
+
+    lines.append("* level decoupling")
     lines.append("XClevel_top source_level vdd cap_cmim w={0}u l={0}u".format(LEVEL_CAP_TOP))
     lines.append("XClevel_bottom source_level vss cap_cmim w={0}u l={0}u".format(LEVEL_CAP_BOTTOM))
     lines.append("")

@@ -61,6 +61,6 @@ XB1bp g1 b1 sink_level vdd sg13_lv_pmos w=48u l=0.13u ng=48
 * snk2 buffer into about 0.15 pF of gate, sized as the snk1 buffer
 XB2an b2 snk2 vss vss sg13_lv_nmos w=10u l=0.13u ng=10
 XB2ap b2 snk2 vdd vdd sg13_lv_pmos w=16u l=0.13u ng=16
-XB2bn g2 b2 vss vss sg13_lv_nmos w=28u l=0.13u ng=28
+XB2bn g2 b2 vss vss sg13_lv_nmos w=30u l=0.13u ng=30
 XB2bp g2 b2 sink_level vdd sg13_lv_pmos w=100u l=0.13u ng=100
 .ends sink_array

@@ -14,7 +14,7 @@ FINE_FINGERS = 1
 SEGMENT_UNITS = {"src1": 6, "src2": 40}
 
 # Segment drivers, widths in um: (nmos, pmos, fingers)
-SEGMENT_DRIVERS = {"src1": (20, 14, 20), "src2": (60, 40, 60)}
+SEGMENT_DRIVERS = {"src1": (36, 17, 36), "src2": (110, 32, 110)}
 
 # Source level decoupling, MIM sides in um, split between the rails so that the level starts
 # near its final value when the supply ramps

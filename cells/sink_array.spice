@@ -2,7 +2,7 @@
 .subckt sink_array snk1 snk2 vreg vdd vss
 
 * reference current: the amplifier holds the reference drain at 0.6 VREG, so the PMOS carries
-* 0.6 VREG / 123 kohm and follows rppd and not the corner; the PMOS is long enough to stay
+* 0.6 VREG / 114 kohm (5.3 uA at slow) and follows rppd and not the corner; the PMOS is long enough to stay
 * saturated from 0.2 V, so its copies give the same current whatever the sink level
 XPreference reference_drain reference_level vdd vdd sg13_lv_pmos w=2u l=1u ng=2
 
@@ -34,7 +34,7 @@ XPcopy0 sink_level reference_level vdd vdd sg13_lv_pmos w=2u l=1u ng=2
 XPcopy1 sink_level reference_level vdd vdd sg13_lv_pmos w=2u l=1u ng=2
 XPcopy2 sink_level reference_level vdd vdd sg13_lv_pmos w=2u l=1u ng=2
 
-* sink replica, three 0.3 um fingers in series, about a thousandth of the set; it is a diode
+* sink replica, three 0.3 um fingers in series, about 1/1500 of the set; it is a diode
 * because the set is saturated at VREG, and its low impedance restores the level after a switching
 XNreplica_top sink_level sink_level replica_mid1 vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 XNreplica_middle replica_mid1 sink_level replica_mid0 vss sg13_lv_nmos w=0.3u l=0.13u ng=1

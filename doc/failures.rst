@@ -566,3 +566,44 @@ Setup missed in the stock flow
    Synthesis against the slow library or with tighter ABC targets left the depth the same. The
    next step is cmp registered and the thermometers decoded from registered counts, which costs
    loop cycles that the plan's latency budget must allow. Open, in ``doc/flow.rst``.
+
+Replica-held segment levels
+---------------------------
+
+Source level held off VREG by the amplifier's own offset
+   With the level on the output of a five-transistor amplifier (PMOS pair at the 0.4 taps, NMOS
+   mirror), the output sat 0.15 to 0.3 V from the mirror's diode, and the replica's drain settled
+   at 0.978 V at slow and 1.039 V at fast instead of 1.0 V. The replica then ran at the wrong
+   drain-source voltage in triode, and the source set spread 16.95 to 26.18 mA, 1.54 from slow to
+   fast (prop_units, slow and fast, first sizing). Longer pair and mirror (8 and 16 um) and about a
+   third of a unit of rsil in the lower leg of the reference chain, whose rise at fast lowers the
+   tap target, brought the spread to 21.59 to 26.20 mA, 1.21.
+
+Sink amplifier without headroom at slow
+   An NMOS pair at VREG into a PMOS mirror needs about 0.6 V for the mirror and 0.5 V for the pair
+   at ss, -20 C, more than the 1.14 V supply leaves, so the pair sat in triode, the sink level fell
+   to 0.5 V and the sink set gave 0.002 mA at slow (prop_units, slow). The sink level is now an NMOS
+   diode fed by three copies of a saturated PMOS reference, and needs no amplifier of its own.
+
+Source level loop too slow to recover or start
+   With 17 pF on the amplifier's output the loop took about 3 us to settle a 10 mV step of VREG and
+   did not recover from one switching of S2 within 3 us (replica_step, typical). The level is now
+   a PMOS diode whose current the loop trims, and it recovers to within 1% in 608, 388 and 625 ns
+   (typical, slow, fast). The loop itself is still slow, because the level's own pole (diode
+   1/gm against 29 pF) sits near 1.5 Mrad/s: 90% of a step takes 2.0 us at typical, and the level
+   is within 3 mV of its final value only 2957, 3000 and 3149 ns after the supply ramp
+   (replica_startup), against the 1000 ns row. The sink level starts in 826, 1015 and 634 ns.
+   Open. The next step is a small pilot diode on the same trim for the replica's gate, so that the
+   loop no longer sees the decoupled level.
+
+Sink reference loop rang
+   With 1 pF on the sink reference level, a 10 mV step of VREG overshot by 10.2% (replica_step,
+   typical). 5 pF, split between the rails so that the level starts near its final value, gives
+   0.83% at typical and at most 1.37% at the corners.
+
+Turn-on slower with the gates pulled to the level
+   The first drivers pulled S1's gate to a level 0.3 V above ground at typical, and S1 took 79 ps
+   from its command against 62 ps before (prop_units, typical). The pull-downs were widened to 36
+   and 110 um, so S1 and S2 now load src1 and src2 with 53 and 142 um of gate against 12 and 40 um
+   before. Every turn-on and turn-off from the command is now no slower than before at typical and
+   slow, but the detector's outputs see about 3.5 times the load, and the window bench was not run.

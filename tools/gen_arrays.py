@@ -51,8 +51,8 @@ def header(name, ports):
 
 def source_replica():
     lines = ["* source level: a replica of half a finger, two 0.15 um fingers in series, is held at VREG"]
-    lines.append("* by the amplifier while it carries VREG / 204 kohm, so the level gives the segments about")
-    lines.append("* 21 mA at slow; rppd's own spread keeps fast to slow near 1.2")
+    lines.append("* by the amplifier while it carries VREG / 163 kohm (6 uA at slow), so the level gives the")
+    lines.append("* segments about 21.5 mA at slow; rppd's own spread keeps fast to slow near 1.2")
     lines.append("XPreplica_top replica_mid source_level vdd vdd sg13_lv_pmos w=0.15u l=0.13u ng=1")
     lines.append("XPreplica_bottom replica_drain source_level replica_mid vdd sg13_lv_pmos w=0.15u l=0.13u ng=1")
     lines.append("")
@@ -83,7 +83,7 @@ def source_replica():
     lines.append("XCtrim_bottom level_trim vss cap_cmim w=44u l=44u")
     lines.append("")
 
-    lines.append("* the level is a PMOS diode of about 10 uA, so its own 1/gm and not the slow loop")
+    lines.append("* the level is a PMOS diode of about 12 uA, so its own 1/gm and not the slow loop")
     lines.append("* brings it back after a switching; the loop only sets the diode's current")
     lines.append("XPlevel source_level source_level vdd vdd sg13_lv_pmos w=0.5u l=0.5u ng=1")
     lines.append("XNlevel source_level level_trim vss vss sg13_lv_nmos w=1u l=1u ng=1")

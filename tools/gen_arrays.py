@@ -11,10 +11,19 @@ FINGER_WIDTH = 0.5
 LENGTH = 0.13
 COARSE_FINGERS = 24
 FINE_FINGERS = 1
-SEGMENT_UNITS = {"src1": 4, "src2": 27}
+SEGMENT_UNITS = {"src1": 6, "src2": 40}
 
 # Segment drivers, widths in um: (nmos, pmos, fingers)
-SEGMENT_DRIVERS = {"src1": (6, 6, 6), "src2": (20, 20, 20)}
+SEGMENT_DRIVERS = {"src1": (36, 17, 36), "src2": (110, 32, 110)}
+
+# Source level decoupling, MIM sides in um, split between the rails so that the level starts
+# near its final value when the supply ramps
+LEVEL_CAP_TOP = 66
+LEVEL_CAP_BOTTOM = 117
+
+# Reference resistor units in um, rppd 0.5 um wide
+REFERENCE_UNIT = 57
+REFERENCE_SILICIDE = 900
 
 
 def width(value):
@@ -26,9 +35,9 @@ def pmos(name, drain, gate, fingers):
         name, drain, gate, width(FINGER_WIDTH * fingers), LENGTH, fingers)
 
 
-def driver(name, control, gate, nmos_width, pmos_width, fingers=1):
+def driver(name, control, gate, nmos_width, pmos_width, fingers=1, low="vss"):
     return [
-        "{}n {} {} vss vss sg13_lv_nmos w={} l=0.13u ng={}".format(name, gate, control, width(nmos_width), fingers),
+        "{}n {} {} {} vss sg13_lv_nmos w={} l=0.13u ng={}".format(name, gate, control, low, width(nmos_width), fingers),
         "{}p {} {} vdd vdd sg13_lv_pmos w={} l=0.13u ng={}".format(name, gate, control, width(pmos_width), fingers),
     ]
 
@@ -40,18 +49,68 @@ def header(name, ports):
     return lines + [""]
 
 
+def source_replica():
+    lines = ["* source level: a replica of half a finger, two 0.15 um fingers in series, is held at VREG"]
+    lines.append("* by the amplifier while it carries VREG / 163 kohm (6 uA at slow), so the level gives the")
+    lines.append("* segments about 21.5 mA at slow; rppd's own spread keeps fast to slow near 1.2")
+    lines.append("XPreplica_top replica_mid source_level vdd vdd sg13_lv_pmos w=0.15u l=0.13u ng=1")
+    lines.append("XPreplica_bottom replica_drain source_level replica_mid vdd sg13_lv_pmos w=0.15u l=0.13u ng=1")
+    lines.append("")
+
+    lines.append("* reference and VREG dividers, both taken at 0.4 so that the PMOS pair has headroom at slow")
+    chain = ["replica_drain", "reference_3", "reference_2", "reference_tap", "reference_1"]
+    for index in range(4):
+        lines.append("XRreference{} {} {} vss rppd w=0.5u l={}u".format(index, chain[index], chain[index + 1], REFERENCE_UNIT))
+    lines.append("* about a third of a unit of rsil in the lower leg: its rise with temperature at fast trims the")
+    lines.append("* reference by about 2% and lowers the tap ratio target, which holds the replica's drain")
+    lines.append("* where the amplifier's own offset would leave it high")
+    lines.append("XRreference4 reference_1 reference_0 vss rppd w=0.5u l={:g}u".format(0.63 * REFERENCE_UNIT))
+    lines.append("XRreference5 reference_0 vss vss rsil w=0.5u l={}u".format(REFERENCE_SILICIDE))
+    chain = ["vreg", "divider_3", "divider_2", "vreg_tap", "divider_1", "vss"]
+    for index in range(5):
+        lines.append("XRdivider{} {} {} vss rppd w=0.5u l={}u".format(index, chain[index], chain[index + 1], 2 * REFERENCE_UNIT))
+    lines.append("")
+
+    lines.append("* amplifier, PMOS pair into an NMOS mirror; its output trims the current of the level diode")
+    lines.append("* the tail is a long PMOS held on by its grounded gate, so the loop needs no bias start-up")
+    lines.append("XPtail amplifier_tail vss vdd vdd sg13_lv_pmos w=0.5u l=4u ng=1")
+    lines.append("XPin_reference level_trim reference_tap amplifier_tail vdd sg13_lv_pmos w=4u l=8u ng=2")
+    lines.append("XPin_vreg amplifier_mirror vreg_tap amplifier_tail vdd sg13_lv_pmos w=4u l=8u ng=2")
+    lines.append("XNmirror_in amplifier_mirror amplifier_mirror vss vss sg13_lv_nmos w=4u l=16u ng=2")
+    lines.append("XNmirror_out level_trim amplifier_mirror vss vss sg13_lv_nmos w=4u l=16u ng=2")
+    lines.append("* dominant pole of the loop, about 5 pF, split so that the trim starts near its final value")
+    lines.append("XCtrim_top level_trim vdd cap_cmim w=40u l=40u")
+    lines.append("XCtrim_bottom level_trim vss cap_cmim w=44u l=44u")
+    lines.append("")
+
+    lines.append("* the level is a PMOS diode of about 12 uA, so its own 1/gm and not the slow loop")
+    lines.append("* brings it back after a switching; the loop only sets the diode's current")
+    lines.append("XPlevel source_level source_level vdd vdd sg13_lv_pmos w=0.5u l=0.5u ng=1")
+    lines.append("XNlevel source_level level_trim vss vss sg13_lv_nmos w=1u l=1u ng=1")
+    lines.append("")
+
+    lines.append("* level decoupling")
+    lines.append("XClevel_top source_level vdd cap_cmim w={0}u l={0}u".format(LEVEL_CAP_TOP))
+    lines.append("XClevel_bottom source_level vss cap_cmim w={0}u l={0}u".format(LEVEL_CAP_BOTTOM))
+    lines.append("")
+    return lines
+
+
 def coarse_array():
     bits = ["coarse{}".format(index) for index in range(48)]
     lines = header("coarse_array", bits + ["src1", "src2", "vdd", "vreg", "vss"])
 
-    lines.append("* proportional segments, 4 and 27 coarse units, about 20 mA together at the slow corner")
-    lines.append("* S1 is kept to 4.4 mA at typical so that it carries VREG less than the window in the")
+    lines += source_replica()
+
+    lines.append("* proportional segments, 6 and 40 coarse units, pulled down to the source level and not")
+    lines.append("* to ground, so the pair carries about 21 mA at slow and about 25 mA at fast")
+    lines.append("* S1 keeps its share of the set so that it carries VREG less than the window in the")
     lines.append("* detector's delay of about 0.9 ns; S2 carries the rest of the step")
     for segment, units in SEGMENT_UNITS.items():
         nmos_width, pmos_width, fingers = SEGMENT_DRIVERS[segment]
         gate = "g" + segment
         lines.append(pmos("XP" + segment, "vreg", gate, COARSE_FINGERS * units))
-        lines += driver("XD" + segment, segment, gate, nmos_width, pmos_width, fingers)
+        lines += driver("XD" + segment, segment, gate, nmos_width, pmos_width, fingers, "source_level")
     lines.append("")
 
     lines.append("* thermometer units, 0.6 mA each at ss 1.14 V 100 C, 1.7 mA at fast")

@@ -6,6 +6,8 @@ module coprail_ctrl_tb;
     localparam int OFF = 0, SOFT_START = 1, SEARCH = 2, SETTLE = 3, LOCKED = 4, RECOVER = 5;
     localparam int BLANK_CYCLES = 3;
     localparam int HOLD_CYCLES = 6;
+    localparam int PERSIST_CYCLES = 4;
+    localparam int SETTLE_STEP = 12;
     localparam real VREF = 1.0;
 
     // limits of the specification's rows, and of the project's own rows for the sequences
@@ -26,7 +28,7 @@ module coprail_ctrl_tb;
 
     logic clk = 1'b0, rst_n = 1'b0, en = 1'b0;
     int corner = TYPICAL;
-    real load_ma = 1.0, load_ohm = 0.0, shift_mv = 0.0;
+    real load_ma = 1.0, load_ohm = 0.0, shift_mv = 0.0, first_off_ns = 0.0;
     logic shift_now = 1'b0;
     logic [1:0] cmp_force = 2'b00;
     logic [3:0] inject = 4'b0000;
@@ -65,6 +67,7 @@ module coprail_ctrl_tb;
         .load_ohm (load_ohm),
         .shift_now(shift_now),
         .shift_mv (shift_mv),
+        .first_off_ns(first_off_ns),
         .cmp_force(cmp_force),
         .inject   (inject),
         .coarse   (coarse),
@@ -116,7 +119,8 @@ module coprail_ctrl_tb;
         endcase
     endfunction
 
-    // pins at the last eight rising edges, {src1, src2, snk1, snk2}, newest first
+    // What the synchroniser's first stage took at the last eight rising edges, {src1, src2, snk1,
+    // snk2}, newest first: the level at the pins or a rising edge caught since the edge before.
     logic [3:0] commands_at[8];
     logic       cmp_at[8];
     int         cycle = 0;
@@ -126,7 +130,7 @@ module coprail_ctrl_tb;
             commands_at[i] <= commands_at[i-1];
             cmp_at[i]      <= cmp_at[i-1];
         end
-        commands_at[0] <= {src1, src2, snk1, snk2};
+        commands_at[0] <= dut.command_in;
         cmp_at[0]      <= cmp;
         cycle          <= cycle + 1;
     end
@@ -151,16 +155,24 @@ module coprail_ctrl_tb;
         return seconds(commands) || (sources(commands) && cmp_then) || (sinks(commands) && !cmp_then);
     endfunction
 
-    // Rules held in every case, read at the falling edge after rising edge k. The pins sampled at
-    // edge k-2 reach the state machine at edge k through the two-flop synchroniser.
+    // Rules held in every case, read at the falling edge after rising edge k. What the first
+    // stage took at edge k-2 reaches the state machine at edge k.
     int   state_now = OFF, state_before = OFF;
     logic rst_x_before = 1'b1, arm_before = 1'b0;
     int   stable = 0;
     logic armed = 1'b0;
     int   last_reset = 0;
     int   refreshes = 0, forced_refreshes = 0;
+    int   quiet_run = 0, disagree_run = 0, first_run = 0, held_side_run = 0;
+    bit   refresh_asked = 1'b0;
+    bit   restarted_before = 1'b0, restart_up_before = 1'b0;
+
+    function automatic bit first_alone(input logic [3:0] commands, input logic cmp_then);
+        return !seconds(commands) && agrees(commands, cmp_then);
+    endfunction
 
     always @(negedge clk) begin
+        bit watching, first_now;
         state_now = int'(dut.state);
         if (!en || !rst_n) begin
             stable = 0;
@@ -171,6 +183,9 @@ module coprail_ctrl_tb;
 
         check((coarse & (coarse + 48'(1))) == '0, "coarse is a thermometer code");
         check((fine & (fine + 64'(1))) == '0, "fine is a thermometer code");
+
+        watching  = arm_before && cycle - last_reset > BLANK_CYCLES;
+        first_now = watching && first_alone(commands_at[2], cmp_at[0]);
 
         if (armed && stable > 4) begin
             // every reset of X after the first lock is one cycle long
@@ -183,35 +198,69 @@ module coprail_ctrl_tb;
                 check(cmp_at[1] != cmp_at[2], "refresh one cycle after a cmp change");
             end
 
-            // arm low only for the one cycle of a forced refresh, after two cycles of disagreement
+            // arm low only for the one cycle of a forced refresh, asked for by two cycles of a
+            // first segment against cmp with no four quiet cycles between them, and taken one
+            // cycle after a cmp change
             if (!arm) begin
                 if (arm_before) forced_refreshes++;
                 check(rst_x, "arm low without a reset of X after the first lock");
                 check(arm_before, "arm low for more than one cycle after the first lock");
-                check(disagrees(commands_at[3], cmp_at[1]) && disagrees(commands_at[2], cmp_at[0]),
-                      "arm low without two cycles of a command against cmp");
+                check(refresh_asked, "arm low without two cycles of a command against cmp");
+                check(cmp_at[1] != cmp_at[2], "forced refresh one cycle after a cmp change");
             end
 
-            // commands held against cmp once armed, whenever the blank after a reset of X is over
-            if (arm_before && cycle - last_reset > BLANK_CYCLES) begin
-                if (state_before == LOCKED && agrees(commands_at[2], cmp_at[0]))
-                    check(state_now == RECOVER, "lock returns to recover on a command that agrees with cmp");
+            // Commands held against cmp once armed, whenever the blank after a reset of X is over:
+            // lock leaves for recover on a second segment and for settle at the full step on a
+            // first segment alone, and settle does the same, unless that first segment persists.
+            if (watching) begin
+                if (state_before == LOCKED && seconds(commands_at[2]))
+                    check(state_now == RECOVER, "lock returns to recover on a second segment");
                 if (state_before == SETTLE && seconds(commands_at[2]))
                     check(state_now == RECOVER, "settle returns to recover on the first cycle of a second segment");
+                if ((state_before == LOCKED || state_before == SETTLE) && first_now && disagree_run < 2 &&
+                    !dut.force_due && !dut.force_release) begin
+                    if (first_run + 1 >= PERSIST_CYCLES)
+                        check(state_now == RECOVER, "a persisting first segment goes to recover");
+                    else if (state_before == LOCKED || !restarted_before || commands_at[2][3] == restart_up_before)
+                        check(state_now == SETTLE && int'(dut.step) == SETTLE_STEP,
+                              "a first segment that agrees with cmp restarts the fine tracker at the full step");
+                end
             end
+
+            // a hold never outlasts two cycles of the held side's first segment agreeing with cmp
+            if (held_side_run >= 2 && (hold_src2 || hold_snk2))
+                check(1'b0, "second segment held while its own first segment agrees with cmp");
         end
 
         if (stable > 4 && state_now == RECOVER && state_before != RECOVER) begin
             check(state_before == SETTLE || state_before == LOCKED, "recover entered from settle or lock only");
             if (state_before == SETTLE)
-                check(seconds(commands_at[2]), "settle left for recover without a second segment");
+                check(seconds(commands_at[2]) || first_run + 1 >= PERSIST_CYCLES,
+                      "settle left for recover without a second segment or a persisting first one");
             if (state_before == LOCKED)
                 check(commands_at[2] != '0, "lock left for recover without a command");
         end
 
+        // the tallies behind the rules above
+        if (watching && disagrees(commands_at[2], cmp_at[0])) disagree_run++;
+        else if (quiet_run >= 3) disagree_run = 0;
+        quiet_run = commands_at[2] == '0 ? quiet_run + 1 : 0;
+        if (disagree_run >= 2) refresh_asked = 1'b1;
+        first_run = first_now ? first_run + 1 : 0;
+        if (state_now != RECOVER) held_side_run = 0;
+        else if (hold_snk2 ? (commands_at[2][1] && !cmp_at[0]) : hold_src2 ? (commands_at[2][3] && cmp_at[0]) : 1'b0)
+            held_side_run++;
+        else held_side_run = 0;
+
         if (arm && stable > 4) armed = 1'b1;
-        if (rst_x) last_reset = cycle;
+        if (rst_x) begin
+            last_reset    = cycle;
+            refresh_asked = 1'b0;
+            disagree_run  = 0;
+        end
         state_before = state_now;
+        restarted_before  = dut.restarted;
+        restart_up_before = dut.restart_up;
         rst_x_before = rst_x;
         arm_before   = arm;
     end

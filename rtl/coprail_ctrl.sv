@@ -145,6 +145,7 @@ module coprail_ctrl #(
     logic [2:0]    first_run, first_run_next;
     logic          restarted, restarted_next;
     logic          restart_up, restart_up_next;
+    logic          restart_wait, restart_wait_next;
 
     wire cmp_change = cmp ^ cmp_last;
     wire reversal   = cmp ^ up_last;
@@ -169,10 +170,11 @@ module coprail_ctrl #(
     wire first_alone   = agrees && !any_second;
     wire first_persists = first_alone && first_run >= 3'(PERSIST_CYCLES - 1);
 
-    // In settle, a first segment against the direction of the last restart is that restart's
-    // own overshoot, so it counts as a reversal of the tracker instead. Restarted both ways, the
-    // tracker kept stepping by 12 and never settled at the slow corner.
-    wire restart_ok = !restarted || src1_s == restart_up;
+    // In settle, a first segment restarts the tracker only once its step is down to one or two,
+    // and never against the direction of the last restart. Before that it is the tracker's own
+    // swing, and it only steers the tracker: restarted on every pulse, the tracker kept stepping
+    // by 12 and never settled.
+    wire restart_ok = step <= 5'd2 && (!restarted || src1_s == restart_up);
 
     wire refresh_coming = force_release || force_due || ask_refresh;
 
@@ -256,6 +258,7 @@ module coprail_ctrl #(
         first_run_next       = first_alone ? 3'(first_run + (first_run != '1)) : '0;
         restarted_next       = restarted;
         restart_up_next      = restart_up;
+        restart_wait_next    = 1'b0;
         blank_next           = (blank != 0) ? blank - 1'b1 : blank;
         fine_p_next          = 1'b0;
         arm_next             = released;
@@ -313,13 +316,19 @@ module coprail_ctrl #(
                 end else if (first_alone && restart_ok && !refresh_coming) begin
                     go_fine = 1'b1;
                     fine_up = src1_s;
+                end else if (restart_wait) begin
+                    // The cycle after a restart still sees the error that it removed, so the
+                    // tracker waits it out and goes on at a step of one. Going on from half the
+                    // step, the tracker swung VREG by 30 mV and fired the first segments again.
+                    asked     = ask_refresh;
+                    step_next = 5'd1;
                 end else begin
                     asked = ask_refresh;
                     // By the commands while they point one way, so that a first segment's own
-                    // ripple on cmp does not halve the step. A command that holds its direction
-                    // doubles the step again, up to the starting step.
+                    // ripple on cmp does not halve the step. The step never grows here: caught
+                    // pulses come in every swing of the tracker, and doubling on them kept it
+                    // swinging at 3 to 6 steps.
                     if (need_change && step > 1) step_next = step >> 1;
-                    else if (!need_change && demand && step < 5'(SETTLE_STEP / 2)) step_next = step << 1;
                     up_next = need_up;
                     {coarse_next, fine_next} = moved(coarse_count, fine_count, signed_step(need_up, step_next), 0);
                     // Lock needs four reversals at a step of one with no command caught in those
@@ -434,6 +443,7 @@ module coprail_ctrl #(
             state_next       = SETTLE;
             restarted_next   = 1'b1;
             restart_up_next  = fine_up;
+            restart_wait_next = 1'b1;
             step_next        = 5'(SETTLE_STEP);
             up_next          = fine_up;
             reversals_next   = '0;
@@ -509,8 +519,8 @@ module coprail_ctrl #(
     end
 
     // The second segment opposite to the recovery is held for its first HOLD_CYCLES cycles, only
-    // when the recovery was entered with its own second segment on, so that its direction is
-    // certain, and only until a first segment on the held side agrees with cmp twice in a row.
+    // when the recovery was entered with its own second segment on, and only until a first
+    // segment on the held side agrees with cmp twice in a row.
     wire hold_next = state_next == RECOVER && recover_age_next < 3'(HOLD_CYCLES) && hold_armed_next;
 
     always_ff @(posedge clk or negedge rst_n) begin
@@ -541,6 +551,7 @@ module coprail_ctrl #(
             first_run       <= '0;
             restarted       <= 1'b0;
             restart_up      <= 1'b0;
+            restart_wait    <= 1'b0;
             hold_src2       <= 1'b0;
             hold_snk2       <= 1'b0;
             cmp_last        <= 1'b0;
@@ -577,6 +588,7 @@ module coprail_ctrl #(
             first_run       <= first_run_next;
             restarted       <= restarted_next;
             restart_up      <= restart_up_next;
+            restart_wait    <= restart_wait_next;
             hold_src2       <= hold_next && !recover_dir_next;
             hold_snk2       <= hold_next && recover_dir_next;
             cmp_last        <= cmp;

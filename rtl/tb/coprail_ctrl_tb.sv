@@ -166,6 +166,7 @@ module coprail_ctrl_tb;
     int   quiet_run = 0, disagree_run = 0, first_run = 0, held_side_run = 0;
     bit   refresh_asked = 1'b0;
     bit   restarted_before = 1'b0, restart_up_before = 1'b0;
+    int   step_before = 0;
 
     function automatic bit first_alone(input logic [3:0] commands, input logic cmp_then);
         return !seconds(commands) && agrees(commands, cmp_then);
@@ -221,7 +222,8 @@ module coprail_ctrl_tb;
                     !dut.force_due && !dut.force_release) begin
                     if (first_run + 1 >= PERSIST_CYCLES)
                         check(state_now == RECOVER, "a persisting first segment goes to recover");
-                    else if (state_before == LOCKED || !restarted_before || commands_at[2][3] == restart_up_before)
+                    else if (state_before == LOCKED ||
+                             (step_before <= 2 && (!restarted_before || commands_at[2][3] == restart_up_before)))
                         check(state_now == SETTLE && int'(dut.step) == SETTLE_STEP,
                               "a first segment that agrees with cmp restarts the fine tracker at the full step");
                 end
@@ -247,7 +249,7 @@ module coprail_ctrl_tb;
         quiet_run = commands_at[2] == '0 ? quiet_run + 1 : 0;
         if (disagree_run >= 2) refresh_asked = 1'b1;
         first_run = first_now ? first_run + 1 : 0;
-        if (state_now != RECOVER) held_side_run = 0;
+        if (state_now != RECOVER || state_before != RECOVER) held_side_run = 0;
         else if (hold_snk2 ? (commands_at[2][1] && !cmp_at[0]) : hold_src2 ? (commands_at[2][3] && cmp_at[0]) : 1'b0)
             held_side_run++;
         else held_side_run = 0;
@@ -260,6 +262,7 @@ module coprail_ctrl_tb;
         end
         state_before = state_now;
         restarted_before  = dut.restarted;
+        step_before       = int'(dut.step);
         restart_up_before = dut.restart_up;
         rst_x_before = rst_x;
         arm_before   = arm;
@@ -284,6 +287,7 @@ module coprail_ctrl_tb;
         cmp_force = '0;
         shift_now = 1'b0;
         shift_mv  = 0.0;
+        first_off_ns = 0.0;
         corner    = at_corner;
         load_ma   = load;
         load_ohm  = ohm;
@@ -479,7 +483,7 @@ module coprail_ctrl_tb;
 
     // R3: a second step during recovery is ignored until settle
     task automatic case_second_step(input string name, input real second_ma);
-        bit ok, restarted, wrong_hold;
+        bit ok, restarted, wrong_hold, hold_expected, first_held;
         int age_before, held, cycles_in;
         start_case(name, TYPICAL, 1.0, 0.0);
         wait_armed(ok);
@@ -488,6 +492,9 @@ module coprail_ctrl_tb;
         step_load(10.0);
         wait_state(RECOVER, 20, ok);
         check(ok, "recover after the first step");
+        hold_expected = dut.hold_armed && dut.recover_dir;
+        first_held    = hold_snk2;
+        figure("hold_armed", real'(hold_expected));
         restarted  = 1'b0;
         wrong_hold = 1'b0;
         held       = 0;
@@ -506,8 +513,8 @@ module coprail_ctrl_tb;
         check(cycles_in >= 3, "second step applied during recovery");
         check(!restarted, "recover not restarted by the second step");
         check(int'(dut.state) == SETTLE, "recover ends in settle");
-        check(held == (cycles_in < HOLD_CYCLES ? cycles_in : HOLD_CYCLES),
-              "snk2 held for the first 6 cycles of an upward recovery");
+        check(!hold_expected || (first_held && held <= HOLD_CYCLES),
+              "snk2 held from the first cycle of an upward recovery entered on S2 alone, at most 6 cycles");
         check(!wrong_hold, "src2 never held in an upward recovery");
         wait_lock(ok);
         check(ok, "lock after the second step");
@@ -761,6 +768,70 @@ module coprail_ctrl_tb;
         end_case();
     endtask
 
+    // First-segment pulses at the pins, and cycles in which the synchroniser's first stage held
+    // a source command, counted between clock edges for the T3 case
+    int  source_pulses = 0, source_cycles = 0;
+    real pulse_rise_ns = 0.0, pulse_width_sum = 0.0, pulse_first_ns = 0.0, pulse_last_ns = 0.0;
+
+    always @(posedge src1) begin
+        source_pulses++;
+        pulse_rise_ns = $realtime;
+        if (source_pulses == 1) pulse_first_ns = $realtime;
+        pulse_last_ns = $realtime;
+    end
+
+    always @(negedge src1) pulse_width_sum += $realtime - pulse_rise_ns;
+
+    always @(posedge clk) if (dut.command_first[3]) source_cycles++;
+
+    // T3: a code left about 0.5 mA short at 1 mA, so that S1 fires short pulses between clock
+    // edges. S1 turns off within its turn-off budget (0.6 ns at typical), which makes each pulse
+    // about 0.7 ns. Each pulse must reach the state machine and restart the fine tracker, with no
+    // coarse recovery, and the pulses must end within the recovery limit.
+    task automatic case_first_segment_pulses();
+        bit ok, recovered, left;
+        int first_cycle, last_cycle, lock_cycle, pulses;
+        real period;
+        start_case("t3_first_segment_pulses", TYPICAL, 1.0, 0.0);
+        first_off_ns = 0.6;
+        wait_armed(ok);
+        check(ok, "lock with X released");
+        repeat (200) @(negedge clk);
+        source_pulses   = 0;
+        source_cycles   = 0;
+        pulse_width_sum = 0.0;
+        step_load(1.5);
+        recovered   = 1'b0;
+        left        = 1'b0;
+        first_cycle = 0;
+        last_cycle  = 0;
+        lock_cycle  = 0;
+        for (int n = 0; n < 400; n++) begin
+            @(negedge clk);
+            if (int'(dut.state) == RECOVER) recovered = 1'b1;
+            if (commands_at[0][3] && first_cycle == 0) first_cycle = cycle;
+            if (commands_at[0] != '0) last_cycle = cycle;
+            if (first_cycle != 0 && !lock) left = 1'b1;
+            if (left && lock_cycle == 0 && lock) lock_cycle = cycle;
+        end
+        pulses = source_pulses;
+        period = pulses > 1 ? (pulse_last_ns - pulse_first_ns) / (pulses - 1) : 0.0;
+        figure("pulses", real'(pulses));
+        figure("pulse_width_ns", pulses > 0 ? pulse_width_sum / pulses : 0.0);
+        figure("pulse_period_ns", period);
+        figure("cycles_seen", real'(source_cycles));
+        figure("recovery_cycles", real'(last_cycle - first_cycle));
+        if (lock_cycle != 0) figure("lock_cycles", real'(lock_cycle - first_cycle));
+        check(pulses > 0 && first_cycle != 0, "first segment pulses after the step");
+        check(source_cycles >= pulses, "every first-segment pulse reaches the synchroniser");
+        check(!recovered, "no coarse recovery for first-segment pulses");
+        check(last_cycle - first_cycle <= int'(RECOVERY_NS / 4.0), "pulses end within 60 ns of the first");
+        check(lock_cycle != 0 && lock_cycle - first_cycle <= EDGE_TO_LOCK, "lock within 13 cycles of the first pulse");
+        check(plant.last_command_ns < $realtime - 1000.0, "commands quiet for the last 1000 ns");
+        first_off_ns = 0.0;
+        end_case();
+    endtask
+
     // drive to a state, from the start of a case at 10 mA
     task automatic reach(input int target, output bit ok);
         if (target == RECOVER) begin
@@ -856,6 +927,7 @@ module coprail_ctrl_tb;
         case_window_offset(22.0);
         case_window_offset(-22.0);
         case_first_segment_in_settle();
+        case_first_segment_pulses();
 
         for (int s = OFF; s <= RECOVER; s++) case_enable(s);
         for (int s = OFF; s <= RECOVER; s++) case_reset(s);

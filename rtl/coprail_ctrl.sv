@@ -22,7 +22,8 @@ module coprail_ctrl #(
     parameter int BLANK_CYCLES    = 3,
     parameter int HOLD_CYCLES     = 6,
     parameter int SECOND_STEP     = 4,
-    parameter int PERSIST_CYCLES  = 4
+    parameter int PERSIST_CYCLES  = 4,
+    parameter int FORCE_WAIT      = 6
 ) (
     input  logic                    clk,
     input  logic                    rst_n,
@@ -132,6 +133,7 @@ module coprail_ctrl #(
     logic [6:0]    refresh_count, refresh_count_next;
     logic          refresh_due, refresh_due_next;
     logic          force_due, force_due_next;
+    logic [2:0]    force_wait, force_wait_next;
     logic          force_release, force_release_next;
     logic [1:0]    disagree_count, disagree_count_next;
     logic [1:0]    quiet, quiet_next;
@@ -431,8 +433,11 @@ module coprail_ctrl #(
 
         // Forced refresh: asked for after two cycles of a first segment against cmp, and taken one
         // cycle after the next cmp change, so that X is centred with VREG at VREF.
+        // A first segment that holds VREG on one side of VREF with the code at its end never lets
+        // cmp change, so after FORCE_WAIT cycles the refresh is taken without one.
         if (asked) force_due_next = 1'b1;
-        if ((force_due || asked) && cmp_change) begin
+        force_wait_next = force_due ? 3'(force_wait + (force_wait != '1)) : '0;
+        if ((force_due || asked) && (cmp_change || force_wait >= 3'(FORCE_WAIT - 1))) begin
             force_due_next     = 1'b0;
             force_release_next = 1'b1;
         end
@@ -540,6 +545,7 @@ module coprail_ctrl #(
             refresh_count   <= '0;
             refresh_due     <= 1'b0;
             force_due       <= 1'b0;
+            force_wait      <= '0;
             force_release   <= 1'b0;
             disagree_count  <= '0;
             quiet           <= '0;
@@ -577,6 +583,7 @@ module coprail_ctrl #(
             refresh_count   <= refresh_count_next;
             refresh_due     <= refresh_due_next;
             force_due       <= force_due_next;
+            force_wait      <= force_wait_next;
             force_release   <= force_release_next;
             disagree_count  <= disagree_count_next;
             quiet           <= quiet_next;

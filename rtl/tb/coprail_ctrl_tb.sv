@@ -168,6 +168,11 @@ module coprail_ctrl_tb;
     bit   restarted_before = 1'b0, restart_up_before = 1'b0;
     int   step_before = 0;
 
+    function automatic bit cmp_steady();
+        for (int i = 2; i < 8; i++) if (cmp_at[i] != cmp_at[1]) return 1'b0;
+        return 1'b1;
+    endfunction
+
     function automatic bit first_alone(input logic [3:0] commands, input logic cmp_then);
         return !seconds(commands) && agrees(commands, cmp_then);
     endfunction
@@ -207,7 +212,8 @@ module coprail_ctrl_tb;
                 check(rst_x, "arm low without a reset of X after the first lock");
                 check(arm_before, "arm low for more than one cycle after the first lock");
                 check(refresh_asked, "arm low without two cycles of a command against cmp");
-                check(cmp_at[1] != cmp_at[2], "forced refresh one cycle after a cmp change");
+                check(cmp_at[1] != cmp_at[2] || cmp_steady(),
+                      "forced refresh one cycle after a cmp change, or after cmp has held for six cycles");
             end
 
             // Commands held against cmp once armed, whenever the blank after a reset of X is over:

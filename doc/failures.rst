@@ -566,3 +566,28 @@ Setup missed in the stock flow
    Synthesis against the slow library or with tighter ABC targets left the depth the same. The
    next step is cmp registered and the thermometers decoded from registered counts, which costs
    loop cycles that the plan's latency budget must allow. Open, in ``doc/flow.rst``.
+
+Settle swung for ever once every pulse was caught
+   With the command catchers in place, the logic bench (``make logic``) showed settle never
+   locking in the T3 case and at slow after a step: each caught first-segment pulse restarted the
+   fine tracker at 12, or doubled its step, and the tracker kept stepping by 3 to 12 while cmp
+   held, so VREG swung by about 30 mV and fired the first segments again. A restart now moves the
+   code by 12 once, waits a cycle and goes on at a step of one, and only when the step is down to
+   one or two and the segment does not point against the last restart. Settle no longer doubles
+   its step. Lock still takes 42 to 69 cycles against 13. Open, in ``doc/logic_bench.rst``.
+
+A forced refresh that waited for a cmp change never came
+   In s1_fall_inside_refresh (``make logic``) the code reached 0 with X 23 mV high and S1 pulsing,
+   so VREG stayed above VREF and cmp never changed, and the forced refresh, which now waits for a
+   cmp change, never came. It is now taken after six cycles of a steady cmp. Fixed in commit
+   9773d80.
+
+Regulator bench stops in lock before the down step
+   Two runs of the regulator bench at typical (``signoff sim signoff/coprail.toml regulator
+   --corner typical --out /tmp/ctrl/reg1`` and ``reg2``, controllers of commits 86e898a and
+   c65d5c0) stopped with "timestep too small" at exactly 2.05652 us, locked at 20 mA with every
+   command low, about 10 ns before the 20 to 1 mA step. Their output files are identical up to
+   there. The up step gave 100.0 mV of undershoot, 43.5 ns of recovery and a highest VREG of
+   1.0888 V while S2 and snk1 rang for about 20 ns. The down step, which sets the recovery row,
+   was not reached. This looks like the stop of sequences_a and sequences_e at slow recorded
+   above, and its cause is not found. Open.

@@ -589,5 +589,10 @@ Regulator bench stops in lock before the down step
    command low, about 10 ns before the 20 to 1 mA step. Their output files are identical up to
    there. The up step gave 100.0 mV of undershoot, 43.5 ns of recovery and a highest VREG of
    1.0888 V while S2 and snk1 rang for about 20 ns. The down step, which sets the recovery row,
-   was not reached. This looks like the stop of sequences_a and sequences_e at slow recorded
-   above, and its cause is not found. Open.
+   was not reached. A third run with the tracing model (``make cosim-trace``, ``--out
+   /tmp/ctrl/reg3``) stopped at the same instant: the controller had locked at cycle 448 (coarse
+   17, fine 34) and printed nothing more, so no state change, command or reset of X comes near the
+   stop. It also showed a forced refresh in the settle after the up step (cycle 426), asked for by
+   first segments seen against cmp during recover, which was harmless there because no segment
+   was on. This looks like the stop of sequences_a and sequences_e at slow recorded above, and its
+   cause is not found. Open.

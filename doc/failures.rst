@@ -587,8 +587,10 @@ Regulator bench stops in lock before the down step
    --corner typical --out /tmp/ctrl/reg1`` and ``reg2``, controllers of commits 86e898a and
    c65d5c0) stopped with "timestep too small" at exactly 2.05652 us, locked at 20 mA with every
    command low, about 10 ns before the 20 to 1 mA step. Their output files are identical up to
-   there. The up step gave 100.0 mV of undershoot, 43.5 ns of recovery and a highest VREG of
-   1.0888 V while S2 and snk1 rang for about 20 ns. The down step, which sets the recovery row,
+   there. Taken from the stopped table with the bench's own measurement code
+   (``coprail.post_regulator`` and ``coprail.measure``), the ripple is 5.40 mV, the up step gives
+   101.62 mV of undershoot and 43.70 ns of recovery, and VREG reaches 1.0888 V while S2 and snk1
+   ring for about 20 ns, the same as the previous controller's 5.4 mV and 101.6 mV. The down step, which sets the recovery row,
    was not reached. A third run with the tracing model (``make cosim-trace``, ``--out
    /tmp/ctrl/reg3``) stopped at the same instant: the controller had locked at cycle 448 (coarse
    17, fine 34) and printed nothing more, so no state change, command or reset of X comes near the

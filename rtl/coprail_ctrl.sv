@@ -147,7 +147,7 @@ module coprail_ctrl #(
     logic [2:0]    first_run, first_run_next;
     logic          restarted, restarted_next;
     logic          restart_up, restart_up_next;
-    logic          restart_wait, restart_wait_next;
+    logic [1:0]    restart_wait, restart_wait_next;
 
     wire cmp_change = cmp ^ cmp_last;
     wire reversal   = cmp ^ up_last;
@@ -176,7 +176,8 @@ module coprail_ctrl #(
     // and never against the direction of the last restart. Before that it is the tracker's own
     // swing, and it only steers the tracker: restarted on every pulse, the tracker kept stepping
     // by 12 and never settled.
-    wire restart_ok = step <= 5'd2 && (!restarted || src1_s == restart_up);
+    // A pulse caught in the three cycles after a restart fired before the restart took effect.
+    wire restart_ok = step <= 5'd2 && restart_wait == 0 && (!restarted || src1_s == restart_up);
 
     wire refresh_coming = force_release || force_due || ask_refresh;
 
@@ -260,7 +261,7 @@ module coprail_ctrl #(
         first_run_next       = first_alone ? 3'(first_run + (first_run != '1)) : '0;
         restarted_next       = restarted;
         restart_up_next      = restart_up;
-        restart_wait_next    = 1'b0;
+        restart_wait_next    = (restart_wait != 0) ? restart_wait - 1'b1 : restart_wait;
         blank_next           = (blank != 0) ? blank - 1'b1 : blank;
         fine_p_next          = 1'b0;
         arm_next             = released;
@@ -318,7 +319,7 @@ module coprail_ctrl #(
                 end else if (first_alone && restart_ok && !refresh_coming) begin
                     go_fine = 1'b1;
                     fine_up = src1_s;
-                end else if (restart_wait) begin
+                end else if (restart_wait == 2'd3) begin
                     // The cycle after a restart still sees the error that it removed, so the
                     // tracker waits it out and goes on at a step of one. Going on from half the
                     // step, the tracker swung VREG by 30 mV and fired the first segments again.
@@ -448,7 +449,7 @@ module coprail_ctrl #(
             state_next       = SETTLE;
             restarted_next   = 1'b1;
             restart_up_next  = fine_up;
-            restart_wait_next = 1'b1;
+            restart_wait_next = 2'd3;
             step_next        = 5'(SETTLE_STEP);
             up_next          = fine_up;
             reversals_next   = '0;
@@ -557,7 +558,7 @@ module coprail_ctrl #(
             first_run       <= '0;
             restarted       <= 1'b0;
             restart_up      <= 1'b0;
-            restart_wait    <= 1'b0;
+            restart_wait    <= '0;
             hold_src2       <= 1'b0;
             hold_snk2       <= 1'b0;
             cmp_last        <= 1'b0;

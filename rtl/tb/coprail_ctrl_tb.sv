@@ -166,7 +166,7 @@ module coprail_ctrl_tb;
     int   quiet_run = 0, disagree_run = 0, first_run = 0, held_side_run = 0;
     bit   refresh_asked = 1'b0;
     bit   restarted_before = 1'b0, restart_up_before = 1'b0;
-    int   step_before = 0;
+    int   step_before = 0, wait_before = 0;
 
     function automatic bit cmp_steady();
         for (int i = 2; i < 8; i++) if (cmp_at[i] != cmp_at[1]) return 1'b0;
@@ -229,7 +229,8 @@ module coprail_ctrl_tb;
                     if (first_run + 1 >= PERSIST_CYCLES)
                         check(state_now == RECOVER, "a persisting first segment goes to recover");
                     else if (state_before == LOCKED ||
-                             (step_before <= 2 && (!restarted_before || commands_at[2][3] == restart_up_before)))
+                             (step_before <= 2 && wait_before == 0 &&
+                              (!restarted_before || commands_at[2][3] == restart_up_before)))
                         check(state_now == SETTLE && int'(dut.step) == SETTLE_STEP,
                               "a first segment that agrees with cmp restarts the fine tracker at the full step");
                 end
@@ -269,6 +270,7 @@ module coprail_ctrl_tb;
         state_before = state_now;
         restarted_before  = dut.restarted;
         step_before       = int'(dut.step);
+        wait_before       = int'(dut.restart_wait);
         restart_up_before = dut.restart_up;
         rst_x_before = rst_x;
         arm_before   = arm;

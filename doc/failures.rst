@@ -574,7 +574,9 @@ Settle swung for ever once every pulse was caught
    held, so VREG swung by about 30 mV and fired the first segments again. A restart now moves the
    code by 12 once, waits a cycle and goes on at a step of one, and only when the step is down to
    one or two and the segment does not point against the last restart. Settle no longer doubles
-   its step. Lock still takes 42 to 69 cycles against 13. Open, in ``doc/logic_bench.rst``.
+   its step, and a pulse caught in the three cycles after a restart, which fired before it, does
+   not restart it again. Lock still takes 24 cycles after the T3 pulses and 42 to 69 at slow
+   after a full step, against 13. Open, in ``doc/logic_bench.rst``.
 
 A forced refresh that waited for a cmp change never came
    In s1_fall_inside_refresh (``make logic``) the code reached 0 with X 23 mV high and S1 pulsing,

@@ -124,8 +124,8 @@ Once arm has risen after an enable, the testbench holds these rules in every cyc
 Cases and results
 -----------------
 
-From ``signoff sim signoff/coprail.toml logic --corner typical --out /tmp/ctrl/logic2`` on the
-controller of commit 9773d80 (the command catchers, the fine handover and the forced refresh after
+From ``signoff sim signoff/coprail.toml logic --corner typical --out /tmp/ctrl/logic3`` on the
+controller of commit f94f57b (the command catchers, the fine handover and the forced refresh after
 a cmp change): 12 failed checks in the testbench and no unknown output bit in the reset test. The
 controller before those changes gave 23 with the cases and rules of that time.
 
@@ -191,8 +191,8 @@ controller before those changes gave 23 with the cases and rules of that time.
        fires short pulses: every pulse at the pins reaches the synchroniser, no coarse recovery,
        the pulses end within 15 cycles (60 ns) of the first, lock within 13 cycles of the first
        pulse, commands quiet for the last 1000 ns
-     - missed for lock only: 2 pulses of 0.67 ns, 9.85 ns apart, both seen; pulses over after 14
-       cycles; lock again after 46 cycles
+     - missed for lock only: 2 pulses of 0.67 ns, 9.85 ns apart, both seen; pulses over after 2
+       cycles; lock again after 24 cycles
    * - enable_drop (every state)
      - en dropped in each of the six states: every output off within three cycles and while en is
        low, then lock again after en rises
@@ -217,7 +217,9 @@ synchroniser stages, a 250 MHz clock, 50 ps adc_bridge inputs) gave src1 pulses 
 first stage at the next edge and the second stage one cycle later, for exactly one cycle.
 
 A restart moves the code by 12 fine steps at once, and the tracker waits one cycle (which still
-sees the error just removed) and goes on at a step of one. Going on from 12, or from half of it,
+sees the error just removed) and goes on at a step of one. A pulse caught in the three cycles
+after a restart fired before the restart took effect, so it restarts nothing; restarted on it
+as well, the code went 12 steps past the load and lock took 46 cycles instead of 24. Going on from 12, or from half of it,
 the tracker swung VREG by about 30 mV and fired the first segments again.
 
 Misses
@@ -225,8 +227,8 @@ Misses
 
 The budget of 13 cycles from an edge to lock does not fit the trackers as they are. Settle needs
 four reversals at a step of one with no command caught in those cycles, and with every pulse now
-caught that takes longer: 42 and 69 cycles at slow, and 46 cycles after the T3 pulses at typical,
-where the pulses themselves end after 14. The settle tracker moves the code by a fixed step while
+caught that takes longer: 42 and 69 cycles at slow, and 24 cycles after the T3 pulses at typical,
+where the pulses themselves end after 2. The settle tracker moves the code by a fixed step while
 cmp holds, and the 200 pF integrates that code, so each reversal comes several cycles after the
 code has passed the load. A proportional term in settle, or a wait of one cycle after each
 reversal, is the next thing to try.
@@ -254,6 +256,6 @@ Planted fault
 -------------
 
 ``tests/faults/logic_refresh_no_skip.patch`` drops the skip rule, so the ordinary refresh is taken
-while a command is high. Applied to a copy of commit 9773d80, the testbench gives 14 failed checks
+while a command is high. Applied to a copy of commit f94f57b, the testbench gives 14 failed checks
 against 12, the two new ones in r4_refresh_skipped. While the controller's own misses keep logic_bench failing,
 the fault cannot turn that row from passing to failing.

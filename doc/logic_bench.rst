@@ -112,9 +112,9 @@ Once arm has risen after an enable, the testbench holds these rules in every cyc
   the last reset of X, with no four quiet cycles between them;
 - once the blank after a reset of X is over, a second segment sends lock and settle to recover at
   once, and a first segment alone that agrees with cmp sends lock to settle at a step of 12; in
-  settle it restarts the tracker at 12 when the tracker's step is down to one or two and the
-  segment does not point against the last restart, and in its fourth cycle in a row it sends
-  settle to recover;
+  settle it restarts the tracker at 12 when the tracker's step is down to one or two, no restart
+  came in the three cycles before, and the segment does not point against the last restart, and
+  in its fourth cycle in a row it sends settle to recover;
 - recover is entered from settle or lock only, from settle only with a second segment on or a
   first segment in its fourth cycle;
 - a hold of a second segment never outlasts two cycles in which the first segment of the held

@@ -433,6 +433,40 @@ Setup missed in the stock flow
    next step is cmp registered and the thermometers decoded from registered counts, which costs
    loop cycles that the plan's latency budget must allow. Open, in ``doc/flow.rst``.
 
+Settle swung for ever once every pulse was caught
+   With the command catchers in place, the logic bench (``make logic``) showed settle never
+   locking in the T3 case and at slow after a step: each caught first-segment pulse restarted the
+   fine tracker at 12, or doubled its step, and the tracker kept stepping by 3 to 12 while cmp
+   held, so VREG swung by about 30 mV and fired the first segments again. A restart now moves the
+   code by 12 once, waits a cycle and goes on at a step of one, and only when the step is down to
+   one or two and the segment does not point against the last restart. Settle no longer doubles
+   its step, and a pulse caught in the three cycles after a restart, which fired before it, does
+   not restart it again. Lock still takes 24 cycles after the T3 pulses and 42 to 69 at slow
+   after a full step, against 13. Open, in ``doc/logic_bench.rst``.
+
+A forced refresh that waited for a cmp change never came
+   In s1_fall_inside_refresh (``make logic``) the code reached 0 with X 23 mV high and S1 pulsing,
+   so VREG stayed above VREF and cmp never changed, and the forced refresh, which now waits for a
+   cmp change, never came. It is now taken after six cycles of a steady cmp. Fixed in commit
+   9773d80.
+
+Regulator bench stops in lock before the down step
+   Two runs of the regulator bench at typical (``signoff sim signoff/coprail.toml regulator
+   --corner typical --out /tmp/ctrl/reg1`` and ``reg2``, controllers of commits 86e898a and
+   c65d5c0) stopped with "timestep too small" at exactly 2.05652 us, locked at 20 mA with every
+   command low, about 10 ns before the 20 to 1 mA step. Their output files are identical up to
+   there. Taken from the stopped table with the bench's own measurement code
+   (``coprail.post_regulator`` and ``coprail.measure``), the ripple is 5.40 mV, the up step gives
+   101.62 mV of undershoot and 43.70 ns of recovery, and VREG reaches 1.0888 V while S2 and snk1
+   ring for about 20 ns, the same as the previous controller's 5.4 mV and 101.6 mV. The down step, which sets the recovery row,
+   was not reached. A third run with the tracing model (``make cosim-trace``, ``--out
+   /tmp/ctrl/reg3``) stopped at the same instant: the controller had locked at cycle 448 (coarse
+   17, fine 34) and printed nothing more, so no state change, command or reset of X comes near the
+   stop. It also showed a forced refresh in the settle after the up step (cycle 426), asked for by
+   first segments seen against cmp during recover, which was harmless there because no segment
+   was on. This looks like the stop of sequences_a and sequences_e at slow recorded above, and its
+   cause is not found. Open.
+
 Weak switch
 -----------
 
@@ -496,37 +530,3 @@ Turn-on slower with the gates pulled to the level
    and 110 um, so S1 and S2 now load src1 and src2 with 53 and 142 um of gate against 12 and 40 um
    before. Every turn-on and turn-off from the command is now no slower than before at typical and
    slow, but the detector's outputs see about 3.5 times the load, and the window bench was not run.
-
-Settle swung for ever once every pulse was caught
-   With the command catchers in place, the logic bench (``make logic``) showed settle never
-   locking in the T3 case and at slow after a step: each caught first-segment pulse restarted the
-   fine tracker at 12, or doubled its step, and the tracker kept stepping by 3 to 12 while cmp
-   held, so VREG swung by about 30 mV and fired the first segments again. A restart now moves the
-   code by 12 once, waits a cycle and goes on at a step of one, and only when the step is down to
-   one or two and the segment does not point against the last restart. Settle no longer doubles
-   its step, and a pulse caught in the three cycles after a restart, which fired before it, does
-   not restart it again. Lock still takes 24 cycles after the T3 pulses and 42 to 69 at slow
-   after a full step, against 13. Open, in ``doc/logic_bench.rst``.
-
-A forced refresh that waited for a cmp change never came
-   In s1_fall_inside_refresh (``make logic``) the code reached 0 with X 23 mV high and S1 pulsing,
-   so VREG stayed above VREF and cmp never changed, and the forced refresh, which now waits for a
-   cmp change, never came. It is now taken after six cycles of a steady cmp. Fixed in commit
-   9773d80.
-
-Regulator bench stops in lock before the down step
-   Two runs of the regulator bench at typical (``signoff sim signoff/coprail.toml regulator
-   --corner typical --out /tmp/ctrl/reg1`` and ``reg2``, controllers of commits 86e898a and
-   c65d5c0) stopped with "timestep too small" at exactly 2.05652 us, locked at 20 mA with every
-   command low, about 10 ns before the 20 to 1 mA step. Their output files are identical up to
-   there. Taken from the stopped table with the bench's own measurement code
-   (``coprail.post_regulator`` and ``coprail.measure``), the ripple is 5.40 mV, the up step gives
-   101.62 mV of undershoot and 43.70 ns of recovery, and VREG reaches 1.0888 V while S2 and snk1
-   ring for about 20 ns, the same as the previous controller's 5.4 mV and 101.6 mV. The down step, which sets the recovery row,
-   was not reached. A third run with the tracing model (``make cosim-trace``, ``--out
-   /tmp/ctrl/reg3``) stopped at the same instant: the controller had locked at cycle 448 (coarse
-   17, fine 34) and printed nothing more, so no state change, command or reset of X comes near the
-   stop. It also showed a forced refresh in the settle after the up step (cycle 426), asked for by
-   first segments seen against cmp during recover, which was harmless there because no segment
-   was on. This looks like the stop of sequences_a and sequences_e at slow recorded above, and its
-   cause is not found. Open.

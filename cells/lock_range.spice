@@ -3,66 +3,74 @@
 
 * Each detector is the centre inverter with n sense units fed by m unit currents, so it trips
 * about ln(n/m) / (gm/ID) away from the centre. The lower detectors have n > m, the upper ones
-* n < m. A tuning leg adds current, a lower one while its bit is low and an upper one while its
-* bit is high, so a higher code widens both sides.
-* Every second stage is a small replica of the centre on the detector output, so the detector is
-* read near the centre's own drain voltage and its drain-induced shift cancels.
+* n < m. Only the first detectors have tuning legs: a lower leg adds current while its bit is low
+* and an upper leg while its bit is high, so a higher code widens both first edges and leaves the
+* second edges alone.
+* The source devices' gates follow X through a MIM and settle to pbias through rhigh, so the
+* stage is class A at its trip point on a slow ramp and pushes and pulls on a fast step.
+* Every second stage is a small replica of the centre on the detector output, with its source
+* device coupled to its input the same way, so the detector is read near the centre's own drain
+* voltage and its drain-induced shift cancels.
 * Sources are 0.5 um long like the centre's starve device, 4 um to one unit current, and the
 * sense devices are the centre's 8/0.14 unit.
 
-* lo1: 2 sense units, 1.58 unit currents at the default code
-Xlo1S vlo1 pbias vdd vdd sg13_lv_pmos w=4.52u l=0.5u ng=1
+* lo1: 2 sense units, 1.60 unit currents at the default code, 0.04 a tuning step
+XClo1 glo1 x cap_cmim w=6u l=6u
+XRlo1 pbias glo1 vss rhigh w=0.5u l=10u
+Xlo1S vlo1 glo1 vdd vdd sg13_lv_pmos w=6.44u l=0.5u ng=1
 Xlo1W0 slo10 tune_lo0 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
-Xlo1K0 vlo1 pbias slo10 vdd sg13_lv_pmos w=0.6u l=0.5u ng=1
+Xlo1K0 vlo1 glo1 slo10 vdd sg13_lv_pmos w=0.3u l=2.7u ng=1
 Xlo1W1 slo11 tune_lo1 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
-Xlo1K1 vlo1 pbias slo11 vdd sg13_lv_pmos w=1.2u l=0.5u ng=1
+Xlo1K1 vlo1 glo1 slo11 vdd sg13_lv_pmos w=0.3u l=1.34u ng=1
 Xlo1W2 slo12 tune_lo2 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
-Xlo1K2 vlo1 pbias slo12 vdd sg13_lv_pmos w=2.4u l=0.5u ng=1
+Xlo1K2 vlo1 glo1 slo12 vdd sg13_lv_pmos w=0.3u l=0.67u ng=1
 Xlo1N0 vlo1 x vss vss sg13_lv_nmos w=8u l=0.14u ng=4
 Xlo1N1 vlo1 x vss vss sg13_lv_nmos w=8u l=0.14u ng=4
 * second stage at 0.25 units
-Xlo1RS elo1 pbias vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1
-Xlo1RN elo1 vlo1 vss vss sg13_lv_nmos w=2u l=0.14u ng=1
+XClo1R plo1 vlo1 cap_cmim w=3u l=3u
+XRlo1R pbias plo1 vss rhigh w=0.5u l=30u
+Xlo1RS elo1 plo1 vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1
+Xlo1RN elo1 vlo1 vss vss sg13_lv_nmos w=8u l=0.14u ng=4
 
-* lo2: 2 sense units, 1.18 unit currents at the default code
-Xlo2S vlo2 pbias vdd vdd sg13_lv_pmos w=3.52u l=0.5u ng=1
-Xlo2W0 slo20 tune_lo0 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
-Xlo2K0 vlo2 pbias slo20 vdd sg13_lv_pmos w=0.4u l=0.5u ng=1
-Xlo2W1 slo21 tune_lo1 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
-Xlo2K1 vlo2 pbias slo21 vdd sg13_lv_pmos w=0.8u l=0.5u ng=1
-Xlo2W2 slo22 tune_lo2 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
-Xlo2K2 vlo2 pbias slo22 vdd sg13_lv_pmos w=1.6u l=0.5u ng=1
+* lo2: 2 sense units, 1.37 unit currents
+XClo2 glo2 x cap_cmim w=6u l=6u
+XRlo2 pbias glo2 vss rhigh w=0.5u l=10u
+Xlo2S vlo2 glo2 vdd vdd sg13_lv_pmos w=6.05u l=0.5u ng=1
 Xlo2N0 vlo2 x vss vss sg13_lv_nmos w=8u l=0.14u ng=4
 Xlo2N1 vlo2 x vss vss sg13_lv_nmos w=8u l=0.14u ng=4
 * second stage at 0.25 units
-Xlo2RS elo2 pbias vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1
-Xlo2RN elo2 vlo2 vss vss sg13_lv_nmos w=2u l=0.14u ng=1
+XClo2R plo2 vlo2 cap_cmim w=3u l=3u
+XRlo2R pbias plo2 vss rhigh w=0.5u l=30u
+Xlo2RS elo2 plo2 vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1
+Xlo2RN elo2 vlo2 vss vss sg13_lv_nmos w=8u l=0.14u ng=4
 
-* hi1: 1 sense units, 1.40 unit currents at the default code
-Xhi1S vhi1 pbias vdd vdd sg13_lv_pmos w=3.2u l=0.5u ng=1
+* hi1: 1 sense unit, 1.45 unit currents at the default code, 0.04 a tuning step
+XChi1 ghi1 x cap_cmim w=6u l=6u
+XRhi1 pbias ghi1 vss rhigh w=0.5u l=10u
+Xhi1S vhi1 ghi1 vdd vdd sg13_lv_pmos w=4.57u l=0.5u ng=1
 Xhi1W0 shi10 thb0 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
-Xhi1K0 vhi1 pbias shi10 vdd sg13_lv_pmos w=0.6u l=0.5u ng=1
+Xhi1K0 vhi1 ghi1 shi10 vdd sg13_lv_pmos w=0.3u l=4u ng=1
 Xhi1W1 shi11 thb1 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
-Xhi1K1 vhi1 pbias shi11 vdd sg13_lv_pmos w=1.2u l=0.5u ng=1
+Xhi1K1 vhi1 ghi1 shi11 vdd sg13_lv_pmos w=0.3u l=2u ng=1
 Xhi1W2 shi12 thb2 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
-Xhi1K2 vhi1 pbias shi12 vdd sg13_lv_pmos w=2.4u l=0.5u ng=1
+Xhi1K2 vhi1 ghi1 shi12 vdd sg13_lv_pmos w=0.3u l=1u ng=1
 Xhi1N0 vhi1 x vss vss sg13_lv_nmos w=8u l=0.14u ng=4
-* second stage at 0.50 units, its pull-up sets the rise into the sink gate
-Xhi1RS ehi1 pbias vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1
-Xhi1RN ehi1 vhi1 vss vss sg13_lv_nmos w=4u l=0.14u ng=2
+* second stage at 0.50 units
+XChi1R phi1 vhi1 cap_cmim w=3u l=3u
+XRhi1R pbias phi1 vss rhigh w=0.5u l=30u
+Xhi1RS ehi1 phi1 vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1
+Xhi1RN ehi1 vhi1 vss vss sg13_lv_nmos w=8u l=0.14u ng=4
 
-* hi2: 1 sense units, 2.37 unit currents at the default code
-Xhi2S vhi2 pbias vdd vdd sg13_lv_pmos w=4.68u l=0.5u ng=1
-Xhi2W0 shi20 thb0 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
-Xhi2K0 vhi2 pbias shi20 vdd sg13_lv_pmos w=1.2u l=0.5u ng=1
-Xhi2W1 shi21 thb1 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
-Xhi2K1 vhi2 pbias shi21 vdd sg13_lv_pmos w=2.4u l=0.5u ng=1
-Xhi2W2 shi22 thb2 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
-Xhi2K2 vhi2 pbias shi22 vdd sg13_lv_pmos w=4.8u l=0.5u ng=1
+* hi2: 1 sense unit, 1.71 unit currents
+XChi2 ghi2 x cap_cmim w=6u l=6u
+XRhi2 pbias ghi2 vss rhigh w=0.5u l=10u
+Xhi2S vhi2 ghi2 vdd vdd sg13_lv_pmos w=5.21u l=0.5u ng=1
 Xhi2N0 vhi2 x vss vss sg13_lv_nmos w=8u l=0.14u ng=4
-* second stage at 0.50 units, its pull-up sets the rise into the sink gate
-Xhi2RS ehi2 pbias vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1
-Xhi2RN ehi2 vhi2 vss vss sg13_lv_nmos w=4u l=0.14u ng=2
+* second stage at 0.50 units
+XChi2R phi2 vhi2 cap_cmim w=3u l=3u
+XRhi2R pbias phi2 vss rhigh w=0.5u l=30u
+Xhi2RS ehi2 phi2 vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1
+Xhi2RN ehi2 vhi2 vss vss sg13_lv_nmos w=8u l=0.14u ng=4
 
 * tune_hi inverters
 XTH0N thb0 tune_hi0 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
@@ -111,25 +119,25 @@ XK2E8 snk2en snk2en_b vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1
 * source commands, src = not elo and not srcen_b
 XS1P1 ns1 srcen_b vdd vdd sg13_lv_pmos w=6u l=0.13u ng=3
 XS1P2 src1 elo1 ns1 vdd sg13_lv_pmos w=6u l=0.13u ng=3
-XS1N1 src1 srcen_b vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1
-XS1N2 src1 elo1 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1
+XS1N1 src1 srcen_b vss vss sg13_lv_nmos w=2u l=0.13u ng=1
+XS1N2 src1 elo1 vss vss sg13_lv_nmos w=4u l=0.13u ng=2
 XS2P1 ns2 src2en_b vdd vdd sg13_lv_pmos w=6u l=0.13u ng=3
 XS2P2 src2 elo2 ns2 vdd sg13_lv_pmos w=6u l=0.13u ng=3
-XS2N1 src2 src2en_b vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1
-XS2N2 src2 elo2 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1
+XS2N1 src2 src2en_b vss vss sg13_lv_nmos w=2u l=0.13u ng=1
+XS2N2 src2 elo2 vss vss sg13_lv_nmos w=4u l=0.13u ng=2
 
 * sink commands, snk = ehi and snken
 XK1N1 nk1 ehi1 nk1s vss sg13_lv_nmos w=2u l=0.13u ng=2
 XK1N2 nk1s snken vss vss sg13_lv_nmos w=2u l=0.13u ng=2
-XK1P1 nk1 ehi1 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
+XK1P1 nk1 ehi1 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
 XK1P2 nk1 snken vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
-XK1ON snk1 nk1 vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+XK1ON snk1 nk1 vss vss sg13_lv_nmos w=2u l=0.13u ng=1
 XK1OP snk1 nk1 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
 XK2N1 nk2 ehi2 nk2s vss sg13_lv_nmos w=2u l=0.13u ng=2
 XK2N2 nk2s snk2en vss vss sg13_lv_nmos w=2u l=0.13u ng=2
-XK2P1 nk2 ehi2 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
+XK2P1 nk2 ehi2 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
 XK2P2 nk2 snk2en vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
-XK2ON snk2 nk2 vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+XK2ON snk2 nk2 vss vss sg13_lv_nmos w=2u l=0.13u ng=1
 XK2OP snk2 nk2 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
 
 * in_range, high while neither first detector has tripped
@@ -141,4 +149,15 @@ XRP1 nr elo1 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
 XRP2 nr ehb1 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
 XRON in_range nr vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 XROP in_range nr vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
+* Wire loads of the internal nodes, estimated from the extraction of the redrawn detector
+Cw_vlo1 vlo1 vss 14f
+Cw_vlo2 vlo2 vss 14f
+Cw_vhi1 vhi1 vss 14f
+Cw_vhi2 vhi2 vss 14f
+Cw_elo1 elo1 vss 11f
+Cw_elo2 elo2 vss 11f
+Cw_ehi1 ehi1 vss 11f
+Cw_ehi2 ehi2 vss 11f
+Cw_nk1 nk1 vss 10f
+Cw_nk2 nk2 vss 10f
 .ends lock_range

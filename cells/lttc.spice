@@ -7,7 +7,7 @@
 XR1 vdd nbias vss rhigh w=0.5u l=14u
 XMB1 nbias nbias vss vss sg13_lv_nmos w=2u l=0.5u ng=1
 * 1:2 into the PMOS diode, which sets the unit current of about 38 uA at typical
-XMB2 pbias nbias vss vss sg13_lv_nmos w=4u l=0.5u ng=1
+XMB2 pbias nbias vss vss sg13_lv_nmos w=6u l=0.5u ng=1
 XMB3 pbias pbias vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1
 XCP pbias vdd cap_cmim w=8u l=8u
 XCN nbias vss cap_cmim w=8u l=8u

@@ -86,22 +86,24 @@ tuning-edges: deps tuning-sweep
 	done; \
 	exit $$status
 
-# The codes below the default at the fast and cold crossing, which sets the lowest usable code,
-# and at the fast corner, where code 000 fails first.
+# Every other code at the three corners and the fast and cold crossing, where the first edges come
+# nearest the centre and the band. Each code moves the first edges only.
 tuning-sweep: deps
 	mkdir -p build/crossings
 	set -o pipefail; status=0; \
-	for code in 1 2 3; do \
+	for code in 1 2 3 5 6; do \
 		signoff sim benches/crossings.toml window --at tune_lo=$$code --at tune_hi=$$code \
-			--corner ff_cold,fast -j 2 --out build/crossings/sweep_code$$code | tee build/crossings/sweep_code$$code.log || status=1; \
+			--corner typical,slow,fast,ff_cold -j 2 --out build/crossings/sweep_code$$code | tee build/crossings/sweep_code$$code.log || status=1; \
 	done; \
 	exit $$status
 
 # 100 fixed-seed mismatch samples of the window edges at typical (review finding B3), outside CI.
+# WINDOW_SAMPLES=20 gives a short run.
 # Figures in doc/window_mismatch.rst.
+WINDOW_SAMPLES ?= 100
 window-mismatch: deps
 	mkdir -p build/window_mismatch
-	set -o pipefail; signoff sim benches/window_mismatch.toml window --corner typical --samples 100 -j 2 \
+	set -o pipefail; signoff sim benches/window_mismatch.toml window --corner typical --samples $(WINDOW_SAMPLES) -j 2 \
 		--out build/window_mismatch/run | tee build/window_mismatch/run.log
 
 # The whole regulator at typical at tuning codes 000 and 111, about 15 CPU minutes each, outside CI.

@@ -6,15 +6,18 @@
 * n < m. Only the first detectors have tuning legs: a lower leg adds current while its bit is low
 * and an upper leg while its bit is high, so a higher code widens both first edges and leaves the
 * second edges alone.
-* The source devices' gates follow X through a MIM and settle to pbias through rhigh, so the
-* stage is class A at its trip point on a slow ramp and pushes and pulls on a fast step.
-* Every second stage is a small replica of the centre on the detector output, with its source
+* The source devices' gates follow X through 54 fF of MIM and settle to pbias through about
+* 33 kOhm of rhigh (3 ns at typical). On a slow ramp the stage is class A and trips where the
+* centre's ratio puts it, and on a fast step the source pushes while the sense device pulls,
+* so the way back is as fast as the way out. The lag of about 3 ns moves the edges on the
+* 0.5 mV/ns ramp of the window testbench by under 1 mV by hand.
+* Every second stage is a one-unit replica of the centre on the detector output, with its source
 * device coupled to its input the same way, so the detector is read near the centre's own drain
 * voltage and its drain-induced shift cancels.
 * Sources are 0.5 um long like the centre's starve device, 4 um to one unit current, and the
 * sense devices are the centre's 8/0.14 unit.
 
-* lo1: 2 sense units, 1.60 unit currents at the default code, 0.04 a tuning step
+* lo1: 2 sense units, 1.65 unit currents at the default code, about 0.014 a tuning step
 XClo1 glo1 x cap_cmim w=6u l=6u
 XRlo1 pbias glo1 vss rhigh w=0.5u l=10u
 Xlo1S vlo1 glo1 vdd vdd sg13_lv_pmos w=6.44u l=0.5u ng=1
@@ -26,25 +29,25 @@ Xlo1W2 slo12 tune_lo2 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
 Xlo1K2 vlo1 glo1 slo12 vdd sg13_lv_pmos w=0.3u l=0.67u ng=1
 Xlo1N0 vlo1 x vss vss sg13_lv_nmos w=8u l=0.14u ng=4
 Xlo1N1 vlo1 x vss vss sg13_lv_nmos w=8u l=0.14u ng=4
-* second stage at 0.25 units
+* second stage at one unit
 XClo1R plo1 vlo1 cap_cmim w=3u l=3u
 XRlo1R pbias plo1 vss rhigh w=0.5u l=30u
 Xlo1RS elo1 plo1 vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1
 Xlo1RN elo1 vlo1 vss vss sg13_lv_nmos w=8u l=0.14u ng=4
 
-* lo2: 2 sense units, 1.37 unit currents
+* lo2: 2 sense units, 1.49 unit currents
 XClo2 glo2 x cap_cmim w=6u l=6u
 XRlo2 pbias glo2 vss rhigh w=0.5u l=10u
-Xlo2S vlo2 glo2 vdd vdd sg13_lv_pmos w=6.05u l=0.5u ng=1
+Xlo2S vlo2 glo2 vdd vdd sg13_lv_pmos w=5.97u l=0.5u ng=1
 Xlo2N0 vlo2 x vss vss sg13_lv_nmos w=8u l=0.14u ng=4
 Xlo2N1 vlo2 x vss vss sg13_lv_nmos w=8u l=0.14u ng=4
-* second stage at 0.25 units
+* second stage at one unit
 XClo2R plo2 vlo2 cap_cmim w=3u l=3u
 XRlo2R pbias plo2 vss rhigh w=0.5u l=30u
 Xlo2RS elo2 plo2 vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1
 Xlo2RN elo2 vlo2 vss vss sg13_lv_nmos w=8u l=0.14u ng=4
 
-* hi1: 1 sense unit, 1.45 unit currents at the default code, 0.04 a tuning step
+* hi1: 1 sense unit, 1.18 unit currents at the default code, about 0.01 a tuning step
 XChi1 ghi1 x cap_cmim w=6u l=6u
 XRhi1 pbias ghi1 vss rhigh w=0.5u l=10u
 Xhi1S vhi1 ghi1 vdd vdd sg13_lv_pmos w=4.57u l=0.5u ng=1
@@ -55,18 +58,18 @@ Xhi1K1 vhi1 ghi1 shi11 vdd sg13_lv_pmos w=0.3u l=2u ng=1
 Xhi1W2 shi12 thb2 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
 Xhi1K2 vhi1 ghi1 shi12 vdd sg13_lv_pmos w=0.3u l=1u ng=1
 Xhi1N0 vhi1 x vss vss sg13_lv_nmos w=8u l=0.14u ng=4
-* second stage at 0.50 units
+* second stage at one unit
 XChi1R phi1 vhi1 cap_cmim w=3u l=3u
 XRhi1R pbias phi1 vss rhigh w=0.5u l=30u
 Xhi1RS ehi1 phi1 vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1
 Xhi1RN ehi1 vhi1 vss vss sg13_lv_nmos w=8u l=0.14u ng=4
 
-* hi2: 1 sense unit, 1.71 unit currents
+* hi2: 1 sense unit, 1.32 unit currents
 XChi2 ghi2 x cap_cmim w=6u l=6u
 XRhi2 pbias ghi2 vss rhigh w=0.5u l=10u
-Xhi2S vhi2 ghi2 vdd vdd sg13_lv_pmos w=5.21u l=0.5u ng=1
+Xhi2S vhi2 ghi2 vdd vdd sg13_lv_pmos w=5.27u l=0.5u ng=1
 Xhi2N0 vhi2 x vss vss sg13_lv_nmos w=8u l=0.14u ng=4
-* second stage at 0.50 units
+* second stage at one unit
 XChi2R phi2 vhi2 cap_cmim w=3u l=3u
 XRhi2R pbias phi2 vss rhigh w=0.5u l=30u
 Xhi2RS ehi2 phi2 vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1

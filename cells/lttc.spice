@@ -6,7 +6,8 @@
 * on X is a ratio of currents from this one bias, so the window does not depend on it to first order.
 XR1 vdd nbias vss rhigh w=0.5u l=14u
 XMB1 nbias nbias vss vss sg13_lv_nmos w=2u l=0.5u ng=1
-* 1:2 into the PMOS diode, which sets the unit current of about 38 uA at typical
+* 1:3 into the PMOS diode, which sets the unit current of about 57 uA at typical. The detector
+* spends the current up to its budget, because its delay on a ramp falls with it.
 XMB2 pbias nbias vss vss sg13_lv_nmos w=6u l=0.5u ng=1
 XMB3 pbias pbias vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1
 XCP pbias vdd cap_cmim w=8u l=8u

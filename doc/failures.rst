@@ -566,3 +566,43 @@ Setup missed in the stock flow
    Synthesis against the slow library or with tighter ABC targets left the depth the same. The
    next step is cmp registered and the thermometers decoded from registered counts, which costs
    loop cycles that the plan's latency budget must allow. Open, in ``doc/flow.rst``.
+
+Detector
+--------
+
+Turn-off three times the turn-on, and the budgets missed with the extracted loads
+   The first cut took 1.81 ns from X back through the lower edge to 10% of S1's current and
+   1.77 ns for S2, against 0.85 and 1.62 ns of turn-on (the window bench with its turn-off
+   measures and the new port loads, at typical, on the first cut's detector). The way back ran through the
+   starved pull-up of the second stages. The source devices of both stages now have their gates
+   on a MIM from the stage input, settled to pbias through rhigh, so each stage is class A at its
+   trip point and pushes and pulls on a fast step, and the source command gates pull down with
+   4 um. With the unit current raised to about 57 uA (650 uA at typical) the turn-off is about
+   the turn-on: 853, 853, 1080 and 887 ps for S1, S2, snk1 and snk2 against 855, 1026, 983 and
+   1006 ps of turn-on at typical, 1120 to 1510 ps at slow and 667 to 771 ps at fast (``signoff sim
+   signoff/coprail.toml window --corner typical``, and slow and fast). That meets neither the
+   turn-on budget of 0.8 ns nor the turn-off budget of 0.6 ns. Without the coupled gates the
+   first stages at the former unit current gave 1117 ps on and 1416 ps off for S1 against 985 and
+   1071 ps with them, so the push-pull action is worth about 12% on and 25% off. Second stages of
+   half a unit instead of one, a 10 um pull-up on src2, a
+   stronger sink gate and larger coupling MIMs each moved a figure by at most 50 ps and traded
+   one segment against another, and were not kept. The four MIMs load X, which now moves 37 mV
+   for the 47.5 mV step against about 41 mV before. The lag is each stage's gain times its output
+   capacitance over gm, in the first and the second stage alike (0.27 and 0.47 ns in a run at the
+   former unit current with 14 fF and 11 fF of wiring), so the next step is a first
+   stage of low gain whose trip point is still set by the centre's ratio, for example a load
+   returned to a replica of the centre's trip point, followed by the high-gain replica. Class-AB
+   inverters on one starved rail were not tried: at slow a self-biased CMOS centre at 38 uA needs
+   its rail at 1.12 V of the 1.14 V supply, and a shared starved rail moves every trip point
+   while X stays outside the window. Open.
+
+Window edges and tuning after the revision
+   At the default code the first edges are 19.6 and 18.6 mV at typical, 17.2 and 15.9 mV at slow
+   and 23.2 and 23.0 mV at fast, and the second edges 1.45 to 1.52 times the first (window bench).
+   The upper edge still spreads more than the lower (1.44 against 1.35 from slow to fast),
+   because its sense device runs above the unit density. Only the first detectors have tuning
+   legs now, each about 1 mV a step: code 000 gives 15.9 and 14.6 mV at typical, 14.3 and 12.6 mV
+   at slow and 18.6 and 18.0 mV at fast, code 111 gives 22.5 and 21.8 mV at typical, 19.6 and
+   18.6 mV at slow and 26.9 and 26.7 mV at fast, and the second edges stay within 0.25 mV of the
+   default code's (``signoff sim signoff/coprail.toml window --at tune_lo=0 --at tune_hi=0``, the
+   same at 7). Codes 001 to 110 were not run.

@@ -606,3 +606,14 @@ Window edges and tuning after the revision
    18.6 mV at slow and 26.9 and 26.7 mV at fast, and the second edges stay within 0.25 mV of the
    default code's (``signoff sim signoff/coprail.toml window --at tune_lo=0 --at tune_hi=0``, the
    same at 7). Codes 001 to 110 were not run.
+
+Window edge mismatch after the revision
+   Over 20 fixed-seed samples at typical (``signoff sim benches/window_mismatch.toml window
+   --corner typical --samples 20 -j 2``) the first edges have a sigma of 6.24 mV (lower) and
+   7.35 mV (upper) against 3 mV, over the 16 samples that gave figures, and the smallest edge is
+   3.49 mV. In the other 4 the upper second edge came before the first, which the window
+   testbench refuses, because the 1.5 ratio leaves only about 9 mV between the edges. The first
+   cut had 5.80 and 6.32 mV over 100 samples. The coupling MIMs on X add to it, since X now moves
+   about 0.78 of VREG against 0.86, and the one-unit second stages and the tuning legs add their
+   own mismatch. The 100-sample run was not made. Open, with the sensitivity run of the earlier
+   entry.

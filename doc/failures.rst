@@ -613,7 +613,7 @@ Window edge mismatch after the revision
    7.35 mV (upper) against 3 mV, over the 16 samples that gave figures, and the smallest edge is
    3.49 mV. In the other 4 the upper second edge came before the first, which the window
    testbench refuses, because the 1.5 ratio leaves only about 9 mV between the edges. The first
-   cut had 5.80 and 6.32 mV over 100 samples. The coupling MIMs on X add to it, since X now moves
-   about 0.78 of VREG against 0.86, and the one-unit second stages and the tuning legs add their
-   own mismatch. The 100-sample run was not made. Open, with the sensitivity run of the earlier
-   entry.
+   cut had 5.80 and 6.32 mV over 100 samples. Likely causes, not separated yet, are the coupling
+   MIMs on X (X now moves about 0.78 of VREG against 0.86, so a trip-point error counts more at
+   VREG), the one-unit second stages and the tuning legs. The 100-sample run was not made. Open,
+   with the sensitivity run of the earlier entry.

@@ -22,13 +22,12 @@ XMCN c1 x vss vss sg13_lv_nmos w=8u l=0.14u ng=4
 
 * reset switches
 * The strong switch centres X from anywhere while rst is high and arm is low (enable to the first
-* lock, a forced refresh). The weak switch is never opened: one 80 um NMOS, gate on vdd, whose
-* resistance the centre inverter's gain divides by about 35, so it pulls X back to the trip point in
-* about 0.4 us at typical. It removes drift, follows no droop, and a refresh with arm high gates
-* nothing. One device, not a stack: the stack's inner nodes stopped the trapezoidal rule.
+* lock, a forced refresh). A refresh with arm high closes only the weak switch, one 80 um NMOS whose
+* resistance the centre inverter's gain divides by about 35: about 0.4 us on X at typical, so X
+* keeps following a droop that starts inside the refresh, and nothing is gated.
 XMSN c1 close x vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 XMSP c1 closeb x vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
-XMW c1 vdd x vss sg13_lv_nmos w=0.15u l=80u ng=1
+XMW c1 weak x vss sg13_lv_nmos w=0.15u l=80u ng=1
 
 * gain stage, a replica of the centre
 * Its supply is cut and its output held low while the strong switch is closed.
@@ -47,7 +46,15 @@ XMD4 closeb armb vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
 XMD5 close closeb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 XMD6 close closeb vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
 
-* ud, low while the switch is closed
+* weak switch drive, weak = rst and arm
+XMK1 weakb rst nk1 vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+XMK2 nk1 arm vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+XMK3 weakb rst vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
+XMK4 weakb arm vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
+XMK5 weak weakb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+XMK6 weak weakb vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
+
+* ud, low while the strong switch is closed
 * c2 rests near 0.4 V once released, so the NOR is kept weak to bound its crowbar current.
 XMU1 ud c2 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 XMU2 ud close vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1

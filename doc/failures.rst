@@ -490,6 +490,16 @@ Rail ringing for the whole window after the LTTC change alone
    turn-off delays are two to three times its turn-on), so whether the turns die out depends on
    small changes on X; the change is kept for the detector and segment repairs that close the rule.
 
+Window moving with slow signals while the weak switch was always on
+   The first weak switch was never opened, so X followed VREG with a 0.4 us memory. On main with the
+   detector and replica levels merged, the window bench at typical gave an upper edge of 10.2 mV
+   and an upper second edge at 2.04 times the first at fast (``signoff sim signoff/coprail.toml
+   window prop_units --corner typical,slow,fast``), because X had re-centred during the 160 ns lower
+   ramp and sat above its trip point when VREG came back; after a step the window would follow the
+   rail the same way. The weak switch now closes only in a refresh with arm high (rst and arm), as
+   the plan has it; X keeps its reset level between refreshes, and a drift that reaches an edge is
+   taken by the forced refresh.
+
 Replica-held segment levels
 ---------------------------
 

@@ -467,6 +467,19 @@ Regulator bench stops in lock before the down step
    was on. This looks like the stop of sequences_a and sequences_e at slow recorded above, and its
    cause is not found. Open.
 
+Handover of the catchers in the whole circuit
+   On main with the gated weak switch, the first-cut push-pull detector and the replica-held
+   segments, the controller with the command catchers, the fine restart and the forced refresh
+   after a cmp change (commits 86e898a to 5855091) gave a recovery of 241.7 ns at typical and
+   327.4 ns at slow (slow with the first cut's segments), where VREG wandered by about 25 mV for
+   200 ns after the 20 to 1 mA step while S1 and snk1 pulsed now and then; at fast it lost lock
+   168 ns after the first one and never held it again in the 4.5 us run, so no step was made
+   (``signoff sim signoff/coprail.toml regulator --corner C``). The previous controller on the same
+   circuit recovered in 90.2 ns at typical. The catchers' controller was taken back out of main
+   and kept on its branch, with its testbench (12 failed checks against 23) and these notes; the
+   next step is to run its restart rule against the whole circuit at fast, where the fine step is
+   largest, before the testbench's cases.
+
 Weak switch
 -----------
 

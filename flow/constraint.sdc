@@ -28,16 +28,6 @@ set asynchronous [get_ports {en in_range src1 src2 snk1 snk2}]
 set_max_delay 1.0 -ignore_clock_latency -from $asynchronous
 set_false_path -hold -from $asynchronous
 
-# Command catchers
-# Each command port also clocks its own catcher flop. No clock is created for the ports, so the
-# catcher's set and its clear (from the taken flops on the falling edge) stay untimed, as an
-# asynchronous capture must. The catcher's output gets the same bound into the first synchroniser
-# stage as the ports. The cells exist only after synthesis, hence the guard.
-set catchers [get_cells -quiet {catcher*}]
-if {[llength $catchers] > 0} {
-    set_max_delay 1.0 -ignore_clock_latency -from $catchers
-}
-
 # Codes and commands to the analog blocks, settled within 1 ns of the edge
 set_output_delay {*}$outside -max 3.0 [all_outputs]
 set_output_delay {*}$outside -min 0.0 [all_outputs]

@@ -3,9 +3,9 @@
 // mapped onto the two PMOS arrays with hysteresis, and walk it from the StrongARM decision cmp:
 // a paced soft start, a coarse search, a halving tracker to settle, and a PI loop in lock (fine
 // integral every second cycle, fine_p proportional). The controller also times the reset of the
-// LTTC node X and takes the load over from the clockless proportional path: a second segment or a
-// first segment that persists goes to the coarse recovery, a first segment alone restarts the fine
-// tracker. Each command is caught on its rising edge, so pulses shorter than a cycle are seen.
+// LTTC node X and takes the load over from the clockless proportional path after a step. For the
+// first cycles of recover the second segment opposite to the step is held off, because with the
+// detector's delay the two second segments would otherwise carry VREG across the window in turn.
 module coprail_ctrl #(
     parameter int COARSE_UNITS    = 48,
     parameter int FINE_UNITS      = 64,
@@ -21,9 +21,7 @@ module coprail_ctrl #(
     parameter int RECOVER_MAX     = 8,
     parameter int BLANK_CYCLES    = 3,
     parameter int HOLD_CYCLES     = 6,
-    parameter int SECOND_STEP     = 4,
-    parameter int PERSIST_CYCLES  = 4,
-    parameter int FORCE_WAIT      = 6
+    parameter int SECOND_STEP     = 4
 ) (
     input  logic                    clk,
     input  logic                    rst_n,
@@ -57,62 +55,35 @@ module coprail_ctrl #(
     localparam int FW = $clog2(FINE_UNITS + 1);
 
     // asynchronous inputs, two flops each
-    logic [1:0] en_sync, in_range_sync;
+    logic [1:0] en_sync, in_range_sync, src1_sync, src2_sync, snk1_sync, snk2_sync;
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             en_sync       <= '0;
             in_range_sync <= '0;
+            src1_sync     <= '0;
+            src2_sync     <= '0;
+            snk1_sync     <= '0;
+            snk2_sync     <= '0;
         end else begin
             en_sync       <= {en_sync[0], en};
             in_range_sync <= {in_range_sync[0], in_range};
+            src1_sync     <= {src1_sync[0], src1};
+            src2_sync     <= {src2_sync[0], src2};
+            snk1_sync     <= {snk1_sync[0], snk1};
+            snk2_sync     <= {snk2_sync[0], snk2};
         end
     end
 
     wire enabled  = en_sync[1];
     wire x_inside = in_range_sync[1];
-
-    // Command catchers, {src1, src2, snk1, snk2}. A first segment that corrects a small error fires
-    // for well under a cycle, so each command sets a flop on its own rising edge, and the
-    // synchroniser takes the command's level or that flop. The flop is cleared on the falling
-    // clock edge after the first stage has taken it, which gives that stage half a cycle to
-    // settle and shows one pulse to the state machine for exactly one cycle.
-    wire  [3:0] command_pins = {src1, src2, snk1, snk2};
-    logic [3:0] caught, taken, command_first, command_sync;
-    wire  [3:0] command_in = command_pins | caught;
-    wire  [3:0] catch_clear = taken | {4{!rst_n}};
-
-    for (genvar i = 0; i < 4; i++) begin : catcher
-        logic flag;
-        always_ff @(posedge command_pins[i] or posedge catch_clear[i]) begin
-            if (catch_clear[i]) flag <= 1'b0;
-            else flag <= 1'b1;
-        end
-        assign caught[i] = flag;
-    end
-
-    always_ff @(negedge clk or negedge rst_n) begin
-        if (!rst_n) taken <= '0;
-        else taken <= command_first;
-    end
-
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) begin
-            command_first <= '0;
-            command_sync  <= '0;
-        end else begin
-            command_first <= command_in;
-            command_sync  <= command_first;
-        end
-    end
-
-    wire src1_s = command_sync[3];
-    wire snk1_s = command_sync[1];
+    wire src1_s   = src1_sync[1];
+    wire snk1_s   = snk1_sync[1];
 
     // A held second segment's synchronised command is stale (it was on before the hold reached
     // it), so the state machine does not see it.
-    wire src2_s   = command_sync[2] && !hold_src2;
-    wire snk2_s   = command_sync[0] && !hold_snk2;
+    wire src2_s   = src2_sync[1] && !hold_src2;
+    wire snk2_s   = snk2_sync[1] && !hold_snk2;
     wire source_s = src1_s | src2_s;
     wire sink_s   = snk1_s | snk2_s;
     wire any_command = source_s | sink_s;
@@ -132,28 +103,18 @@ module coprail_ctrl #(
     logic          release_due, release_due_next;
     logic [6:0]    refresh_count, refresh_count_next;
     logic          refresh_due, refresh_due_next;
-    logic          force_due, force_due_next;
-    logic [2:0]    force_wait, force_wait_next;
-    logic          force_release, force_release_next;
     logic [1:0]    disagree_count, disagree_count_next;
-    logic [1:0]    quiet, quiet_next;
     logic [1:0]    blank, blank_next;
     logic          cmp_last;
     logic          rst_x_next, arm_next, fine_p_next;
     logic [2:0]    recover_age, recover_age_next;
     logic          recover_dir, recover_dir_next;
-    logic          hold_armed, hold_armed_next;
-    logic [1:0]    held_side_run, held_side_run_next;
-    logic [2:0]    first_run, first_run_next;
-    logic          restarted, restarted_next;
-    logic          restart_up, restart_up_next;
-    logic [1:0]    restart_wait, restart_wait_next;
 
     wire cmp_change = cmp ^ cmp_last;
     wire reversal   = cmp ^ up_last;
 
     // Commands against cmp, once armed. Agreement is a real load error; disagreement means the
-    // window is centred off VREF, and two of them ask for a forced refresh. Both are blanked for a few cycles after any reset of X, while the
+    // window is centred off VREF. Both are blanked for a few cycles after any reset of X, while the
     // synchronisers still carry what the detector said before it.
     // A second segment on is a large excursion (twice the window edge), which a window centred
     // off VREF cannot give: a load step, whatever cmp says by the time the synchroniser passes it
@@ -164,22 +125,7 @@ module coprail_ctrl #(
     wire agrees      = watching && ((source_s && cmp) || (sink_s && !cmp));
     wire disagrees   = watching && !any_second && ((source_s && !cmp) || (sink_s && cmp));
     wire big_excursion = watching && any_second;
-    wire ask_refresh = (disagrees && disagree_count != 0) || disagree_count >= 2'd2;
-
-    // A first segment alone that agrees with cmp is handed to the fine tracker. One that is still
-    // seen after PERSIST_CYCLES cycles in a row is a real step: by then the fine tracker has moved
-    // the code by about two coarse units, as much as the coarse recovery's first move.
-    wire first_alone   = agrees && !any_second;
-    wire first_persists = first_alone && first_run >= 3'(PERSIST_CYCLES - 1);
-
-    // In settle, a first segment restarts the tracker only once its step is down to one or two,
-    // and never against the direction of the last restart. Before that it is the tracker's own
-    // swing, and it only steers the tracker: restarted on every pulse, the tracker kept stepping
-    // by 12 and never settled.
-    // A pulse caught in the three cycles after a restart fired before the restart took effect.
-    wire restart_ok = step <= 5'd2 && restart_wait == 0 && (!restarted || src1_s == restart_up);
-
-    wire refresh_coming = force_release || force_due || ask_refresh;
+    wire force_refresh = disagrees && disagree_count != 0;
 
     // The direction that the commands ask for, a second segment before a first one, and cmp where
     // they say nothing. A recovery that finds both directions on goes up: holding the sink's second
@@ -191,10 +137,6 @@ module coprail_ctrl #(
     wire need_change = need_up ^ up_last;
     wire entry_up    = demand ? demand_up : (source_s && sink_s) || cmp;
     wire second_demand = src2_s ^ snk2_s;
-
-    // The first segment on the held side, agreeing with cmp, for two cycles in a row is a step
-    // that way, not the swing of the segment in hand.
-    wire held_side_seen = recover_dir ? (snk1_s && !cmp) : (src1_s && cmp);
 
     // code arithmetic in fine steps, with the carry hysteresis
     function automatic logic [CW+FW-1:0] moved(input logic [CW-1:0] coarse_in,
@@ -221,17 +163,13 @@ module coprail_ctrl #(
         return up ? int'(amount) : -int'(amount);
     endfunction
 
-    // Recover, the handover to the fine tracker and the forced refresh are asked for in the case
-    // below and taken after it.
-    logic go_recover, recover_up, second_on, go_refresh, go_fine, fine_up, asked;
+    // Recover and the forced refresh are asked for in the case below and taken after it.
+    logic go_recover, recover_up, second_on, go_refresh;
 
     always_comb begin
         go_recover           = 1'b0;
         recover_up           = 1'b0;
         go_refresh           = 1'b0;
-        go_fine              = 1'b0;
-        fine_up              = 1'b0;
-        asked                = 1'b0;
         state_next           = state;
         coarse_next          = coarse_count;
         fine_next            = fine_count;
@@ -246,22 +184,9 @@ module coprail_ctrl #(
         release_due_next     = release_due;
         refresh_count_next   = refresh_count;
         refresh_due_next     = refresh_due;
-        force_due_next       = force_due;
-        force_release_next   = 1'b0;
-        // Disagreements are counted until four cycles without a command or a reset of X, not
-        // only in a row, because a first segment that pulses, or that X off VREF keeps on while
-        // VREG moves about VREF, is seen against cmp only in some cycles.
-        quiet_next           = any_command ? '0 : 2'(quiet + (quiet != '1));
-        disagree_count_next  = disagrees ? 2'(disagree_count + (disagree_count != '1)) :
-                               (quiet == '1 || rst_x) ? '0 : disagree_count;
+        disagree_count_next  = disagrees ? 2'(disagree_count + (disagree_count != '1)) : '0;
         recover_age_next     = recover_age;
         recover_dir_next     = recover_dir;
-        hold_armed_next      = hold_armed;
-        held_side_run_next   = '0;
-        first_run_next       = first_alone ? 3'(first_run + (first_run != '1)) : '0;
-        restarted_next       = restarted;
-        restart_up_next      = restart_up;
-        restart_wait_next    = (restart_wait != 0) ? restart_wait - 1'b1 : restart_wait;
         blank_next           = (blank != 0) ? blank - 1'b1 : blank;
         fine_p_next          = 1'b0;
         arm_next             = released;
@@ -309,40 +234,31 @@ module coprail_ctrl #(
             end
 
             // Halving tracker on fine; lock after four reversals at a step of one. Once armed, a
-            // second segment or a persisting first segment sends it back to recover, and a first
-            // segment that agrees with cmp restarts it at the full step in its direction.
+            // second segment sends it back to recover. A first segment alone is the tracker's own
+            // residue at a light load, which the fine steps take over: sent back to recover, it
+            // moved the code by two coarse units each time and never settled.
             SETTLE: begin
-                // With a forced refresh on its way, a first segment is the offset's, not the load's.
-                if (big_excursion || (first_persists && !refresh_coming)) begin
+                if (big_excursion) begin
                     go_recover = 1'b1;
                     recover_up = entry_up;
-                end else if (first_alone && restart_ok && !refresh_coming) begin
-                    go_fine = 1'b1;
-                    fine_up = src1_s;
-                end else if (restart_wait == 2'd3) begin
-                    // The cycle after a restart still sees the error that it removed, so the
-                    // tracker waits it out and goes on at a step of one. Going on from half the
-                    // step, the tracker swung VREG by 30 mV and fired the first segments again.
-                    asked     = ask_refresh;
-                    step_next = 5'd1;
+                end else if (force_refresh) begin
+                    go_refresh = 1'b1;
                 end else begin
-                    asked = ask_refresh;
                     // By the commands while they point one way, so that a first segment's own
-                    // ripple on cmp does not halve the step. The step never grows here: caught
-                    // pulses come in every swing of the tracker, and doubling on them kept it
-                    // swinging at 3 to 6 steps.
+                    // ripple on cmp does not halve the step. A command that holds its direction
+                    // doubles the step again, up to the starting step.
                     if (need_change && step > 1) step_next = step >> 1;
+                    else if (!need_change && demand && step < 5'(SETTLE_STEP / 2)) step_next = step << 1;
                     up_next = need_up;
                     {coarse_next, fine_next} = moved(coarse_count, fine_count, signed_step(need_up, step_next), 0);
-                    // Lock needs four reversals at a step of one with no command caught in those
-                    // cycles, or a first segment still carrying part of the load would take the lock.
+                    // Lock needs four reversals at a step of one with the proportional path quiet,
+                    // or a first segment still carrying part of the load would take the lock.
                     if (any_command) begin
                         reversals_next = '0;
                     end else if (need_change && step == 1) begin
                         reversals_next = reversals + 1'b1;
                         if (reversals == 2'd3) begin
                             state_next           = LOCKED;
-                            restarted_next       = 1'b0;
                             integrate_phase_next = 1'b0;
                             refresh_count_next   = '0;
                             refresh_due_next     = 1'b0;
@@ -371,18 +287,11 @@ module coprail_ctrl #(
                     end else if (cmp_change && x_inside) begin
                         release_due_next = 1'b1;
                     end
-                end else if (big_excursion) begin
+                end else if (big_excursion || agrees) begin
                     go_recover = 1'b1;
                     recover_up = entry_up;
-                end else if (refresh_coming) begin
-                    // a forced refresh is on its way, and takes the place of the ordinary one
-                    asked = ask_refresh;
-                end else if (first_persists) begin
-                    go_recover = 1'b1;
-                    recover_up = entry_up;
-                end else if (first_alone) begin
-                    go_fine = 1'b1;
-                    fine_up = src1_s;
+                end else if (force_refresh) begin
+                    go_refresh = 1'b1;
                 end else if (release_due) begin
                     // the ordinary refresh, one cycle long, skipped while a command is high
                     release_due_next = 1'b0;
@@ -400,17 +309,16 @@ module coprail_ctrl #(
             // still far out and cmp only sees the segment's own swing, so the code moves by 4 units a
             // cycle in its direction. Otherwise the step doubles while cmp holds until the first
             // reversal, then halves at each reversal; a reversal at one unit hands over to the fine
-            // tracker with X released. X is not reset here, so settle starts unblanked.
+            // tracker with X released.
             RECOVER: begin
                 up_next = second_demand ? src2_s : cmp;
                 if (recover_age != '1) recover_age_next = recover_age + 1'b1;
-                if (held_side_seen) held_side_run_next = 2'(held_side_run + (held_side_run != '1));
-                if (held_side_seen && held_side_run != 0) hold_armed_next = 1'b0;
                 if ((!up_next && coarse_count == 0) || (up_next && coarse_count == CW'(COARSE_UNITS))) begin
                     // the coarse array is at its end, so the rest is fine's
                     state_next     = SETTLE;
                     step_next      = 5'(SETTLE_STEP);
                     reversals_next = '0;
+                    blank_next     = 2'(BLANK_CYCLES);
                 end else if (second_demand) begin
                     step_next = 5'(SECOND_STEP);
                     {coarse_next, fine_next} = moved(coarse_count, fine_count, 0, signed_step(up_next, step_next));
@@ -422,6 +330,7 @@ module coprail_ctrl #(
                     state_next     = SETTLE;
                     step_next      = 5'(SETTLE_STEP);
                     reversals_next = '0;
+                    blank_next     = 2'(BLANK_CYCLES);
                 end else begin
                     step_next      = step >> 1;
                     reversals_next = 2'd1;
@@ -432,40 +341,12 @@ module coprail_ctrl #(
             default: state_next = OFF;
         endcase
 
-        // Forced refresh: asked for after two cycles of a first segment against cmp, and taken one
-        // cycle after the next cmp change, so that X is centred with VREG at VREF.
-        // A first segment that holds VREG on one side of VREF with the code at its end never lets
-        // cmp change, so after FORCE_WAIT cycles the refresh is taken without one.
-        if (asked) force_due_next = 1'b1;
-        force_wait_next = force_due ? 3'(force_wait + (force_wait != '1)) : '0;
-        if ((force_due || asked) && (cmp_change || force_wait >= 3'(FORCE_WAIT - 1))) begin
-            force_due_next     = 1'b0;
-            force_release_next = 1'b1;
-        end
-        if (force_release && !go_recover && !go_fine && (state == SETTLE || state == LOCKED)) go_refresh = 1'b1;
-
-        // handover to the fine tracker: settle from the full step, in the command's direction
-        if (go_fine) begin
-            state_next       = SETTLE;
-            restarted_next   = 1'b1;
-            restart_up_next  = fine_up;
-            restart_wait_next = 2'd3;
-            step_next        = 5'(SETTLE_STEP);
-            up_next          = fine_up;
-            reversals_next   = '0;
-            release_due_next = 1'b0;
-            refresh_due_next = 1'b0;
-            {coarse_next, fine_next} = moved(coarse_count, fine_count, signed_step(fine_up, 5'(SETTLE_STEP)), 0);
-        end
-
         // entry into recover, in the command's direction, from 4 units when the second segment is on
         second_on = recover_up ? src2_s : snk2_s;
         if (go_recover) begin
             state_next       = RECOVER;
             recover_age_next = '0;
             recover_dir_next = recover_up;
-            hold_armed_next  = second_on;
-            restarted_next   = 1'b0;
             reversals_next   = '0;
             up_next          = recover_up;
             step_next        = second_on ? 5'd4 : 5'd2;
@@ -474,11 +355,6 @@ module coprail_ctrl #(
             refresh_due_next = 1'b0;
             {coarse_next, fine_next} = moved(coarse_count, fine_count, 0, signed_step(recover_up, step_next));
         end
-        if (go_recover || go_fine) begin
-            force_due_next     = 1'b0;
-            force_release_next = 1'b0;
-            first_run_next     = go_recover ? '0 : first_run_next;
-        end
 
         // one cycle of reset with arm low, so that the switch closes and X is centred at the present VREG
         if (go_refresh) begin
@@ -486,15 +362,9 @@ module coprail_ctrl #(
             arm_next            = 1'b0;
             blank_next          = 2'(BLANK_CYCLES);
             disagree_count_next = '0;
-            force_due_next      = 1'b0;
-            force_release_next  = 1'b0;
             release_due_next    = 1'b0;
             refresh_due_next    = 1'b0;
             refresh_count_next  = '0;
-        end
-        if (state_next != SETTLE && state_next != LOCKED) begin
-            force_due_next     = 1'b0;
-            force_release_next = 1'b0;
         end
 
         // enable low: everything off, X held
@@ -508,8 +378,6 @@ module coprail_ctrl #(
             released_next       = 1'b0;
             release_due_next    = 1'b0;
             refresh_due_next    = 1'b0;
-            force_due_next      = 1'b0;
-            force_release_next  = 1'b0;
             refresh_count_next  = '0;
             soft_cycles_next    = '0;
             soft_increment_next = 5'd1;
@@ -518,16 +386,8 @@ module coprail_ctrl #(
             reversals_next      = '0;
             disagree_count_next = '0;
             blank_next          = '0;
-            hold_armed_next     = 1'b0;
-            first_run_next      = '0;
-            restarted_next      = 1'b0;
         end
     end
-
-    // The second segment opposite to the recovery is held for its first HOLD_CYCLES cycles, only
-    // when the recovery was entered with its own second segment on, and only until a first
-    // segment on the held side agrees with cmp twice in a row.
-    wire hold_next = state_next == RECOVER && recover_age_next < 3'(HOLD_CYCLES) && hold_armed_next;
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -545,20 +405,10 @@ module coprail_ctrl #(
             release_due     <= 1'b0;
             refresh_count   <= '0;
             refresh_due     <= 1'b0;
-            force_due       <= 1'b0;
-            force_wait      <= '0;
-            force_release   <= 1'b0;
             disagree_count  <= '0;
-            quiet           <= '0;
             blank           <= '0;
             recover_age     <= '0;
             recover_dir     <= 1'b0;
-            hold_armed      <= 1'b0;
-            held_side_run   <= '0;
-            first_run       <= '0;
-            restarted       <= 1'b0;
-            restart_up      <= 1'b0;
-            restart_wait    <= '0;
             hold_src2       <= 1'b0;
             hold_snk2       <= 1'b0;
             cmp_last        <= 1'b0;
@@ -583,22 +433,13 @@ module coprail_ctrl #(
             release_due     <= release_due_next;
             refresh_count   <= refresh_count_next;
             refresh_due     <= refresh_due_next;
-            force_due       <= force_due_next;
-            force_wait      <= force_wait_next;
-            force_release   <= force_release_next;
             disagree_count  <= disagree_count_next;
-            quiet           <= quiet_next;
             blank           <= blank_next;
             recover_age     <= recover_age_next;
             recover_dir     <= recover_dir_next;
-            hold_armed      <= hold_armed_next;
-            held_side_run   <= held_side_run_next;
-            first_run       <= first_run_next;
-            restarted       <= restarted_next;
-            restart_up      <= restart_up_next;
-            restart_wait    <= restart_wait_next;
-            hold_src2       <= hold_next && !recover_dir_next;
-            hold_snk2       <= hold_next && recover_dir_next;
+            // the second segment opposite to the step held for the first cycles of recover
+            hold_src2       <= state_next == RECOVER && recover_age_next < 3'(HOLD_CYCLES) && !recover_dir_next;
+            hold_snk2       <= state_next == RECOVER && recover_age_next < 3'(HOLD_CYCLES) && recover_dir_next;
             cmp_last        <= cmp;
             fine_p          <= fine_p_next;
             rst_x           <= rst_x_next;

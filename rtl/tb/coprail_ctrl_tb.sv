@@ -6,8 +6,6 @@ module coprail_ctrl_tb;
     localparam int OFF = 0, SOFT_START = 1, SEARCH = 2, SETTLE = 3, LOCKED = 4, RECOVER = 5;
     localparam int BLANK_CYCLES = 3;
     localparam int HOLD_CYCLES = 6;
-    localparam int PERSIST_CYCLES = 4;
-    localparam int SETTLE_STEP = 12;
     localparam real VREF = 1.0;
 
     // limits of the specification's rows, and of the project's own rows for the sequences
@@ -28,7 +26,7 @@ module coprail_ctrl_tb;
 
     logic clk = 1'b0, rst_n = 1'b0, en = 1'b0;
     int corner = TYPICAL;
-    real load_ma = 1.0, load_ohm = 0.0, shift_mv = 0.0, first_off_ns = 0.0;
+    real load_ma = 1.0, load_ohm = 0.0, shift_mv = 0.0;
     logic shift_now = 1'b0;
     logic [1:0] cmp_force = 2'b00;
     logic [3:0] inject = 4'b0000;
@@ -67,7 +65,6 @@ module coprail_ctrl_tb;
         .load_ohm (load_ohm),
         .shift_now(shift_now),
         .shift_mv (shift_mv),
-        .first_off_ns(first_off_ns),
         .cmp_force(cmp_force),
         .inject   (inject),
         .coarse   (coarse),
@@ -119,8 +116,7 @@ module coprail_ctrl_tb;
         endcase
     endfunction
 
-    // What the synchroniser's first stage took at the last eight rising edges, {src1, src2, snk1,
-    // snk2}, newest first: the level at the pins or a rising edge caught since the edge before.
+    // pins at the last eight rising edges, {src1, src2, snk1, snk2}, newest first
     logic [3:0] commands_at[8];
     logic       cmp_at[8];
     int         cycle = 0;
@@ -130,7 +126,7 @@ module coprail_ctrl_tb;
             commands_at[i] <= commands_at[i-1];
             cmp_at[i]      <= cmp_at[i-1];
         end
-        commands_at[0] <= dut.command_in;
+        commands_at[0] <= {src1, src2, snk1, snk2};
         cmp_at[0]      <= cmp;
         cycle          <= cycle + 1;
     end
@@ -155,30 +151,16 @@ module coprail_ctrl_tb;
         return seconds(commands) || (sources(commands) && cmp_then) || (sinks(commands) && !cmp_then);
     endfunction
 
-    // Rules held in every case, read at the falling edge after rising edge k. What the first
-    // stage took at edge k-2 reaches the state machine at edge k.
+    // Rules held in every case, read at the falling edge after rising edge k. The pins sampled at
+    // edge k-2 reach the state machine at edge k through the two-flop synchroniser.
     int   state_now = OFF, state_before = OFF;
     logic rst_x_before = 1'b1, arm_before = 1'b0;
     int   stable = 0;
     logic armed = 1'b0;
     int   last_reset = 0;
     int   refreshes = 0, forced_refreshes = 0;
-    int   quiet_run = 0, disagree_run = 0, first_run = 0, held_side_run = 0;
-    bit   refresh_asked = 1'b0;
-    bit   restarted_before = 1'b0, restart_up_before = 1'b0;
-    int   step_before = 0, wait_before = 0;
-
-    function automatic bit cmp_steady();
-        for (int i = 2; i < 8; i++) if (cmp_at[i] != cmp_at[1]) return 1'b0;
-        return 1'b1;
-    endfunction
-
-    function automatic bit first_alone(input logic [3:0] commands, input logic cmp_then);
-        return !seconds(commands) && agrees(commands, cmp_then);
-    endfunction
 
     always @(negedge clk) begin
-        bit watching, first_now;
         state_now = int'(dut.state);
         if (!en || !rst_n) begin
             stable = 0;
@@ -189,9 +171,6 @@ module coprail_ctrl_tb;
 
         check((coarse & (coarse + 48'(1))) == '0, "coarse is a thermometer code");
         check((fine & (fine + 64'(1))) == '0, "fine is a thermometer code");
-
-        watching  = arm_before && cycle - last_reset > BLANK_CYCLES;
-        first_now = watching && first_alone(commands_at[2], cmp_at[0]);
 
         if (armed && stable > 4) begin
             // every reset of X after the first lock is one cycle long
@@ -204,74 +183,35 @@ module coprail_ctrl_tb;
                 check(cmp_at[1] != cmp_at[2], "refresh one cycle after a cmp change");
             end
 
-            // arm low only for the one cycle of a forced refresh, asked for by two cycles of a
-            // first segment against cmp with no four quiet cycles between them, and taken one
-            // cycle after a cmp change
+            // arm low only for the one cycle of a forced refresh, after two cycles of disagreement
             if (!arm) begin
                 if (arm_before) forced_refreshes++;
                 check(rst_x, "arm low without a reset of X after the first lock");
                 check(arm_before, "arm low for more than one cycle after the first lock");
-                check(refresh_asked, "arm low without two cycles of a command against cmp");
-                check(cmp_at[1] != cmp_at[2] || cmp_steady(),
-                      "forced refresh one cycle after a cmp change, or after cmp has held for six cycles");
+                check(disagrees(commands_at[3], cmp_at[1]) && disagrees(commands_at[2], cmp_at[0]),
+                      "arm low without two cycles of a command against cmp");
             end
 
-            // Commands held against cmp once armed, whenever the blank after a reset of X is over:
-            // lock leaves for recover on a second segment and for settle at the full step on a
-            // first segment alone, and settle does the same, unless that first segment persists.
-            if (watching) begin
-                if (state_before == LOCKED && seconds(commands_at[2]))
-                    check(state_now == RECOVER, "lock returns to recover on a second segment");
+            // commands held against cmp once armed, whenever the blank after a reset of X is over
+            if (arm_before && cycle - last_reset > BLANK_CYCLES) begin
+                if (state_before == LOCKED && agrees(commands_at[2], cmp_at[0]))
+                    check(state_now == RECOVER, "lock returns to recover on a command that agrees with cmp");
                 if (state_before == SETTLE && seconds(commands_at[2]))
                     check(state_now == RECOVER, "settle returns to recover on the first cycle of a second segment");
-                if ((state_before == LOCKED || state_before == SETTLE) && first_now && disagree_run < 2 &&
-                    !dut.force_due && !dut.force_release) begin
-                    if (first_run + 1 >= PERSIST_CYCLES)
-                        check(state_now == RECOVER, "a persisting first segment goes to recover");
-                    else if (state_before == LOCKED ||
-                             (step_before <= 2 && wait_before == 0 &&
-                              (!restarted_before || commands_at[2][3] == restart_up_before)))
-                        check(state_now == SETTLE && int'(dut.step) == SETTLE_STEP,
-                              "a first segment that agrees with cmp restarts the fine tracker at the full step");
-                end
             end
-
-            // a hold never outlasts two cycles of the held side's first segment agreeing with cmp
-            if (held_side_run >= 2 && (hold_src2 || hold_snk2))
-                check(1'b0, "second segment held while its own first segment agrees with cmp");
         end
 
         if (stable > 4 && state_now == RECOVER && state_before != RECOVER) begin
             check(state_before == SETTLE || state_before == LOCKED, "recover entered from settle or lock only");
             if (state_before == SETTLE)
-                check(seconds(commands_at[2]) || first_run + 1 >= PERSIST_CYCLES,
-                      "settle left for recover without a second segment or a persisting first one");
+                check(seconds(commands_at[2]), "settle left for recover without a second segment");
             if (state_before == LOCKED)
                 check(commands_at[2] != '0, "lock left for recover without a command");
         end
 
-        // the tallies behind the rules above
-        if (watching && disagrees(commands_at[2], cmp_at[0])) disagree_run++;
-        else if (quiet_run >= 3) disagree_run = 0;
-        quiet_run = commands_at[2] == '0 ? quiet_run + 1 : 0;
-        if (disagree_run >= 2) refresh_asked = 1'b1;
-        first_run = first_now ? first_run + 1 : 0;
-        if (state_now != RECOVER || state_before != RECOVER) held_side_run = 0;
-        else if (hold_snk2 ? (commands_at[2][1] && !cmp_at[0]) : hold_src2 ? (commands_at[2][3] && cmp_at[0]) : 1'b0)
-            held_side_run++;
-        else held_side_run = 0;
-
         if (arm && stable > 4) armed = 1'b1;
-        if (rst_x) begin
-            last_reset    = cycle;
-            refresh_asked = 1'b0;
-            disagree_run  = 0;
-        end
+        if (rst_x) last_reset = cycle;
         state_before = state_now;
-        restarted_before  = dut.restarted;
-        step_before       = int'(dut.step);
-        wait_before       = int'(dut.restart_wait);
-        restart_up_before = dut.restart_up;
         rst_x_before = rst_x;
         arm_before   = arm;
     end
@@ -295,7 +235,6 @@ module coprail_ctrl_tb;
         cmp_force = '0;
         shift_now = 1'b0;
         shift_mv  = 0.0;
-        first_off_ns = 0.0;
         corner    = at_corner;
         load_ma   = load;
         load_ohm  = ohm;
@@ -491,7 +430,7 @@ module coprail_ctrl_tb;
 
     // R3: a second step during recovery is ignored until settle
     task automatic case_second_step(input string name, input real second_ma);
-        bit ok, restarted, wrong_hold, hold_expected, first_held;
+        bit ok, restarted, wrong_hold;
         int age_before, held, cycles_in;
         start_case(name, TYPICAL, 1.0, 0.0);
         wait_armed(ok);
@@ -500,9 +439,6 @@ module coprail_ctrl_tb;
         step_load(10.0);
         wait_state(RECOVER, 20, ok);
         check(ok, "recover after the first step");
-        hold_expected = dut.hold_armed && dut.recover_dir;
-        first_held    = hold_snk2;
-        figure("hold_armed", real'(hold_expected));
         restarted  = 1'b0;
         wrong_hold = 1'b0;
         held       = 0;
@@ -521,8 +457,8 @@ module coprail_ctrl_tb;
         check(cycles_in >= 3, "second step applied during recovery");
         check(!restarted, "recover not restarted by the second step");
         check(int'(dut.state) == SETTLE, "recover ends in settle");
-        check(!hold_expected || (first_held && held <= HOLD_CYCLES),
-              "snk2 held from the first cycle of an upward recovery entered on S2 alone, at most 6 cycles");
+        check(held == (cycles_in < HOLD_CYCLES ? cycles_in : HOLD_CYCLES),
+              "snk2 held for the first 6 cycles of an upward recovery");
         check(!wrong_hold, "src2 never held in an upward recovery");
         wait_lock(ok);
         check(ok, "lock after the second step");
@@ -776,70 +712,6 @@ module coprail_ctrl_tb;
         end_case();
     endtask
 
-    // First-segment pulses at the pins, and cycles in which the synchroniser's first stage held
-    // a source command, counted between clock edges for the T3 case
-    int  source_pulses = 0, source_cycles = 0;
-    real pulse_rise_ns = 0.0, pulse_width_sum = 0.0, pulse_first_ns = 0.0, pulse_last_ns = 0.0;
-
-    always @(posedge src1) begin
-        source_pulses++;
-        pulse_rise_ns = $realtime;
-        if (source_pulses == 1) pulse_first_ns = $realtime;
-        pulse_last_ns = $realtime;
-    end
-
-    always @(negedge src1) pulse_width_sum += $realtime - pulse_rise_ns;
-
-    always @(posedge clk) if (dut.command_first[3]) source_cycles++;
-
-    // T3: a code left about 0.5 mA short at 1 mA, so that S1 fires short pulses between clock
-    // edges. S1 turns off within its turn-off budget (0.6 ns at typical), which makes each pulse
-    // about 0.7 ns. Each pulse must reach the state machine and restart the fine tracker, with no
-    // coarse recovery, and the pulses must end within the recovery limit.
-    task automatic case_first_segment_pulses();
-        bit ok, recovered, left;
-        int first_cycle, last_cycle, lock_cycle, pulses;
-        real period;
-        start_case("t3_first_segment_pulses", TYPICAL, 1.0, 0.0);
-        first_off_ns = 0.6;
-        wait_armed(ok);
-        check(ok, "lock with X released");
-        repeat (200) @(negedge clk);
-        source_pulses   = 0;
-        source_cycles   = 0;
-        pulse_width_sum = 0.0;
-        step_load(1.5);
-        recovered   = 1'b0;
-        left        = 1'b0;
-        first_cycle = 0;
-        last_cycle  = 0;
-        lock_cycle  = 0;
-        for (int n = 0; n < 400; n++) begin
-            @(negedge clk);
-            if (int'(dut.state) == RECOVER) recovered = 1'b1;
-            if (commands_at[0][3] && first_cycle == 0) first_cycle = cycle;
-            if (commands_at[0] != '0) last_cycle = cycle;
-            if (first_cycle != 0 && !lock) left = 1'b1;
-            if (left && lock_cycle == 0 && lock) lock_cycle = cycle;
-        end
-        pulses = source_pulses;
-        period = pulses > 1 ? (pulse_last_ns - pulse_first_ns) / (pulses - 1) : 0.0;
-        figure("pulses", real'(pulses));
-        figure("pulse_width_ns", pulses > 0 ? pulse_width_sum / pulses : 0.0);
-        figure("pulse_period_ns", period);
-        figure("cycles_seen", real'(source_cycles));
-        figure("recovery_cycles", real'(last_cycle - first_cycle));
-        if (lock_cycle != 0) figure("lock_cycles", real'(lock_cycle - first_cycle));
-        check(pulses > 0 && first_cycle != 0, "first segment pulses after the step");
-        check(source_cycles >= pulses, "every first-segment pulse reaches the synchroniser");
-        check(!recovered, "no coarse recovery for first-segment pulses");
-        check(last_cycle - first_cycle <= int'(RECOVERY_NS / 4.0), "pulses end within 60 ns of the first");
-        check(lock_cycle != 0 && lock_cycle - first_cycle <= EDGE_TO_LOCK, "lock within 13 cycles of the first pulse");
-        check(plant.last_command_ns < $realtime - 1000.0, "commands quiet for the last 1000 ns");
-        first_off_ns = 0.0;
-        end_case();
-    endtask
-
     // drive to a state, from the start of a case at 10 mA
     task automatic reach(input int target, output bit ok);
         if (target == RECOVER) begin
@@ -935,7 +807,6 @@ module coprail_ctrl_tb;
         case_window_offset(22.0);
         case_window_offset(-22.0);
         case_first_segment_in_settle();
-        case_first_segment_pulses();
 
         for (int s = OFF; s <= RECOVER; s++) case_enable(s);
         for (int s = OFF; s <= RECOVER; s++) case_reset(s);

@@ -7,7 +7,6 @@ module coprail_plant (
     input  real         load_ohm,
     input  logic        shift_now,
     input  real         shift_mv,
-    input  real         first_off_ns,
     input  logic [1:0]  cmp_force,
     input  logic [3:0]  inject,
     input  logic [47:0] coarse,
@@ -181,13 +180,9 @@ module coprail_plant (
         line_snk1 = {line_snk1[DELAY_TAPS-2:0], raw_snk1};
         line_snk2 = {line_snk2[DELAY_TAPS-2:0], raw_snk2};
         line_in   = {line_in[DELAY_TAPS-2:0], raw_in};
-        // A first segment may turn off sooner than it turns on (first_off_ns), and then an
-        // excursion shorter than the difference never turns it on.
-        on_src1  = line_src1[taps(SOURCE_DELAY_NS[corner])] &&
-                   (first_off_ns <= 0.0 || line_src1[taps(first_off_ns)]);
+        on_src1  = line_src1[taps(SOURCE_DELAY_NS[corner])];
         on_src2  = line_src2[taps(SOURCE_DELAY_NS[corner])] && !hold_src2;
-        on_snk1  = line_snk1[taps(SINK_DELAY_NS[corner])] &&
-                   (first_off_ns <= 0.0 || line_snk1[taps(first_off_ns)]);
+        on_snk1  = line_snk1[taps(SINK_DELAY_NS[corner])];
         on_snk2  = line_snk2[taps(SINK_DELAY_NS[corner])] && !hold_snk2;
 
         // An injected command reaches the pin only, and carries no current.

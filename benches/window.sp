@@ -23,9 +23,14 @@ Vs2reg vreg_s2 0 1.0
 Vk1reg vreg_k1 0 1.0
 Vk2reg vreg_k2 0 1.0
 
-* controls with 50 ps edges; rst rises from low so that the release latch starts clear
-Vrst rst 0 pwl(0 0 2n 0 2.05n {vdd} 150n {vdd} 150.05n 0)
-Varm arm 0 pwl(0 0 120n 0 120.05n {vdd})
+* controls with 50 ps edges; X is centred again (rst high, arm low) before the upward ramp and
+* before the fast steps, so that each measurement starts from the reset level
+Vrst rst 0 pwl(0 0 2n 0 2.05n {vdd} 150n {vdd} 150.05n 0
++ 402n 0 402.05n {vdd} 412n {vdd} 412.05n 0
++ 622n 0 622.05n {vdd} 632n {vdd} 632.05n 0)
+Varm arm 0 pwl(0 0 120n 0 120.05n {vdd}
++ 401n {vdd} 401.05n 0 414n 0 414.05n {vdd}
++ 621n {vdd} 621.05n 0 634n 0 634.05n {vdd})
 
 * tune codes, 4 (100) on each side by default
 .param tune_lo=4 tune_hi=4

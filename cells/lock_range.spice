@@ -119,15 +119,29 @@ XK2E6 snk2en_b nhk vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
 XK2E7 snk2en snk2en_b vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1
 XK2E8 snk2en snk2en_b vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1
 
-* source commands, src = not elo and not srcen_b
-XS1P1 ns1 srcen_b vdd vdd sg13_lv_pmos w=6u l=0.13u ng=3
-XS1P2 src1 elo1 ns1 vdd sg13_lv_pmos w=6u l=0.13u ng=3
-XS1N1 src1 srcen_b vss vss sg13_lv_nmos w=2u l=0.13u ng=1
-XS1N2 src1 elo1 vss vss sg13_lv_nmos w=4u l=0.13u ng=2
-XS2P1 ns2 src2en_b vdd vdd sg13_lv_pmos w=6u l=0.13u ng=3
-XS2P2 src2 elo2 ns2 vdd sg13_lv_pmos w=6u l=0.13u ng=3
-XS2N1 src2 src2en_b vss vss sg13_lv_nmos w=2u l=0.13u ng=1
-XS2N2 src2 elo2 vss vss sg13_lv_nmos w=4u l=0.13u ng=2
+* source commands, src = not elo and srcen
+* A small inverter takes elo off the second stage, so the stage sees about 3 um of gate, and a
+* NAND and a wide inverter drive the segment driver's gates.
+XSEI srcen srcen_b vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1
+XSEJ srcen srcen_b vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1
+XS1IN elb1 elo1 vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+XS1IP elb1 elo1 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+XS1A1 ns1 elb1 ns1s vss sg13_lv_nmos w=4u l=0.13u ng=2
+XS1A2 ns1s srcen vss vss sg13_lv_nmos w=4u l=0.13u ng=2
+XS1A3 ns1 elb1 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
+XS1A4 ns1 srcen vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+XS1ON src1 ns1 vss vss sg13_lv_nmos w=6u l=0.13u ng=3
+XS1OP src1 ns1 vdd vdd sg13_lv_pmos w=10u l=0.13u ng=5
+XS2IN elb2 elo2 vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+XS2IP elb2 elo2 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+XS2A1 ns2 elb2 ns2s vss sg13_lv_nmos w=6u l=0.13u ng=3
+XS2A2 ns2s src2en vss vss sg13_lv_nmos w=6u l=0.13u ng=3
+XS2A3 ns2 elb2 vdd vdd sg13_lv_pmos w=6u l=0.13u ng=3
+XS2A4 ns2 src2en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+XS2EI src2en src2en_b vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1
+XS2EJ src2en src2en_b vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1
+XS2ON src2 ns2 vss vss sg13_lv_nmos w=12u l=0.13u ng=6
+XS2OP src2 ns2 vdd vdd sg13_lv_pmos w=20u l=0.13u ng=10
 
 * sink commands, snk = ehi and snken
 XK1N1 nk1 ehi1 nk1s vss sg13_lv_nmos w=2u l=0.13u ng=2
@@ -152,7 +166,8 @@ XRP1 nr elo1 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
 XRP2 nr ehb1 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
 XRON in_range nr vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 XROP in_range nr vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
-* Wire loads of the internal nodes, estimated from the extraction of the redrawn detector
+* Wire loads of the internal nodes, estimated from the extraction of the redrawn detector, with
+* ns1 and ns2 taken as nk1 and nk2
 Cw_vlo1 vlo1 vss 14f
 Cw_vlo2 vlo2 vss 14f
 Cw_vhi1 vhi1 vss 14f
@@ -163,4 +178,6 @@ Cw_ehi1 ehi1 vss 11f
 Cw_ehi2 ehi2 vss 11f
 Cw_nk1 nk1 vss 10f
 Cw_nk2 nk2 vss 10f
+Cw_ns1 ns1 vss 10f
+Cw_ns2 ns2 vss 10f
 .ends lock_range

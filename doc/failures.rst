@@ -604,3 +604,19 @@ Window edge mismatch after the revision
    MIMs on X (X now moves about 0.78 of VREG against 0.86, so a trip-point error counts more at
    VREG), the one-unit second stages and the tuning legs. The 100-sample run was not made. Open,
    with the sensitivity run of the earlier entry.
+
+Whole circuit
+-------------
+
+Start-up peak at fast over 1.08 V with the replica-held segments
+   With the replica-held segments on main, the regulator at fast peaked at 1.0912 V during
+   start-up against 1.08 V (1.064 V before, ``signoff sim signoff/coprail.toml regulator --corner
+   fast``). Two 0.45 us start-ups from the same deck run directly, one with the first cut's arrays,
+   follow each other within 2 mV up to the first crossing at 330 ns and then part: after the
+   crossing the rail swings between about 0.90 and 1.09 V in both, because at fast the settle
+   tracker adds 12 fine steps a cycle (about 0.85 mA) while the one-cycle-late cmp stays high, and
+   which peak is highest turns on small differences (1.091 V with the replica's 23 uA more supply
+   current, 1.053 V without). The segments are off throughout. The fix belongs to the controller:
+   a settle step after the search scaled to the fast unit, or halved on the first cycle of cmp
+   high. Open.
+

@@ -1,4 +1,6 @@
-* LTTC comparator: starved centre inverter on X, its reset switch and the shared bias
+* LTTC comparator: starved centre inverter on X, its reset switches and the shared bias
+* in_range is no longer used inside (the release latch is gone); the pin stays until the block is
+* redrawn, so that the core and the benches keep their connections.
 .subckt lttc x rst arm in_range ud pbias nbias vdd vss
 
 * bias reference

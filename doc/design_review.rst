@@ -232,3 +232,102 @@ cycles although X is not reset, so a second segment sends it back to recover lat
 stand under logic_bench in ``signoff/pending``. The plant switches each segment's current in
 fully after the detector's delay, so its undershoot figures are the plant's, not the circuit's.
 
+
+Third review
+------------
+
+The third review read the first transistor cut's whole-regulator waveforms and two probes of the
+window bench (M findings), and a reviewer then read the revised plan by hand (T findings). Each fix
+below is in the design as this table says; the status names the run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 28 20 10
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - M1
+     - After each step VREG rings between about 0.90 and 1.09 V at typical for five periods of
+       about 5 ns; the undershoot and overshoot rows look at one direction of one step each.
+     - high
+     - The relay rule (turn-off, bounded segment current) and two rows of our own: the highest
+       VREG after the up step at most VREF + 100 mV, the lowest after the down step at least
+       VREF - 120 mV.
+     - peak_after_up_step and dip_after_down_step (regulator bench, every corner); the regulation
+       bench prints the same peak after its 10 and 20 mA rises; relay table (``make relay``)
+     - met on the schematic: highest VREG after the up step 39.7, 21.1 and 57.0 mV above VREF at typical, slow and fast, lowest after the down step 21.5, 41.3 and 15.6 mV below (``signoff sim signoff/coprail.toml regulator --corner C`` on commit 4df902d, schematic); relay rule met at every corner (``doc/relay.rst``)
+   * - M2
+     - The turn-off took two to three times the turn-on (S2 off 1.87, 2.66 and 1.35 ns), through
+       the second stages' starved pull-up.
+     - high
+     - Every detector stage pushes and pulls: its source gate is coupled to the stage input by a
+       54 fF MIM and held at pbias through rhigh, so a fast edge drives both devices.
+     - turn-off goals of the window bench for S1, S2, snk1 and snk2 at every corner
+     - open: the turn-off is now about the turn-on (S2 off 869 ps, on 975 ps at typical) but above the budget at every corner: 869 to 1086 ps at typical, 1143 to 1504 ps at slow, 687 to 782 ps at fast (``signoff sim signoff/coprail.toml window --corner C`` on commit 4df902d)
+   * - M3
+     - The 0.35 ns turn-on is out of reach for skew-sized inverters on X.
+     - high
+     - Turn-on budget 0.8 ns typical and 1.0 ns slow, 0.35 and 0.5 ns kept as goals for S1 and snk1.
+     - turn-on goals of the window bench
+     - open: turn-on 879 to 1047 ps at typical and 1013 to 1250 ps at slow (``signoff sim signoff/coprail.toml window --corner C`` on commit 4df902d); the undershoot rows are met (93.0, 102.2 and 78.0 mV)
+   * - M4
+     - The whole-circuit rows did not run on the drawn core.
+     - high
+     - The schematic carries the first drawing's extracted loads as estimates on the detector's
+       internal nodes and ports; the layout keys go back once the redrawn blocks meet their budgets.
+     - whole-circuit rows on the extracted netlists
+     - open: the whole-circuit rows run on the schematic with the estimates; the drawn LTTC, detector and sink stage are the previous circuits and fail LVS against the new schematics, so the redraw comes first
+   * - M5
+     - With the up step 1 ns later against the clock a hold kept S2 off for 25 ns (544 mV); with
+       the step 3 ns later a forced refresh centred X 90 mV above VREF.
+     - high
+     - A hold is armed only when recover is entered with its own second segment on and drops once
+       the held side's first segment agrees with cmp; every reset of X, the forced one too, comes
+       one cycle after a cmp change (after six steady cycles the forced one is taken anyway).
+     - ``make phases`` (both steps at eight phases of the clock at each corner) and ``make
+       supply-grid``, outside CI; logic bench
+     - open: ``make phases`` and ``make supply-grid`` are built and not run on this revision; the safe-hold and reset-after-cmp-change controller is on its own branch, because it recovered in 242 ns at typical and lost lock at fast in the whole circuit
+   * - T1
+     - At fast the switched segments give 2.65 times their slow current, so the travel after the
+       turn-off is 78 mV against 55 mV.
+     - high
+     - Each segment's on-level comes from a replica loop (the source level through a PMOS replica
+       at the segments' own drain voltage on VREG over a kit resistor, the sink level from a diode
+       replica fed by a resistor-set reference), so each set is held within 1.3 of its slow current.
+     - source_set_spread and sink_set_spread goals (prop_units), replica_step and replica_startup
+       rows at every corner, relay table
+     - met for the sets on the schematic: 21.6 to 26.2 mA of source and 21.5 to 27.3 mA of sink from slow to fast, 1.21 and 1.27 (``signoff sim signoff/coprail.toml prop_units --corner C``); the replica's source start-up (about 3 us against 1000 ns) and idle current (52.5 uA against 50) are missed and pending, with a second cut on its own branch
+   * - T2
+     - The extracted slow turn-on would not fit a 500 uA detector.
+     - high
+     - Unit current raised to about 57 uA (LTTC and detector 650 uA at typical), second edges at
+       1.5 times the first.
+     - turn-on goals at slow, quiescent row
+     - open: slow turn-on 1013 to 1250 ps against 1000 ps (``signoff sim signoff/coprail.toml window --corner C`` on commit 4df902d); quiescent 759 uA at typical against 800 uA (``signoff sim signoff/coprail.toml regulator --corner C`` on commit 4df902d, schematic)
+   * - T3
+     - A 0.7 ns first-segment pulse every 16 ns is seen by the two-flop synchroniser about one time
+       in five.
+     - high
+     - Each command sets a catcher flop on its rising edge, cleared half a cycle after the first
+       synchroniser stage has taken it; a first segment in lock or settle moves the fine code 12
+       steps in its direction, coarse recovery only for a second segment or a first one persisting
+       four cycles.
+     - logic bench case of 0.7 ns pulses at 1 mA; recovery row at every corner
+     - open: the catchers, the fine restart and the 0.7 ns pulse case are built and in the controller's testbench on their own branch (12 failed checks against 23), not in main, for the whole-circuit result named under M5
+   * - T4
+     - A step inside a refresh still gave 145, 186 and 120 mV of undershoot.
+     - high
+     - A refresh with arm high gates nothing and closes only a weak switch (about 0.4 us on X at
+       typical); the strong switch only with arm low; the release latch is gone.
+     - undershoot_inside_refresh and overshoot_inside_refresh (sequences benches, every corner)
+     - open: undershoot of a step inside a refresh 112.1 to 235.8 mV over the corners, 235.8 mV at fast (sequences_b in the CI run on a clean clone of 00f0c3c)
+   * - T5
+     - A 12 to 30 mV tuning range breaks the relay rule at one end and the undershoot at the other.
+     - medium
+     - The tuning pins move only the first edges, about 1 mV a step, 4 mV either way.
+     - ``make tuning-sweep`` and ``make tuning-codes`` outside CI
+     - met at typical, slow and fast for codes 000 and 111 on the first cut of this revision: first edges 15.9/14.6, 14.3/12.6 and 18.6/18.0 mV at 000, 22.5/21.8, 19.6/18.6 and 26.9/26.7 mV at 111, second edges within 0.25 mV of the default's (``signoff sim signoff/coprail.toml window --at tune_lo=N --at tune_hi=N``); codes 001 to 110 and ``make tuning-codes`` not run

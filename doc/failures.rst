@@ -620,3 +620,14 @@ Start-up peak at fast over 1.08 V with the replica-held segments
    a settle step after the search scaled to the fast unit, or halved on the first cycle of cmp
    high. Open.
 
+
+Model against the transistors off by 26 and 46% after the segment change
+   The model bench on main with the replica-held segments gave 25.5, 5.6 and 45.8% at typical, slow
+   and fast against 15% (``signoff sim signoff/coprail.toml model --corner typical,slow,fast``):
+   the model 97.2, 105.1 and 91.7 mV, the transistor step 77.4, 99.5 and 62.9 mV. The transistor
+   step's rail rested 12.1 and 19.1 mV below 1.0 V at typical and fast before its step (0.0 mV at
+   slow), although its operating point trims the held code to 1.0 V, and its undershoot is taken
+   from that rest; from 1.0 V its lowest point is 89.5, 99.5 and 82.0 mV, within 9, 6 and 12% of the
+   model. Something at VREG moves between the operating point and the transient with the replica
+   loops in the core, most likely their levels or dividers, and is not traced yet. Next: trim the
+   held code from the end of a settled transient and check the operating point, then rerun. Open.

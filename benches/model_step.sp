@@ -2,7 +2,7 @@
 
 * The controller is replaced by fixed levels: coarse code 0, the fine units of fine_code.inc
 * (written by the model bench for this corner), fine_p low, both second segments enabled. X is
-* reset, armed and released before the step, so no start-up is simulated. The clock is held low.
+* reset, then armed and released before the step, so no start-up is simulated. The clock is held low.
 .param t_release=120n t_step=130n t_end=140n
 
 * supply, reference and clock through the regulator bench's source impedances
@@ -16,9 +16,11 @@ Rclock clk_source clk 50
 Vlow low 0 0
 Vhigh high 0 {vdd}
 
-* X: rst low at the start clears the release latch, the reset settles X, arm rises before the release
-Vrst rst_x 0 pwl(0 0 1n 0 1.05n {vdd} {t_release} {vdd} {t_release + 50p} 0)
-Varm arm 0 pwl(0 0 100n 0 100.05n {vdd})
+* X held in reset from the start, and released as the controller releases it at the first lock:
+* arm rises with the fall of rst. Armed 20 ns ahead, the weak switch closed for those 20 ns, and
+* its gate's charge kicked X up far enough to fire a sink pulse, so the rail rested 12 to 19 mV low.
+Vrst rst_x 0 pwl(0 {vdd} {t_release} {vdd} {t_release + 50p} 0)
+Varm arm 0 pwl(0 0 {t_release} 0 {t_release + 50p} {vdd})
 
 .include $ROOT/cells/coprail_core.spice
 .include fine_code.inc
@@ -53,12 +55,13 @@ let trim_ua = 1e6*trim
 print trim_ua
 alter itrim dc = trim
 alter rhold = 1e12
-save v(vreg) v(src1) v(src2) v(snk1) v(snk2)
+save v(vreg) v(src1) v(src2) v(snk1) v(snk2) v(high)
 tran 0.1n 140n 0 0.2n
 let vreg = v(vreg)
 
-* The first dip alone: the proportional path without the controller carries VREG past the
-* window and back, and its later dips belong to segments that the controller would hold.
+* The first dip alone, up to the fall of src1: the proportional path without the controller brings
+* VREG back past the first edge, and its later dips belong to segments that the controller would
+* hold. At fast the second source segment then relays below the rest, so VREG need not reach it.
 let v_start = 1e30
 let v_rest = 1e30
 let t_back = -1
@@ -70,9 +73,10 @@ if (abs(v_start - 1.0) gt 2m) | (abs(v_rest - 1.0) gt 20m)
   echo "error: VREG did not rest near 1.0 V before the step"
   quit 1
 end
-meas tran t_back when vreg=v_rest rise=1 from=130.5n to=140n
+let src1_above_half = v(src1) - 0.5*v(high)
+meas tran t_back when src1_above_half=0 fall=1 from=130.5n to=140n
 if t_back lt 130.5n
-  echo "error: VREG did not come back to its rest level inside the run"
+  echo "error: src1 did not fall again inside the run"
   quit 1
 end
 meas tran v_low min vreg from=130n to=t_back

@@ -628,6 +628,21 @@ Model against the transistors off by 26 and 46% after the segment change
    step's rail rested 12.1 and 19.1 mV below 1.0 V at typical and fast before its step (0.0 mV at
    slow), although its operating point trims the held code to 1.0 V, and its undershoot is taken
    from that rest; from 1.0 V its lowest point is 89.5, 99.5 and 82.0 mV, within 9, 6 and 12% of the
-   model. Something at VREG moves between the operating point and the transient with the replica
-   loops in the core, most likely their levels or dividers, and is not traced yet. Next: trim the
-   held code from the end of a settled transient and check the operating point, then rerun. Open.
+   model. Traced with ammeters in each block's VREG lead (a probe of the model bench's step deck
+   at typical): the replicas do not move, but the bench raised arm 20 ns before it released X, so
+   the weak switch closed for those 20 ns, its 80 um gate kicked X up, and the sink segments
+   drew 3.8 mA for about 1 ns, 6 ns after arm rose. The controller raises arm with the fall of rst_x,
+   so the bench now does the same, and holds X in reset from the start so that the trim's operating
+   point sees the detector idle. The rest then sits within 0.1 mV of 1.0 V. At fast the second
+   source segment then relays below the rest with the code held, so the first dip now ends where
+   src1 falls again rather than where VREG regains its rest. The row is met: 4.1, 5.4 and 2.8% at
+   typical, slow and fast (``signoff sim signoff/coprail.toml model --corner C``), transistor
+   undershoot 93.3, 99.8 and 89.2 mV.
+
+Weak switch kicking X as it closes
+   The same probe shows the weak switch's gate charge (0.15 by 80 um, about 90 fF of gate) moving
+   X up by 10 to 15 mV when it closes, and the whole-circuit refresh closes it for one cycle. In the
+   regulator runs of the CI run of 00f0c3c no command fired during a refresh at any corner, and
+   VREG stayed within 6 mV of 1.0 V, so in those runs the one-cycle refresh stayed clear of the
+   first edges. A dummy switch of half the gate on X, driven by the complement, would cancel the
+   charge. Open, with the LTTC's redraw.

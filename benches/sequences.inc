@@ -1,9 +1,10 @@
-* The sequences benches' circuit: a start-up, then one or two load steps, each started from what
+* The sequences benches' circuit: a start-up, then up to three load steps, each started from what
 * the controller shows on its pins. A deck sets, for each step n, one of refresh_n (inside a
-* refresh), before_n (one cycle before a refresh) or settle_n (during the settle after a
-* recovery), its load change delta_n in mA, steps, the number of steps, and the start-up load:
-* start_ma, drawn by a resistor (resistive=1) or as a current. The run ends between end_least and
-* end_most after the last step (in us), as soon as every command has been low for 150 ns.
+* refresh), before_n (one cycle before a refresh), settle_n (during the settle after a recovery)
+* or after_n (150 ns into a lock), its load change delta_n in mA, steps, the number of steps, and
+* the start-up load: start_ma, drawn by a resistor (resistive=1) or as a current. The run ends
+* between end_least and end_most after the last step (in us), as soon as every command has been
+* low for 150 ns. Steps of a deck share its start-up, which is most of a run's time.
 
 .include $ROOT/benches/supplies.inc
 
@@ -27,14 +28,19 @@ Rstep1 s1 0 1g
 Bstep2 0 s2 I = 0.6m * max(v(trigger2), min(max((v(s2) - 0.02) / 0.01, 0), 1)) * min(max((1.5 - v(s2)) / 0.1, 0), 1)
 Cstep2 s2 0 1p
 Rstep2 s2 0 1g
+Bstep3 0 s3 I = 0.6m * max(v(trigger3), min(max((v(s3) - 0.02) / 0.01, 0), 1)) * min(max((1.5 - v(s3)) / 0.1, 0), 1)
+Cstep3 s3 0 1p
+Rstep3 s3 0 1g
 
 Bprogram iload_ma 0 V = {start_ma} * (1 - {resistive} * (1 - v(handover)))
 + + {delta1} * min(max((v(s1) - 0.05) / 0.6, 0), 1) + {delta2} * min(max((v(s2) - 0.05) / 0.6, 0), 1)
++ + {delta3} * min(max((v(s3) - 0.05) / 0.6, 0), 1)
 
 * each step waits for the one before it to finish its edge
 Bgate1 gate1 0 V = min(max((v(handover) - 0.9) / 0.1, 0), 1)
 Bgate2 gate2 0 V = min(max((v(s1) - 0.65) / 0.1, 0), 1)
 Bgate3 gate3 0 V = min(max((v(s2) - 0.65) / 0.1, 0), 1)
+Bgate4 gate4 0 V = min(max((v(s3) - 0.65) / 0.1, 0), 1)
 
 * Lock timers at 1 V/us, one a step, counting while lock is high and the step before has finished
 * its edge, and cleared within a nanosecond when lock falls. The controller restarts its refresh
@@ -45,6 +51,9 @@ Rlocked1 locked1 0 1g
 Blocked2 0 locked2 I = 1u * v(lock_high) * v(gate2) - 10m * (1 - v(lock_high)) * v(locked2)
 Clocked2 locked2 0 1p
 Rlocked2 locked2 0 1g
+Blocked3 0 locked3 I = 1u * v(lock_high) * v(gate3) - 10m * (1 - v(lock_high)) * v(locked3)
+Clocked3 locked3 0 1p
+Rlocked3 locked3 0 1g
 
 * A refresh falls due 128 cycles after lock (512 ns), and rst_x then rises two clock edges after
 * the first edge that sees cmp change. The bench watches cmp from 513 ns of lock, between the
@@ -52,7 +61,8 @@ Rlocked2 locked2 0 1g
 * The controller's outputs, lock among them, come about 1.1 ns after the clock edge through
 * d_cosim, so the fire flop switches 1 ns after its edge as well.
 Barmed armed 0 V = {vdd} * min(1, {before1} * min(max((v(locked1) - 0.513) / 1m, 0), 1)
-+ + {before2} * v(gate2) * min(max((v(locked2) - 0.513) / 1m, 0), 1))
++ + {before2} * v(gate2) * min(max((v(locked2) - 0.513) / 1m, 0), 1)
++ + {before3} * v(gate3) * min(max((v(locked3) - 0.513) / 1m, 0), 1))
 Bcmp_copy cmp_copy 0 V = v(xdut.cmp)
 Awatch [clk cmp_copy armed] [watch_clk watch_cmp watch_armed] watch_in
 .model watch_in adc_bridge in_low={0.45*vdd} in_high={0.55*vdd} rise_delay=20p fall_delay=20p
@@ -85,14 +95,17 @@ Bsettling settling 0 V = (1 - v(lock_high)) * min(max((abs(v(fine_code) - v(fine
 
 
 Btrigger1 trigger1 0 V = v(gate1) * ({refresh1} * min(max((v(locked1) - 0.1) / 1m, 0), 1) * v(refresh_high)
-+ + {before1} * v(fire) + {settle1} * v(settling))
++ + {before1} * v(fire) + {settle1} * v(settling) + {after1} * min(max((v(locked1) - 0.15) / 1m, 0), 1))
 Btrigger2 trigger2 0 V = v(gate2) * ({refresh2} * min(max((v(locked2) - 0.1) / 1m, 0), 1) * v(refresh_high)
-+ + {before2} * v(fire) + {settle2} * v(settling))
++ + {before2} * v(fire) + {settle2} * v(settling) + {after2} * min(max((v(locked2) - 0.15) / 1m, 0), 1))
+Btrigger3 trigger3 0 V = v(gate3) * ({refresh3} * min(max((v(locked3) - 0.1) / 1m, 0), 1) * v(refresh_high)
++ + {before3} * v(fire) + {settle3} * v(settling) + {after3} * min(max((v(locked3) - 0.15) / 1m, 0), 1))
 
-* End of the run, or 900 ns without a step once the load has been handed over. A comparison inside
+* End of the run, or 1.5 us without a step once the load has been handed over: a step inside a
+* refresh can take 0.5 us to lock again, and the next one then waits 0.51 us for its refresh. A comparison inside
 * a B-source's braces reads 0, so the last step is picked in .param lines.
-.param last1={steps == 1} last2={steps == 2}
-Blast last 0 V = v(gate2) * {last1} + v(gate3) * {last2}
+.param last1={steps == 1} last2={steps == 2} last3={steps == 3}
+Blast last 0 V = v(gate2) * {last1} + v(gate3) * {last2} + v(gate4) * {last3}
 Blast_after 0 last_after I = 1u * v(last)
 Clast_after last_after 0 1p
 Rlast_after last_after 0 1g
@@ -100,8 +113,9 @@ Blast_quiet 0 last_quiet I = 1u * v(last) * (1 - v(command_high)) - 10m * v(comm
 Clast_quiet last_quiet 0 1p
 Rlast_quiet last_quiet 0 1g
 Bidle 0 idle I = 1u * v(handover)
-+ - 10m * min(1, max(max(v(s1) - 0.02, 0) * (1.4 - v(s1)), 0) + max(max(v(s2) - 0.02, 0) * (1.4 - v(s2)), 0)) * v(idle)
++ - 10m * min(1, max(max(v(s1) - 0.02, 0) * (1.4 - v(s1)), 0) + max(max(v(s2) - 0.02, 0) * (1.4 - v(s2)), 0)
++ + max(max(v(s3) - 0.02, 0) * (1.4 - v(s3)), 0)) * v(idle)
 Cidle idle 0 1p
 Ridle idle 0 1g
 Bdone done 0 V = max(max(min(max((v(last_after) - {end_least}) / 1m, 0), 1) * min(max((v(last_quiet) - 0.15) / 1m, 0), 1),
-+ min(max((v(last_after) - {end_most}) / 1m, 0), 1)), min(max((v(idle) - 0.9) / 1m, 0), 1))
++ min(max((v(last_after) - {end_most}) / 1m, 0), 1)), min(max((v(idle) - 1.5) / 1m, 0), 1))

@@ -1,14 +1,15 @@
-Coprail sequences B: 1 to 20 mA inside a refresh, 20 to 1 mA one cycle before one
+Coprail sequences B: 1 to 20 mA inside a refresh, 20 to 1 mA one cycle before one, 1 to 3 mA inside one
 
-.param start_ma=1 resistive=0 steps=2 end_least=0.06 end_most=0.06
-.param refresh1=1 before1=0 settle1=0 delta1=19
-.param refresh2=0 before2=1 settle2=0 delta2=-19
+.param start_ma=1 resistive=0 steps=3 end_least=0.2 end_most=0.4
+.param refresh1=1 before1=0 settle1=0 after1=0 delta1=19
+.param refresh2=0 before2=1 settle2=0 after2=0 delta2=-19
+.param refresh3=1 before3=0 settle3=0 after3=0 delta3=2
 .include $ROOT/benches/sequences.inc
 
 .control
 set num_threads=1
 * done is saved only for the stop, which needs a saved vector
-save v(vreg) v(vref) v(en) v(lock) v(xdut.rst_x) v(xdut.src1) v(xdut.src2) v(xdut.snk1) v(xdut.snk2) v(s1) v(s2) v(done)
+save v(vreg) v(vref) v(en) v(lock) v(xdut.rst_x) v(xdut.src1) v(xdut.src2) v(xdut.snk1) v(xdut.snk2) v(s1) v(s2) v(s3) v(done)
 
 * Without TMAX ngspice caps the step at TSTEP. The clock edges and the load's 1 ns ramps
 * force finer steps where they are needed.
@@ -27,8 +28,9 @@ let snk1 = v(xdut.snk1)
 let snk2 = v(xdut.snk2)
 let step1 = v(s1)
 let step2 = v(s2)
+let step3 = v(s3)
 set wr_singlescale
 set wr_vecnames
-wrdata sequences.dat vreg vref en lock rst_x src1 src2 snk1 snk2 step1 step2
+wrdata sequences.dat vreg vref en lock rst_x src1 src2 snk1 snk2 step1 step2 step3
 .endc
 .end

@@ -15,12 +15,11 @@ COMMANDS = ("src1", "src2", "snk1", "snk2")
 
 # step kinds, and each deck's steps in order
 INSIDE, BEFORE, SETTLE = "inside a refresh", "one cycle before a refresh", "in the settle after a recovery"
+AFTER = "into a lock"
 DECKS = {
-    "a": (INSIDE,),
-    "b": (INSIDE, BEFORE),
+    "a": (INSIDE, AFTER, INSIDE),
+    "b": (INSIDE, BEFORE, INSIDE),
     "c": (BEFORE, SETTLE),
-    "d": (INSIDE,),
-    "e": (INSIDE,),
 }
 
 
@@ -84,6 +83,8 @@ class Sequences:
             measure.inside_pulse(self.time, self.table["rst_x"], high, start, REFRESH_LONGEST)
         elif kind == BEFORE:
             measure.lead_to_rise(self.time, self.table["rst_x"], high, start, LEAD_LEAST, LEAD_MOST)
+        elif kind == AFTER:
+            self.settled_before(number)
         else:
             previous = self.start(number - 1)
             fall = measure.crossing(self.time, self.table["lock"], high, previous, rising=False)
@@ -150,28 +151,24 @@ class Sequences:
             "a": {
                 "startup_ns": lambda: 1e9 * self.startup(),
                 "startup_peak_v": self.startup_peak,
-                "fall_inside_overshoot_mv": lambda: 1e3 * self.overshoot(1),
+                "small_fall_command_ns": lambda: 1e9 * self.command_time(1),
+                "small_fall_undershoot_mv": lambda: 1e3 * self.depth(1),
+                "small_fall_overshoot_mv": lambda: 1e3 * self.height(1),
+                "fall_inside_overshoot_mv": lambda: 1e3 * self.overshoot(3),
             },
             "b": {
                 "rise_inside_undershoot_mv": lambda: 1e3 * self.undershoot(1),
                 "fall_before_overshoot_mv": lambda: 1e3 * self.overshoot(2),
                 "fall_before_lead_ns": lambda: 1e9 * self.lead(2),
+                "small_rise_command_ns": lambda: 1e9 * self.command_time(3),
+                "small_rise_undershoot_mv": lambda: 1e3 * self.depth(3),
+                "small_rise_overshoot_mv": lambda: 1e3 * self.height(3),
             },
             "c": {
                 "rise_before_undershoot_mv": lambda: 1e3 * self.undershoot(1),
                 "rise_before_lead_ns": lambda: 1e9 * self.lead(1),
                 "settle_overshoot_mv": lambda: 1e3 * self.overshoot_settling(2),
                 "settle_recovery_ns": lambda: 1e9 * self.recovery(2),
-            },
-            "d": {
-                "small_rise_command_ns": lambda: 1e9 * self.command_time(1),
-                "small_rise_undershoot_mv": lambda: 1e3 * self.depth(1),
-                "small_rise_overshoot_mv": lambda: 1e3 * self.height(1),
-            },
-            "e": {
-                "small_fall_command_ns": lambda: 1e9 * self.command_time(1),
-                "small_fall_undershoot_mv": lambda: 1e3 * self.depth(1),
-                "small_fall_overshoot_mv": lambda: 1e3 * self.height(1),
             },
         }[self.deck]
         figures["cpu_s"] = lambda: read_cpu_time(self.folder / "cpu.txt")

@@ -131,23 +131,34 @@ def case(folder, vreg, lock, rst_x, commands, steps, cpu=321.5):
     return folder
 
 
-def case_a(folder):
-    vreg = [(0, 0), (20, 0), (600, 1.05), (700, 1.0), (1002, 1.0), (1004, 1.08), (1040, 1.0), (END, 1.0)]
-    return case(folder, vreg, [(800, 1010), (1100, None)], [(0, 810), (1000, 1004)], {"snk1": [(1003, 1030)]}, [1002])
+def case_a(folder, late_command=False, lock_gap=False):
+    # 20 to 18 mA inside a refresh, back to 20 mA in lock, 20 to 1 mA inside a refresh
+    vreg = [(0, 0), (20, 0), (600, 1.05), (700, 1.0), (1002, 1.0), (1010, 1.02), (1030, 0.995), (1050, 1.0),
+            (1702, 1.0), (1704, 1.08), (1740, 1.0), (END, 1.0)]
+    commands = {"snk1": [(1005, 1030), (1703, 1730)], "src1": [(1040, 1060)]}
+    if late_command:
+        commands["snk2"] = [(1250, 1400)]
+    lock = [(800, 1240), (1260, 1710)] if lock_gap else [(800, 1710)]
+    return case(folder, vreg, [*lock, (1800, None)], [(0, 810), (1000, 1004), (1700, 1704)], commands,
+                [1002, 1300, 1702])
 
 
-FIGURES_A = {"startup_ns": 640.0, "startup_peak_v": 1.05, "fall_inside_overshoot_mv": 80.0, "cpu_s": 321.5}
+FIGURES_A = {"startup_ns": 640.0, "startup_peak_v": 1.05, "small_fall_command_ns": 58.0,
+             "small_fall_undershoot_mv": 5.0, "small_fall_overshoot_mv": 20.0, "fall_inside_overshoot_mv": 80.0,
+             "cpu_s": 321.5}
 
 
 def case_b(folder, lead=4.0):
+    # 1 to 20 mA inside a refresh, 20 to 1 mA one cycle before one, 1 to 3 mA inside one
     vreg = [(0, 0), (20, 0), (600, 1.0), (1002, 1.0), (1005, 0.91), (1050, 1.0), (1500, 1.0), (1503, 1.06),
-            (1540, 1.0), (END, 1.0)]
-    commands = {"src1": [(1003, 1020)], "src2": [(1004, 1010)], "snk1": [(1501, 1520)]}
+            (1540, 1.0), (2002, 1.0), (2010, 0.97), (2030, 1.01), (2050, 1.0), (END, 1.0)]
+    commands = {"src1": [(1003, 1020), (2004, 2020)], "src2": [(1004, 1010)], "snk1": [(1501, 1520), (2025, 2035)]}
     return case(folder, vreg, [(800, 1010), (1100, 1510), (1600, None)],
-                [(0, 810), (1000, 1004), (1500 + lead, 1504 + lead)], commands, [1002, 1500])
+                [(0, 810), (1000, 1004), (1500 + lead, 1504 + lead), (2000, 2004)], commands, [1002, 1500, 2002])
 
 
 FIGURES_B = {"rise_inside_undershoot_mv": 90.0, "fall_before_overshoot_mv": 60.0, "fall_before_lead_ns": 4.0,
+             "small_rise_command_ns": 33.0, "small_rise_undershoot_mv": 30.0, "small_rise_overshoot_mv": 10.0,
              "cpu_s": 321.5}
 
 
@@ -163,29 +174,8 @@ FIGURES_C = {"rise_before_undershoot_mv": 80.0, "rise_before_lead_ns": 4.0, "set
              "settle_recovery_ns": 3 + 40 * 5 / 7, "cpu_s": 321.5}
 
 
-def case_d(folder):
-    vreg = [(0, 0), (20, 0), (600, 1.0), (1002, 1.0), (1010, 0.97), (1030, 1.01), (1050, 1.0), (END, 1.0)]
-    commands = {"src1": [(1004, 1020)], "snk1": [(1025, 1035)]}
-    return case(folder, vreg, [(800, 1410), (1500, None)], [(0, 810), (1000, 1004)], commands, [1002])
-
-
-FIGURES_D = {"small_rise_command_ns": 33.0, "small_rise_undershoot_mv": 30.0, "small_rise_overshoot_mv": 10.0,
-             "cpu_s": 321.5}
-
-
-def case_e(folder):
-    vreg = [(0, 0), (20, 0), (600, 1.0), (2002, 1.0), (2010, 1.02), (2030, 0.995), (2050, 1.0), (END, 1.0)]
-    commands = {"src1": [(2040, 2060)], "snk1": [(2005, 2030)]}
-    return case(folder, vreg, [(1500, None)], [(0, 1510), (2000, 2004)], commands, [2002])
-
-
-FIGURES_E = {"small_fall_command_ns": 58.0, "small_fall_undershoot_mv": 5.0, "small_fall_overshoot_mv": 20.0,
-             "cpu_s": 321.5}
-
-
 @pytest.mark.parametrize("deck, make, expected", [
-    ("a", case_a, FIGURES_A), ("b", case_b, FIGURES_B), ("c", case_c, FIGURES_C), ("d", case_d, FIGURES_D),
-    ("e", case_e, FIGURES_E),
+    ("a", case_a, FIGURES_A), ("b", case_b, FIGURES_B), ("c", case_c, FIGURES_C),
 ])
 def test_known_figures(tmp_path, deck, make, expected):
     figures = computed(Sequences(make(tmp_path), deck).figures())
@@ -232,18 +222,16 @@ def test_step_that_never_starts(tmp_path):
 
 
 def test_small_step_with_a_command_at_the_end(tmp_path):
-    folder = case_e(tmp_path)
-    path = folder / "sequences.dat"
-    text = path.read_text().splitlines()
-    names = text[0].split()
-    rows = [line.split() for line in text[1:]]
-    for row in rows:
-        if float(row[0]) > 2300 * NS:
-            row[names.index("snk1")] = str(VDD)
-    path.write_text("\n".join([text[0]] + [" ".join(row) for row in rows]) + "\n")
-    figures = computed(Sequences(folder, "e").figures())
-    assert "still high at" in figures["small_fall_command_ns"]
+    figures = computed(Sequences(case_a(tmp_path, late_command=True), "a").figures())
+    assert "still high at 1.3e-06 s" in figures["small_fall_command_ns"]
     assert figures["small_fall_overshoot_mv"] == pytest.approx(20.0)
+    assert figures["fall_inside_overshoot_mv"] == pytest.approx(80.0)
+
+
+def test_step_into_a_lock_that_fell(tmp_path):
+    assert Sequences(case_a(tmp_path / "held"), "a").placed(2) == pytest.approx(1300 * NS)
+    with pytest.raises(MeasureError, match="lock falls in the 100 ns before step 2"):
+        Sequences(case_a(tmp_path / "gap", lock_gap=True), "a").placed(2)
 
 
 def test_settle_step_after_a_relock(tmp_path):

@@ -1,33 +1,0 @@
-Coprail sequences E: start-up into 50 ohm, 20 to 18 mA inside a refresh
-
-.param start_ma=20 resistive=1 steps=1 end_least=0.2 end_most=0.4
-.param refresh1=1 before1=0 settle1=0 delta1=-2
-.param refresh2=0 before2=0 settle2=0 delta2=0
-.include $ROOT/benches/sequences.inc
-
-.control
-set num_threads=1
-* done is saved only for the stop, which needs a saved vector
-save v(vreg) v(vref) v(en) v(lock) v(xdut.rst_x) v(xdut.src1) v(xdut.src2) v(xdut.snk1) v(xdut.snk2) v(s1) v(done)
-
-* Without TMAX ngspice caps the step at TSTEP. The clock edges and the load's 1 ns ramps
-* force finer steps where they are needed.
-stop when v(done) > 0.5
-tran 0.1n 5u 0 0.2n
-rusage all > cpu.txt
-
-let vreg = v(vreg)
-let vref = v(vref)
-let en = v(en)
-let lock = v(lock)
-let rst_x = v(xdut.rst_x)
-let src1 = v(xdut.src1)
-let src2 = v(xdut.src2)
-let snk1 = v(xdut.snk1)
-let snk2 = v(xdut.snk2)
-let step1 = v(s1)
-set wr_singlescale
-set wr_vecnames
-wrdata sequences.dat vreg vref en lock rst_x src1 src2 snk1 snk2 step1
-.endc
-.end

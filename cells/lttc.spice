@@ -30,6 +30,10 @@ XMCN c1 x vss vss sg13_lv_nmos w=8u l=0.14u ng=4
 XMSN c1 close x vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 XMSP c1 closeb x vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
 XMW c1 weak x vss sg13_lv_nmos w=0.15u l=80u ng=1
+* The weak switch's gate moves X by 10 to 14 mV through its channel charge, which would shift the
+* window for the whole refresh cycle. A dummy of half its gate, both ends on X and driven by weakb,
+* takes the same charge back; its shorter channel answers first, so X dips for about a nanosecond.
+XMWD x weakb x vss sg13_lv_nmos w=0.15u l=40u ng=1
 
 * gain stage, a replica of the centre
 * Its supply is cut and its output held low while the strong switch is closed.

@@ -3,8 +3,8 @@
 import os
 import sys
 
-from devices import (GAP, SHARE_GAP, Block, Row, close_rows, label_ports, mim, mim_tapped, pack, pin_spans, rhigh_tapped,
-                     two_rows)
+from devices import (GAP, LINE, SHARE_GAP, Block, Row, channel, close_rows, label_ports, mim, mim_tapped, pack, pin_spans,
+                     rhigh, rhigh_tapped, two_rows)
 
 OUT = os.path.join(os.path.dirname(__file__), "..", "build", "gds")
 
@@ -173,75 +173,81 @@ def sink_array(first=(11, 11), second=(66, 66), buffer1=((1.5, 2), (3, 3), (6, 6
     return block
 
 
-# Detector sizes: sense units of 8/0.14 in four fingers, source and tuning legs (um, l = 0.5), and the
-# second stage as PMOS width, NMOS width and NMOS fingers.
+# Detector sizes (um): sense units of 8/0.14 in four fingers, the source device at l = 0.5, and the
+# tuning legs as lengths of 0.3 um wide PMOS, each behind a 0.6/0.13 switch.
 DETECTORS = {
-    "lo1": {"units": 2, "source": 4.52, "legs": (0.6, 1.2, 2.4), "tune": "tune_lo", "second": (1, 2, 1)},
-    "lo2": {"units": 2, "source": 3.52, "legs": (0.4, 0.8, 1.6), "tune": "tune_lo", "second": (1, 2, 1)},
-    "hi1": {"units": 1, "source": 3.2, "legs": (0.6, 1.2, 2.4), "tune": "thb", "second": (2, 4, 2)},
-    "hi2": {"units": 1, "source": 4.68, "legs": (1.2, 2.4, 4.8), "tune": "thb", "second": (2, 4, 2)},
+    "lo1": {"units": 2, "source": 6.44, "legs": (2.7, 1.34, 0.67), "tune": "tune_lo"},
+    "lo2": {"units": 2, "source": 5.97, "legs": (), "tune": None},
+    "hi1": {"units": 1, "source": 4.57, "legs": (4, 2, 1), "tune": "thb"},
+    "hi2": {"units": 1, "source": 5.27, "legs": (), "tune": None},
 }
+SECOND = (4, 8, 4)       # second stage: PMOS width, NMOS width and fingers
+COUPLING = (6, 3)        # MIM sides, X to the source gate and sense output to the second stage's
+HOLD = (10, 30)          # rhigh lengths from pbias to those gates, 0.5 um wide
 
-
-# Devices whose gate is a second-stage output or a sink gate's middle node are drawn wide, to space
-# the gate's riser from the drain's and keep the Miller coupling of the command gates small. Only
-# the source gates stand between the sense devices, so the sink gates are wide throughout.
+# Devices whose gate is a fast node are drawn wide, to space the gate's riser from the drain's and
+# keep the Miller coupling of the command gates small.
 SERIES = 2.6
 
+# Width of a detector section, set by the MIMs above it
+SECTION = 19.0
 
-def lock_range(detectors=DETECTORS, source_command=(6, 3), sink_command=(2, 2), sink_output=(4, 2)):
-    """Command gate sizes as (w, fingers): the source NAND's PMOS, the sink NAND's NMOS, the sink
-    output inverter's PMOS."""
+
+def lock_range(detectors=DETECTORS):
     # The tracks are packed from the pins of a first drawing, then the block is drawn again on them.
     probe = Block("lock_range")
-    _lock_range_devices(probe, 200, detectors, source_command, sink_command, sink_output)
+    _lock_range_devices(probe, 200, detectors)
     nets = _lock_range_tracks(pin_spans(probe))
     block = Block("lock_range")
-    rows, x_end = _lock_range_devices(block, len(nets), detectors, source_command, sink_command, sink_output)
+    rows, x_end, band = _lock_range_devices(block, len(nets), detectors)
 
     track_y, spans, left = close_rows(block, rows, x_end, nets)
     ports = ["x", "ud", "arm", "hold_src2", "hold_snk2", "tune_lo0", "tune_lo1", "tune_lo2", "tune_hi0", "tune_hi1",
-             "tune_hi2", "pbias", "nbias", "src1", "src2", "snk1", "snk2", "in_range", "vdd", "vss"]
+             "tune_hi2", "nbias", "src1", "src2", "snk1", "snk2", "in_range", "vdd", "vss"]
     label_ports(block, ports, track_y, spans, rows, left, x_end)
+    band_y, band_spans = band
+    lo, hi = band_spans["pbias"]
+    block.label("pbias", "m4", lo - 0.3, band_y["pbias"] - LINE / 2, hi + 0.3, band_y["pbias"] + LINE / 2)
     return block
 
 
 def _lock_range_tracks(spans):
     """Track order from the NMOS row up; the logic's own nets then fill the tracks where they fit."""
-    # The starved stages' outputs and the sink gates' middle nodes lie between blank or static
-    # tracks, since a switching neighbour (nr beside vlo1) added a few fF. in_range's own nets stay
-    # well above X, where nr had moved the lower edge by 0.5 mV.
-    names = ["lo1", "hi1", "hi2", "lo2"]
-    slots = [["x"], [None], ["vss"], [None], ["nk1s", "nk2s"], ["src2en_b"], [None],
-             ["elo1", "ehi1", "elo2", "ehi2"], [None], ["snk2en"], ["nk1", "nk2"], ["srcen_b"],
-             ["src1", "src2", "snk1", "snk2", "in_range"], ["snken"], ["nr"], ["nrn"], ["ehb1"],
-             ["v" + name for name in names],
-             ["ns1", "ns2"],
-             ["tune_lo0"], ["tune_lo1"], ["tune_lo2"], ["thb0"], ["thb1"], ["thb2"], ["pbias"]]
-    logic = ["ud", "udb", "arm", "hold_src2", "hold_snk2", "nhs", "nhk", "snken_b", "snk2en_b", "tune_hi0",
-             "tune_hi1", "tune_hi2", "nbias", "nse", "nke", "ns2e1", "ns2e2", "nk2e1", "nk2e2"]
+    # The sense outputs sit next to the PMOS row, where most of their pins are, with the static
+    # tuning tracks below them. Every fast track has a static or blank neighbour.
+    slots = [["x"], [None], ["elo1", "ehi1", "elo2", "ehi2"], ["snken"], ["elb1", "elb2", "nk1", "nk2"], ["ns1s", "ns2s", "nk1s", "nk2s"], ["ns1", "ns2"],
+             ["src1", "src2", "snk1", "snk2", "in_range"], ["nr"], ["nrn"], ["ehb1"],
+             ["tune_lo0"], ["tune_lo1"], ["tune_lo2"], ["thb0"], ["thb1"], ["thb2"],
+             ["vlo1", "vhi1", "vhi2", "vlo2"]]
+    logic = ["srcen", "src2en", "snk2en", "ud", "udb", "arm", "hold_src2", "hold_snk2", "nhs", "nhk", "srcen_b", "snken_b", "src2en_b", "snk2en_b",
+             "tune_hi0", "tune_hi1", "tune_hi2", "nbias", "nse", "nke", "ns2e1", "ns2e2", "nk2e1", "nk2e2"]
     for net in logic:
         lo, hi = spans[net]
-        for slot in slots[4:]:
+        for slot in slots[3:-1]:
             if all(lo - spans[other][1] >= SHARE_GAP or spans[other][0] - hi >= SHARE_GAP
                    for other in slot if other in spans):
                 slot.append(net)
                 break
         else:
-            slots.append([net])
+            slots.insert(-1, [net])
     return [tuple(slot) for slot in slots] + ["vdd"]
 
 
-def _lock_range_devices(block, tracks, detectors, source_command, sink_command, sink_output):
-    widest_p = max(max(d["source"], *d["legs"], d["second"][0]) for d in detectors.values())
-    widest_p = max(widest_p, source_command[0] / source_command[1], sink_output[0] / sink_output[1])
+def _lock_range_devices(block, tracks, detectors):
+    widest_p = max(d["source"] for d in detectors.values())
     rows = two_rows(block, 2.0, widest_p, tracks)
     n, p = rows["n"], rows["p"]
     n.gate_aside = p.gate_aside = True
 
-    def pair(nmos, pmos):
+    def align():
+        # pSD regions of neighbours either meet or keep their spacing (pSD.b)
         x = max(n.x, p.x)
-        n.x = p.x = x
+        if 0 < x - p.x < 0.35:
+            x = p.x + 0.35
+        return x
+
+    def pair(nmos, pmos):
+        n.x = p.x = align()
         if nmos:
             n.mos(*nmos)
         if pmos:
@@ -253,6 +259,7 @@ def _lock_range_devices(block, tracks, detectors, source_command, sink_command, 
     pair(("udb", "ud", "vss", 0.3, 0.13, 1), ("udb", "ud", "vdd", 0.6, 0.13, 1))
     pair(("srcen_b", "ud", "nse", 0.6, 0.13, 1), ("srcen_b", "ud", "vdd", 0.6, 0.13, 1))
     pair(("nse", "arm", "vss", 0.6, 0.13, 1), ("srcen_b", "arm", "vdd", 0.6, 0.13, 1))
+    pair(("srcen", "srcen_b", "vss", 0.6, 0.13, 1), ("srcen", "srcen_b", "vdd", 1.2, 0.13, 1))
     pair(("snken_b", "udb", "nke", 0.6, 0.13, 1), ("snken_b", "udb", "vdd", 0.6, 0.13, 1))
     pair(("nke", "arm", "vss", 0.6, 0.13, 1), ("snken_b", "arm", "vdd", 0.6, 0.13, 1))
     pair(("snken", "snken_b", "vss", 0.6, 0.13, 1), ("snken", "snken_b", "vdd", 1.2, 0.13, 1))
@@ -263,6 +270,7 @@ def _lock_range_devices(block, tracks, detectors, source_command, sink_command, 
     pair(("src2en_b", "ud", "ns2e1", 0.9, 0.13, 1), ("src2en_b", "ud", "vdd", 0.6, 0.13, 1))
     pair(("ns2e1", "arm", "ns2e2", 0.9, 0.13, 1), ("src2en_b", "arm", "vdd", 0.6, 0.13, 1))
     pair(("ns2e2", "nhs", "vss", 0.9, 0.13, 1), ("src2en_b", "nhs", "vdd", 0.6, 0.13, 1))
+    pair(("src2en", "src2en_b", "vss", 0.6, 0.13, 1), ("src2en", "src2en_b", "vdd", 1.2, 0.13, 1))
     pair(("snk2en_b", "udb", "nk2e1", 0.9, 0.13, 1), ("snk2en_b", "udb", "vdd", 0.6, 0.13, 1))
     pair(("nk2e1", "arm", "nk2e2", 0.9, 0.13, 1), ("snk2en_b", "arm", "vdd", 0.6, 0.13, 1))
     pair(("nk2e2", "nhk", "vss", 0.9, 0.13, 1), ("snk2en_b", "nhk", "vdd", 0.6, 0.13, 1))
@@ -273,62 +281,74 @@ def _lock_range_devices(block, tracks, detectors, source_command, sink_command, 
     pair(("nrn", "ehb1", "vss", 0.3, 0.13, 1), ("nr", "ehb1", "vdd", 0.3, 0.13, 1))
     pair(("in_range", "nr", "vss", 0.3, 0.13, 1), ("in_range", "nr", "vdd", 0.6, 0.13, 1))
 
-    def source_command_gate(src, e, ns, enable, outward):
-        sw, sng = source_command
-        gates = [((src, e, "vss", 0.6, 0.13, 1), (src, e, ns, sw, 0.13, sng, 0, SERIES)),
-                 ((src, enable, "vss", 0.6, 0.13, 1), (ns, enable, "vdd", sw, 0.13, sng))]
+    # The output PMOS take fingers as wide as the row allows, to keep the extracted device count
+    # low; the NAND PMOS on ns keep two fingers, whose shared drain is the smaller.
+    def source_command_gate(src, e, elb, ns, nss, enable, nand, out, outward):
+        (aw, ang), (pw, png), (ow, ong), (qw, qng) = nand + out
+        gates = [((elb, e, "vss", 1, 0.13, 1, 0, SERIES), (elb, e, "vdd", 2, 0.13, 1, 0, SERIES)),
+                 ((ns, elb, nss, aw, 0.13, ang, 0, SERIES), (ns, elb, "vdd", pw, 0.13, png, 0, SERIES)),
+                 ((nss, enable, "vss", aw, 0.13, ang), (ns, enable, "vdd", 1, 0.13, 1)),
+                 ((src, ns, "vss", ow, 0.13, ong, 0, SERIES), (src, ns, "vdd", qw, 0.13, qng, 0, SERIES))]
         for item in gates if outward else reversed(gates):
             pair(*item)
 
     def sink_command_gate(snk, e, nk, nks, enable, outward):
-        kw, kng = sink_command
-        ow, ong = sink_output
-        gates = [((nk, e, nks, kw, 0.13, kng, 0, SERIES), (nk, e, "vdd", 0.6, 0.13, 1, 0, SERIES)),
-                 ((nks, enable, "vss", kw, 0.13, kng), (nk, enable, "vdd", 0.6, 0.13, 1)),
-                 ((snk, nk, "vss", 1, 0.13, 1, 0, SERIES), (snk, nk, "vdd", ow, 0.13, ong, 0, SERIES))]
+        gates = [((nk, e, nks, 2, 0.13, 2, 0, SERIES), (nk, e, "vdd", 2, 0.13, 1, 0, SERIES)),
+                 ((nks, enable, "vss", 2, 0.13, 2), (nk, enable, "vdd", 0.6, 0.13, 1)),
+                 ((snk, nk, "vss", 2, 0.13, 1, 0, SERIES), (snk, nk, "vdd", 4, 0.13, 1, 0, SERIES))]
         for item in gates if outward else gates[1:] + gates[:1]:
             pair(*item)
 
-    # Each detector's first and second stages in a section of one width, its sense device in the
-    # middle and its second stage at the end that faces its command gate. The order snk1 | hi1 lo1 |
-    # src1 src2 | lo2 hi2 | snk2 keeps the four sense devices mirrored about the centre of the X track
-    # and every second-stage output within a few devices of its gates.
-    section = 8 * Row.span(0.5, 1)
+    # Each detector's first and second stages in a section, its sense device in the middle and
+    # its second stage at the end that faces its command gate. The order snk1 | hi1 lo1 | src1 src2
+    # | lo2 hi2 | snk2 keeps the four sense devices mirrored about the centre of the X track and
+    # every second-stage output within a few devices of its gates. The source gates, the second
+    # stage's gate and the sense output's link to its MIM go up to the band above the PMOS row.
+    rs, rn, rng = SECOND
+    sections = []
 
     def detector(name, inward):
         spec = detectors[name]
-        x0 = max(n.x, p.x)
-        v, e = "v" + name, "e" + name
-        rs, rn, rng = spec["second"]
-        # Each tuning switch stands left of its leg, so that their middle node is a short Metal1 strap.
-        groups = [[(v, "pbias", "vdd", spec["source"], 0.5, 1)]]
+        x0 = align()
+        v, e, g, q = "v" + name, "e" + name, "g" + name, "p" + name
+        groups = [[(v, g, "vdd", spec["source"], 0.5, 1)]]
+        # Each tuning switch stands beside its leg, so that their middle node is a short Metal1 strap.
         for k, leg in enumerate(spec["legs"]):
             groups.append([(f"s{name}{k}", f"{spec['tune']}{k}", "vdd", 0.6, 0.13, 1),
-                           (v, "pbias", f"s{name}{k}", leg, 0.5, 1)])
-        groups.append([(e, "pbias", "vdd", rs, 0.5, 1)])
+                           (v, g, f"s{name}{k}", 0.3, leg, 1)])
+        groups.append([(e, q, "vdd", rs, 0.5, 1)])
         p.x = x0
         for group in reversed(groups) if inward else groups:
             for item in group:
                 p.mos(*item)
                 if item[2] != "vdd":
                     p.join(item[2], drain, p.strips[0])
+                if item[0] == v and item[1] == g and item[2] == "vdd":
+                    source_drain = block.pins[-2][1:3]
                 drain = p.strips[-1]
+        width = max(SECTION, p.x - x0)
+        if 0 < x0 + width - p.x < 0.35:
+            width = p.x - x0 + 0.35
         fingers = 4 * spec["units"]
         sense = Row.span(0.14, fingers, 1) - GAP
-        n.x = x0 + (section - sense) / 2
+        n.x = x0 + (width - sense) / 2
         n.mos(v, "x", "vss", 8 * spec["units"], 0.14, fingers, dummies=1)
-        n.x = x0 + GAP if inward else x0 + section - Row.span(0.14, rng)
+        n.x = x0 + GAP if inward else x0 + width - Row.span(0.14, rng)
         n.mos(e, v, "vss", rn, 0.14, rng)
-        n.x = p.x = x0 + section
+        n.x = p.x = x0 + width
+        sections.append((name, x0, x0 + width, source_drain, inward))
 
-    n.x = p.x = max(n.x, p.x) + 1.0
+    n.x = p.x = align() + 1.0
     sink_command_gate("snk1", "ehi1", "nk1", "nk1s", "snken", False)
     pair(("ehb1", "ehi1", "vss", 0.3, 0.13, 1, 0, SERIES), ("ehb1", "ehi1", "vdd", 0.3, 0.13, 1, 0, SERIES))
+    # X climbs to the band through a gap of its own
+    x_link = align() + 0.5
+    n.x = p.x = x_link + 0.5
     detector("hi1", True)
     detector("lo1", False)
     pair(("nr", "elo1", "nrn", 0.3, 0.13, 1, 0, SERIES), ("nr", "elo1", "vdd", 0.3, 0.13, 1))
-    source_command_gate("src1", "elo1", "ns1", "srcen_b", True)
-    source_command_gate("src2", "elo2", "ns2", "src2en_b", False)
+    source_command_gate("src1", "elo1", "elb1", "ns1", "ns1s", "srcen", ((4, 2), (4, 2)), ((6, 3), (10, 2)), True)
+    source_command_gate("src2", "elo2", "elb2", "ns2", "ns2s", "src2en", ((6, 3), (6, 2)), ((12, 6), (20, 4)), False)
     detector("lo2", True)
     detector("hi2", False)
     sink_command_gate("snk2", "ehi2", "nk2", "nk2s", "snk2en", True)
@@ -336,7 +356,110 @@ def _lock_range_devices(block, tracks, detectors, source_command, sink_command, 
 
     # nbias passes the detector by: a labelled stub keeps the port
     block.pins.append(("nbias", x_end - 1.0, block.channel_y0, "m4", "m4", 0))
-    return rows, x_end
+
+    band = _lock_range_band(block, p, sections, x_link)
+    return rows, x_end, band
+
+
+def _lock_range_band(block, p, sections, x_link):
+    """The coupling MIMs and the rhigh that hold the source gates, on a band of tracks above the
+    PMOS row; returns the band's track heights and spans."""
+    band_nets = {"v", "g", "p"}
+    names = [name for name, *_ in sections]
+    moving = {prefix + name for prefix in band_nets - {"v"} for name in names}
+    pins = []
+    for pin in block.pins:
+        if pin[0] in moving:
+            pins.append((pin[0], pin[1], pin[2], pin[3], "m3", 0))
+    block.pins = [pin for pin in block.pins if pin[0] not in moving]
+
+    y0 = p.rail_y + 1.0 + 0.6
+    order = [tuple("v" + name for name in names), tuple("g" + name for name in names),
+             tuple("p" + name for name in names), ("x",), ("pbias",)]
+    slot_y = {net: y0 + 0.5 * (k + 0.5) for k, slot in enumerate(order) for net in slot}
+
+    # sense output up to its MIM from the source device's drain
+    for name, x0, x1, (dx, dy), inward in sections:
+        pins.append(("v" + name, dx, dy, "m2", "m3", 0))
+
+    # MIMs, the second stage's on the source device's side
+    big, small = COUPLING
+    mim_y = y0 + 0.5 * len(order) + 1.2
+    top = mim_y + big + 1.2
+    for name, x0, x1, (dx, dy), inward in sections:
+        if inward:
+            places = ((x0 + 1.0, big, "g", "x"), (x1 - 1.0 - small - 2.84, small, "p", "v"))
+        else:
+            places = ((x0 + 1.0, small, "p", "v"), (x1 - 1.0 - big - 2.84, big, "g", "x"))
+        for mx, side, upper, lower in places:
+            yc = mim_y + side / 2
+            mim_tapped_pins = mim_tapped(block, mx, yc, side, side, upper + name, "x" if lower == "x" else lower + name)
+            del mim_tapped_pins
+        block.pins, moved = [pin for pin in block.pins if pin[3] != "m5" or pin[4] != "m5" or pin[5] != 0
+                             or pin[0] not in {f"{a}{name}" for a in "gpv"} | {"x"}], \
+            [pin for pin in block.pins if pin[3] == "m5" and pin[4] == "m5" and pin[5] == 0
+             and pin[0] in {f"{a}{name}" for a in "gpv"} | {"x"}]
+        pins.extend(moved)
+
+    # rhigh from pbias to each gate, packed on levels above the MIMs, each moved along until its
+    # risers keep clear of the others
+    lines = _lock_range_lines(pins, slot_y)
+    resistors = []
+    for name, x0, x1, _, inward in sections:
+        resistors.append((x0 + 1.5, HOLD[0], "g" + name))
+        resistors.append((x0 + 3.0, HOLD[1], "p" + name))
+    levels = []
+    for rx, length, net in sorted(resistors):
+        for shift in [0.25 * k for k in range(40)]:
+            x = rx + shift
+            k = next((k for k, right in enumerate(levels) if x - 0.61 >= right + 1.0), len(levels))
+            y = top + 2.0 * k + 0.25
+            ends = [(net, x - 0.28, y), ("pbias", x + length + 0.28, y)]
+            new = _lock_range_lines([(end, hx, hy, "m1", "m3", 0) for end, hx, hy in ends], slot_y)
+            if not any(_lock_range_meet(line, other) for line in new for other in lines):
+                break
+        else:
+            raise AssertionError(f"no room for the rhigh of {net}")
+        if k == len(levels):
+            levels.append(0)
+        levels[k] = x + length + 0.61
+        lines += new
+        heads = rhigh(block, x, y - 0.25, 0.5, length)
+        for net_end, (hx, hy) in zip((net, "pbias"), heads):
+            pins.append((net_end, hx, hy, "m1", "m3", 0))
+
+    # X down to the channel
+    pins.append(("x", x_link, slot_y["x"], "m4", "m4", 0))
+    block.pins.append(("x", x_link, slot_y["x"], "m4", "m5", 0))
+
+    _lock_range_check(pins, slot_y)
+    main = block.pins
+    block.pins = pins
+    track_y, spans = channel(block, order, y0, {}, {})
+    block.pins = main
+    return track_y, spans
+
+
+def _lock_range_lines(pins, slot_y):
+    """Risers of band pins as (metal, x, low, high, net)."""
+    return [(vertical, x, min(y, slot_y[net]) - 0.16, max(y, slot_y[net]) + 0.16, net)
+            for net, x, y, layer, vertical, _ in pins if vertical != "m4"]
+
+
+def _lock_range_meet(line, other):
+    """Two risers on one metal closer than a pad and its spacing, unless they are one."""
+    metal, x, lo, hi, net = line
+    other_metal, ox, olo, ohi, other_net = other
+    if metal != other_metal or abs(x - ox) >= 0.7 or lo >= ohi + 0.25 or olo >= hi + 0.25:
+        return False
+    return not (net == other_net and abs(x - ox) < 1e-6)
+
+
+def _lock_range_check(pins, slot_y):
+    lines = _lock_range_lines(pins, slot_y)
+    for k, line in enumerate(lines):
+        for other in lines[k + 1:]:
+            assert not _lock_range_meet(line, other), (line, other)
 
 
 BLOCKS = {"coupling_cap": coupling_cap, "lttc": lttc, "strongarm": strongarm, "sink_array": sink_array,

@@ -215,21 +215,21 @@ def _lock_range_tracks(spans):
     """Track order from the NMOS row up; the logic's own nets then fill the tracks where they fit."""
     # The sense outputs sit next to the PMOS row, where most of their pins are, with the static
     # tuning tracks below them. Every fast track has a static or blank neighbour.
-    slots = [["x"], [None], ["elo1", "ehi1", "elo2", "ehi2"], ["snken"], ["elb1", "elb2", "nk1", "nk2"], ["ns1s", "ns2s", "nk1s", "nk2s"], ["ns1", "ns2"],
+    slots = [["x"], [None], ["elo1", "ehi1", "elo2", "ehi2"], [None], ["snken"], ["elb1", "elb2", "nk1", "nk2"], ["ns1s", "ns2s", "nk1s", "nk2s"], ["ns1", "ns2"],
              ["src1", "src2", "snk1", "snk2", "in_range"], ["nr"], ["nrn"], ["ehb1"],
-             ["tune_lo0"], ["tune_lo1"], ["tune_lo2"], ["thb0"], ["thb1"], ["thb2"],
+             ["tune_lo0", "thb0"], ["tune_lo1", "thb1"], ["tune_lo2", "thb2"], [None],
              ["vlo1", "vhi1", "vhi2", "vlo2"]]
     logic = ["srcen", "src2en", "snk2en", "ud", "udb", "arm", "hold_src2", "hold_snk2", "nhs", "nhk", "srcen_b", "snken_b", "src2en_b", "snk2en_b",
              "tune_hi0", "tune_hi1", "tune_hi2", "nbias", "nse", "nke", "ns2e1", "ns2e2", "nk2e1", "nk2e2"]
     for net in logic:
         lo, hi = spans[net]
-        for slot in slots[3:-1]:
-            if all(lo - spans[other][1] >= SHARE_GAP or spans[other][0] - hi >= SHARE_GAP
+        for slot in slots[4:-2]:
+            if None not in slot and all(lo - spans[other][1] >= SHARE_GAP or spans[other][0] - hi >= SHARE_GAP
                    for other in slot if other in spans):
                 slot.append(net)
                 break
         else:
-            slots.insert(-1, [net])
+            slots.insert(-2, [net])
     return [tuple(slot) for slot in slots] + ["vdd"]
 
 
@@ -374,9 +374,10 @@ def _lock_range_band(block, p, sections, x_link):
     block.pins = [pin for pin in block.pins if pin[0] not in moving]
 
     y0 = p.rail_y + 1.0 + 0.6
-    order = [tuple("v" + name for name in names), tuple("g" + name for name in names),
-             tuple("p" + name for name in names), ("x",), ("pbias",)]
-    slot_y = {net: y0 + 0.5 * (k + 0.5) for k, slot in enumerate(order) for net in slot}
+    # Each gate track lies beside a net that moves the same way, and pbias is kept clear of X.
+    order = [tuple("v" + name for name in names), tuple("p" + name for name in names), None,
+             tuple("g" + name for name in names), ("x",), None, ("pbias",)]
+    slot_y = {net: y0 + 0.5 * (k + 0.5) for k, slot in enumerate(order) for net in slot or ()}
 
     # sense output up to its MIM from the source device's drain
     for name, x0, x1, (dx, dy), inward in sections:

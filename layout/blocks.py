@@ -212,25 +212,19 @@ def lock_range(detectors=DETECTORS):
 
 
 def _lock_range_tracks(spans):
-    """Track order from the NMOS row up; the logic's own nets then fill the tracks where they fit."""
-    # The sense outputs sit next to the PMOS row, where most of their pins are, with the static
-    # tuning tracks below them. Every fast track has a static or blank neighbour.
-    slots = [["x"], [None], ["elo1", "ehi1", "elo2", "ehi2"], [None], ["snken"], ["elb1", "elb2", "nk1", "nk2"], ["ns1s", "ns2s", "nk1s", "nk2s"], ["ns1", "ns2"],
-             ["src1", "src2", "snk1", "snk2", "in_range"], ["nr"], ["nrn"], ["ehb1"],
-             ["tune_lo0", "thb0"], ["tune_lo1", "thb1"], ["tune_lo2", "thb2"], [None],
-             ["vlo1", "vhi1", "vhi2", "vlo2"]]
-    logic = ["srcen", "src2en", "snk2en", "ud", "udb", "arm", "hold_src2", "hold_snk2", "nhs", "nhk", "srcen_b", "snken_b", "src2en_b", "snk2en_b",
-             "tune_hi0", "tune_hi1", "tune_hi2", "nbias", "nse", "nke", "ns2e1", "ns2e2", "nk2e1", "nk2e2"]
-    for net in logic:
-        lo, hi = spans[net]
-        for slot in slots[4:-2]:
-            if None not in slot and all(lo - spans[other][1] >= SHARE_GAP or spans[other][0] - hi >= SHARE_GAP
-                   for other in slot if other in spans):
-                slot.append(net)
-                break
-        else:
-            slots.insert(-2, [net])
-    return [tuple(slot) for slot in slots] + ["vdd"]
+    """Track order from the NMOS row up, each group of nets packed onto shared tracks."""
+    # A step that flips ud moves the two enable groups in opposite ways, so they lie apart with the
+    # static nets between them, and the fast tracks have a static or blank neighbour. The sense
+    # outputs sit next to the PMOS row, where most of their pins are.
+    rising = ["udb", "srcen_b", "src2en_b", "snken", "snk2en"]
+    falling = ["ud", "srcen", "src2en", "snken_b", "snk2en_b"]
+    static = ["arm", "hold_src2", "hold_snk2", "nhs", "nhk", "tune_hi0", "tune_hi1", "tune_hi2", "tune_lo0", "tune_lo1",
+              "tune_lo2", "thb0", "thb1", "thb2", "nbias", "nse", "nke", "ns2e1", "ns2e2", "nk2e1", "nk2e2", "in_range",
+              "nr", "nrn", "ehb1"]
+    slots = [("x",), None, ("elo1", "ehi1", "elo2", "ehi2"), None, ("elb1", "elb2", "nk1", "nk2"),
+             ("ns1s", "ns2s", "nk1s", "nk2s"), ("ns1", "ns2"), ("src1", "src2", "snk1", "snk2"), None]
+    slots += pack(spans, rising) + pack(spans, static) + pack(spans, falling)
+    return slots + [None, ("vlo1", "vhi1", "vhi2", "vlo2"), "vdd"]
 
 
 def _lock_range_devices(block, tracks, detectors):
@@ -253,33 +247,32 @@ def _lock_range_devices(block, tracks, detectors):
         if pmos:
             p.mos(*pmos)
 
-    # tuning inverters and direction enables
-    for k in range(3):
-        pair((f"thb{k}", f"tune_hi{k}", "vss", 0.3, 0.13, 1), (f"thb{k}", f"tune_hi{k}", "vdd", 0.6, 0.13, 1))
-    pair(("udb", "ud", "vss", 0.3, 0.13, 1), ("udb", "ud", "vdd", 0.6, 0.13, 1))
-    pair(("srcen_b", "ud", "nse", 0.6, 0.13, 1), ("srcen_b", "ud", "vdd", 0.6, 0.13, 1))
-    pair(("nse", "arm", "vss", 0.6, 0.13, 1), ("srcen_b", "arm", "vdd", 0.6, 0.13, 1))
-    pair(("srcen", "srcen_b", "vss", 0.6, 0.13, 1), ("srcen", "srcen_b", "vdd", 1.2, 0.13, 1))
-    pair(("snken_b", "udb", "nke", 0.6, 0.13, 1), ("snken_b", "udb", "vdd", 0.6, 0.13, 1))
-    pair(("nke", "arm", "vss", 0.6, 0.13, 1), ("snken_b", "arm", "vdd", 0.6, 0.13, 1))
-    pair(("snken", "snken_b", "vss", 0.6, 0.13, 1), ("snken", "snken_b", "vdd", 1.2, 0.13, 1))
+    def logic():
+        # source enable, with its NAND, nearest src1
+        pair(("srcen", "srcen_b", "vss", 0.6, 0.13, 1), ("srcen", "srcen_b", "vdd", 1.2, 0.13, 1))
+        pair(("srcen_b", "ud", "nse", 0.6, 0.13, 1), ("srcen_b", "ud", "vdd", 0.6, 0.13, 1))
+        pair(("nse", "arm", "vss", 0.6, 0.13, 1), ("srcen_b", "arm", "vdd", 0.6, 0.13, 1))
+        pair(("snken", "snken_b", "vss", 0.6, 0.13, 1), ("snken", "snken_b", "vdd", 1.2, 0.13, 1))
+        pair(("snken_b", "udb", "nke", 0.6, 0.13, 1), ("snken_b", "udb", "vdd", 0.6, 0.13, 1))
+        pair(("nke", "arm", "vss", 0.6, 0.13, 1), ("snken_b", "arm", "vdd", 0.6, 0.13, 1))
+        pair(("udb", "ud", "vss", 0.3, 0.13, 1), ("udb", "ud", "vdd", 0.6, 0.13, 1))
 
-    # second segments' enables with their hold inputs
-    pair(("nhs", "hold_src2", "vss", 0.3, 0.13, 1), ("nhs", "hold_src2", "vdd", 0.6, 0.13, 1))
-    pair(("nhk", "hold_snk2", "vss", 0.3, 0.13, 1), ("nhk", "hold_snk2", "vdd", 0.6, 0.13, 1))
-    pair(("src2en_b", "ud", "ns2e1", 0.9, 0.13, 1), ("src2en_b", "ud", "vdd", 0.6, 0.13, 1))
-    pair(("ns2e1", "arm", "ns2e2", 0.9, 0.13, 1), ("src2en_b", "arm", "vdd", 0.6, 0.13, 1))
-    pair(("ns2e2", "nhs", "vss", 0.9, 0.13, 1), ("src2en_b", "nhs", "vdd", 0.6, 0.13, 1))
-    pair(("src2en", "src2en_b", "vss", 0.6, 0.13, 1), ("src2en", "src2en_b", "vdd", 1.2, 0.13, 1))
-    pair(("snk2en_b", "udb", "nk2e1", 0.9, 0.13, 1), ("snk2en_b", "udb", "vdd", 0.6, 0.13, 1))
-    pair(("nk2e1", "arm", "nk2e2", 0.9, 0.13, 1), ("snk2en_b", "arm", "vdd", 0.6, 0.13, 1))
-    pair(("nk2e2", "nhk", "vss", 0.9, 0.13, 1), ("snk2en_b", "nhk", "vdd", 0.6, 0.13, 1))
-    pair(("snk2en", "snk2en_b", "vss", 0.6, 0.13, 1), ("snk2en", "snk2en_b", "vdd", 1.2, 0.13, 1))
+        # in_range, high while neither first detector has tripped; the gates on elo1 and ehi1 sit
+        # beside their detectors
+        pair(("nrn", "ehb1", "vss", 0.3, 0.13, 1), ("nr", "ehb1", "vdd", 0.3, 0.13, 1))
+        pair(("in_range", "nr", "vss", 0.3, 0.13, 1), ("in_range", "nr", "vdd", 0.6, 0.13, 1))
 
-    # in_range, high while neither first detector has tripped; the gates on elo1 and ehi1 sit
-    # beside their detectors
-    pair(("nrn", "ehb1", "vss", 0.3, 0.13, 1), ("nr", "ehb1", "vdd", 0.3, 0.13, 1))
-    pair(("in_range", "nr", "vss", 0.3, 0.13, 1), ("in_range", "nr", "vdd", 0.6, 0.13, 1))
+        # second segments' enables with their hold inputs, src2en nearest src2
+        pair(("nhs", "hold_src2", "vss", 0.3, 0.13, 1), ("nhs", "hold_src2", "vdd", 0.6, 0.13, 1))
+        pair(("nhk", "hold_snk2", "vss", 0.3, 0.13, 1), ("nhk", "hold_snk2", "vdd", 0.6, 0.13, 1))
+        pair(("snk2en_b", "udb", "nk2e1", 0.9, 0.13, 1), ("snk2en_b", "udb", "vdd", 0.6, 0.13, 1))
+        pair(("nk2e1", "arm", "nk2e2", 0.9, 0.13, 1), ("snk2en_b", "arm", "vdd", 0.6, 0.13, 1))
+        pair(("nk2e2", "nhk", "vss", 0.9, 0.13, 1), ("snk2en_b", "nhk", "vdd", 0.6, 0.13, 1))
+        pair(("snk2en", "snk2en_b", "vss", 0.6, 0.13, 1), ("snk2en", "snk2en_b", "vdd", 1.2, 0.13, 1))
+        pair(("src2en_b", "ud", "ns2e1", 0.9, 0.13, 1), ("src2en_b", "ud", "vdd", 0.6, 0.13, 1))
+        pair(("ns2e1", "arm", "ns2e2", 0.9, 0.13, 1), ("src2en_b", "arm", "vdd", 0.6, 0.13, 1))
+        pair(("ns2e2", "nhs", "vss", 0.9, 0.13, 1), ("src2en_b", "nhs", "vdd", 0.6, 0.13, 1))
+        pair(("src2en", "src2en_b", "vss", 0.6, 0.13, 1), ("src2en", "src2en_b", "vdd", 1.2, 0.13, 1))
 
     # The output PMOS take fingers as wide as the row allows, to keep the extracted device count
     # low; the NAND PMOS on ns keep two fingers, whose shared drain is the smaller.
@@ -338,9 +331,10 @@ def _lock_range_devices(block, tracks, detectors):
         n.x = p.x = x0 + width
         sections.append((name, x0, x0 + width, source_drain, inward))
 
-    n.x = p.x = align() + 1.0
     sink_command_gate("snk1", "ehi1", "nk1", "nk1s", "snken", False)
     pair(("ehb1", "ehi1", "vss", 0.3, 0.13, 1, 0, SERIES), ("ehb1", "ehi1", "vdd", 0.3, 0.13, 1, 0, SERIES))
+    for k in range(3):
+        pair((f"thb{k}", f"tune_hi{k}", "vss", 0.3, 0.13, 1), (f"thb{k}", f"tune_hi{k}", "vdd", 0.6, 0.13, 1))
     # X climbs to the band through a gap of its own
     x_link = align() + 0.5
     n.x = p.x = x_link + 0.5
@@ -348,6 +342,7 @@ def _lock_range_devices(block, tracks, detectors):
     detector("lo1", False)
     pair(("nr", "elo1", "nrn", 0.3, 0.13, 1, 0, SERIES), ("nr", "elo1", "vdd", 0.3, 0.13, 1))
     source_command_gate("src1", "elo1", "elb1", "ns1", "ns1s", "srcen", ((4, 2), (4, 2)), ((6, 3), (10, 2)), True)
+    logic()
     source_command_gate("src2", "elo2", "elb2", "ns2", "ns2s", "src2en", ((6, 3), (6, 2)), ((12, 6), (20, 4)), False)
     detector("lo2", True)
     detector("hi2", False)
@@ -375,8 +370,8 @@ def _lock_range_band(block, p, sections, x_link):
 
     y0 = p.rail_y + 1.0 + 0.6
     # Each gate track lies beside a net that moves the same way, and pbias is kept clear of X.
-    order = [tuple("v" + name for name in names), tuple("p" + name for name in names), None,
-             tuple("g" + name for name in names), ("x",), None, ("pbias",)]
+    order = [("pbias",), None, tuple("v" + name for name in names), tuple("p" + name for name in names), None,
+             tuple("g" + name for name in names), ("x",)]
     slot_y = {net: y0 + 0.5 * (k + 0.5) for k, slot in enumerate(order) for net in slot or ()}
 
     # sense output up to its MIM from the source device's drain

@@ -131,7 +131,7 @@ XS1A2 ns1s srcen vss vss sg13_lv_nmos w=4u l=0.13u ng=2
 XS1A3 ns1 elb1 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
 XS1A4 ns1 srcen vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 XS1ON src1 ns1 vss vss sg13_lv_nmos w=6u l=0.13u ng=3
-XS1OP src1 ns1 vdd vdd sg13_lv_pmos w=10u l=0.13u ng=2
+XS1OP src1 ns1 vdd vdd sg13_lv_pmos w=10u l=0.13u ng=3
 XS2IN elb2 elo2 vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 XS2IP elb2 elo2 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
 XS2A1 ns2 elb2 ns2s vss sg13_lv_nmos w=6u l=0.13u ng=3
@@ -141,7 +141,7 @@ XS2A4 ns2 src2en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 XS2EI src2en src2en_b vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1
 XS2EJ src2en src2en_b vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1
 XS2ON src2 ns2 vss vss sg13_lv_nmos w=12u l=0.13u ng=6
-XS2OP src2 ns2 vdd vdd sg13_lv_pmos w=20u l=0.13u ng=4
+XS2OP src2 ns2 vdd vdd sg13_lv_pmos w=20u l=0.13u ng=6
 
 * sink commands, snk = ehi and snken
 XK1N1 nk1 ehi1 nk1s vss sg13_lv_nmos w=2u l=0.13u ng=2
@@ -149,13 +149,13 @@ XK1N2 nk1s snken vss vss sg13_lv_nmos w=2u l=0.13u ng=2
 XK1P1 nk1 ehi1 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
 XK1P2 nk1 snken vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
 XK1ON snk1 nk1 vss vss sg13_lv_nmos w=2u l=0.13u ng=1
-XK1OP snk1 nk1 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1
+XK1OP snk1 nk1 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
 XK2N1 nk2 ehi2 nk2s vss sg13_lv_nmos w=2u l=0.13u ng=2
 XK2N2 nk2s snk2en vss vss sg13_lv_nmos w=2u l=0.13u ng=2
 XK2P1 nk2 ehi2 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
 XK2P2 nk2 snk2en vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
 XK2ON snk2 nk2 vss vss sg13_lv_nmos w=2u l=0.13u ng=1
-XK2OP snk2 nk2 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1
+XK2OP snk2 nk2 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
 
 * in_range, high while neither first detector has tripped
 XRIN ehb1 ehi1 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1

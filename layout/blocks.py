@@ -4,7 +4,7 @@ import os
 import sys
 
 from devices import (GAP, LINE, SHARE_GAP, Block, Row, channel, close_rows, label_ports, mim, mim_tapped, pack, pin_spans,
-                     rhigh, rhigh_tapped, two_rows)
+                     reach, rhigh, rhigh_tapped, two_rows)
 
 OUT = os.path.join(os.path.dirname(__file__), "..", "build", "gds")
 
@@ -192,6 +192,9 @@ SERIES = 2.6
 # Width of a detector section, set by the MIMs above it
 SECTION = 19.0
 
+# Widest PMOS finger of the command and enable gates
+GATE_FINGER = 20 / 6
+
 
 def lock_range(detectors=DETECTORS):
     # The tracks are packed from the pins of a first drawing, then the block is drawn again on them.
@@ -231,51 +234,62 @@ def _lock_range_devices(block, tracks, detectors):
     widest_p = max(d["source"] for d in detectors.values())
     rows = two_rows(block, 2.0, widest_p, tracks)
     n, p = rows["n"], rows["p"]
-    n.gate_aside = p.gate_aside = True
+    # The gates' PMOS stand on a rail of their own nearer the channel, so that their risers need
+    # not cross the height of the source devices.
+    q = Row(block, "p", p.rail_y - p.limit + reach(GATE_FINGER), "vdd", 0.0, "m5")
+    q.limit = reach(GATE_FINGER)
+    n.gate_aside = p.gate_aside = q.gate_aside = True
+    gate_spans = []
 
     def align():
         # pSD regions of neighbours either meet or keep their spacing (pSD.b)
-        x = max(n.x, p.x)
-        if 0 < x - p.x < 0.35:
-            x = p.x + 0.35
+        x = max(n.x, p.x, q.x)
+        for row in (p, q, p):
+            if 0 < x - row.x < 0.35:
+                x = row.x + 0.35
         return x
 
     def pair(nmos, pmos):
-        n.x = p.x = align()
+        n.x = q.x = align()
         if nmos:
             n.mos(*nmos)
         if pmos:
-            p.mos(*pmos)
+            left, right = q.mos(*pmos)
+            if gate_spans and left - gate_spans[-1][1] < 1.0:
+                gate_spans[-1][1] = right
+            else:
+                gate_spans.append([left, right])
 
     def logic():
-        # source enable, with its NAND, nearest src1
-        pair(("srcen", "srcen_b", "vss", 0.6, 0.13, 1), ("srcen", "srcen_b", "vdd", 1.2, 0.13, 1))
-        pair(("srcen_b", "ud", "nse", 0.6, 0.13, 1), ("srcen_b", "ud", "vdd", 0.6, 0.13, 1))
-        pair(("nse", "arm", "vss", 0.6, 0.13, 1), ("srcen_b", "arm", "vdd", 0.6, 0.13, 1))
+        # The gates on ud stand together, because ud falls through the LTTC's small pull-down.
         pair(("snken", "snken_b", "vss", 0.6, 0.13, 1), ("snken", "snken_b", "vdd", 1.2, 0.13, 1))
-        pair(("snken_b", "udb", "nke", 0.6, 0.13, 1), ("snken_b", "udb", "vdd", 0.6, 0.13, 1))
-        pair(("nke", "arm", "vss", 0.6, 0.13, 1), ("snken_b", "arm", "vdd", 0.6, 0.13, 1))
+        pair(("srcen", "srcen_b", "vss", 0.6, 0.13, 1), ("srcen", "srcen_b", "vdd", 1.2, 0.13, 1))
+        pair(("nse", "arm", "vss", 0.6, 0.13, 1), ("srcen_b", "arm", "vdd", 0.6, 0.13, 1))
+        pair(("srcen_b", "ud", "nse", 0.6, 0.13, 1), ("srcen_b", "ud", "vdd", 0.6, 0.13, 1))
         pair(("udb", "ud", "vss", 0.3, 0.13, 1), ("udb", "ud", "vdd", 0.6, 0.13, 1))
+        pair(("src2en_b", "ud", "ns2e1", 0.9, 0.13, 1), ("src2en_b", "ud", "vdd", 0.6, 0.13, 1))
+        pair(("snken_b", "udb", "nke", 0.6, 0.13, 1), ("snken_b", "udb", "vdd", 0.6, 0.13, 1))
+        pair(("snk2en_b", "udb", "nk2e1", 0.9, 0.13, 1), ("snk2en_b", "udb", "vdd", 0.6, 0.13, 1))
+        pair(("nke", "arm", "vss", 0.6, 0.13, 1), ("snken_b", "arm", "vdd", 0.6, 0.13, 1))
+        pair(("nk2e1", "arm", "nk2e2", 0.9, 0.13, 1), ("snk2en_b", "arm", "vdd", 0.6, 0.13, 1))
+        pair(("nk2e2", "nhk", "vss", 0.9, 0.13, 1), ("snk2en_b", "nhk", "vdd", 0.6, 0.13, 1))
+
+        # hold inputs of the second segments' enables
+        pair(("nhk", "hold_snk2", "vss", 0.3, 0.13, 1), ("nhk", "hold_snk2", "vdd", 0.6, 0.13, 1))
+        pair(("nhs", "hold_src2", "vss", 0.3, 0.13, 1), ("nhs", "hold_src2", "vdd", 0.6, 0.13, 1))
 
         # in_range, high while neither first detector has tripped; the gates on elo1 and ehi1 sit
         # beside their detectors
         pair(("nrn", "ehb1", "vss", 0.3, 0.13, 1), ("nr", "ehb1", "vdd", 0.3, 0.13, 1))
         pair(("in_range", "nr", "vss", 0.3, 0.13, 1), ("in_range", "nr", "vdd", 0.6, 0.13, 1))
 
-        # second segments' enables with their hold inputs, src2en nearest src2
-        pair(("nhs", "hold_src2", "vss", 0.3, 0.13, 1), ("nhs", "hold_src2", "vdd", 0.6, 0.13, 1))
-        pair(("nhk", "hold_snk2", "vss", 0.3, 0.13, 1), ("nhk", "hold_snk2", "vdd", 0.6, 0.13, 1))
-        pair(("snk2en_b", "udb", "nk2e1", 0.9, 0.13, 1), ("snk2en_b", "udb", "vdd", 0.6, 0.13, 1))
-        pair(("nk2e1", "arm", "nk2e2", 0.9, 0.13, 1), ("snk2en_b", "arm", "vdd", 0.6, 0.13, 1))
-        pair(("nk2e2", "nhk", "vss", 0.9, 0.13, 1), ("snk2en_b", "nhk", "vdd", 0.6, 0.13, 1))
-        pair(("snk2en", "snk2en_b", "vss", 0.6, 0.13, 1), ("snk2en", "snk2en_b", "vdd", 1.2, 0.13, 1))
-        pair(("src2en_b", "ud", "ns2e1", 0.9, 0.13, 1), ("src2en_b", "ud", "vdd", 0.6, 0.13, 1))
         pair(("ns2e1", "arm", "ns2e2", 0.9, 0.13, 1), ("src2en_b", "arm", "vdd", 0.6, 0.13, 1))
         pair(("ns2e2", "nhs", "vss", 0.9, 0.13, 1), ("src2en_b", "nhs", "vdd", 0.6, 0.13, 1))
+        pair(("snk2en", "snk2en_b", "vss", 0.6, 0.13, 1), ("snk2en", "snk2en_b", "vdd", 1.2, 0.13, 1))
         pair(("src2en", "src2en_b", "vss", 0.6, 0.13, 1), ("src2en", "src2en_b", "vdd", 1.2, 0.13, 1))
 
-    # The output PMOS take fingers as wide as the row allows, to keep the extracted device count
-    # low; the NAND PMOS on ns keep two fingers, whose shared drain is the smaller.
+    # The output PMOS take fingers as wide as the gates' row allows, to keep the extracted device
+    # count low; the NAND PMOS on ns keep two fingers, whose shared drain is the smaller.
     def source_command_gate(src, e, elb, ns, nss, enable, nand, out, outward):
         (aw, ang), (pw, png), (ow, ong), (qw, qng) = nand + out
         gates = [((elb, e, "vss", 1, 0.13, 1, 0, SERIES), (elb, e, "vdd", 2, 0.13, 1, 0, SERIES)),
@@ -288,7 +302,7 @@ def _lock_range_devices(block, tracks, detectors):
     def sink_command_gate(snk, e, nk, nks, enable, outward):
         gates = [((nk, e, nks, 2, 0.13, 2, 0, SERIES), (nk, e, "vdd", 2, 0.13, 1, 0, SERIES)),
                  ((nks, enable, "vss", 2, 0.13, 2), (nk, enable, "vdd", 0.6, 0.13, 1)),
-                 ((snk, nk, "vss", 2, 0.13, 1, 0, SERIES), (snk, nk, "vdd", 4, 0.13, 1, 0, SERIES))]
+                 ((snk, nk, "vss", 2, 0.13, 1, 0, SERIES), (snk, nk, "vdd", 4, 0.13, 2, 0, SERIES))]
         for item in gates if outward else gates[1:] + gates[:1]:
             pair(*item)
 
@@ -303,14 +317,14 @@ def _lock_range_devices(block, tracks, detectors):
     def detector(name, inward):
         spec = detectors[name]
         x0 = align()
-        v, e, g, q = "v" + name, "e" + name, "g" + name, "p" + name
+        v, e, g, h = "v" + name, "e" + name, "g" + name, "p" + name
         groups = [[(v, g, "vdd", spec["source"], 0.5, 1)]]
         # Each tuning switch stands beside its leg, so that their middle node is a short Metal1 strap.
         for k, leg in enumerate(spec["legs"]):
             groups.append([(f"s{name}{k}", f"{spec['tune']}{k}", "vdd", 0.6, 0.13, 1),
                            (v, g, f"s{name}{k}", 0.3, leg, 1)])
-        groups.append([(e, q, "vdd", rs, 0.5, 1)])
-        p.x = x0
+        groups.append([(e, h, "vdd", rs, 0.5, 1)])
+        p.x = q.x = x0
         for group in reversed(groups) if inward else groups:
             for item in group:
                 p.mos(*item)
@@ -328,7 +342,7 @@ def _lock_range_devices(block, tracks, detectors):
         n.mos(v, "x", "vss", 8 * spec["units"], 0.14, fingers, dummies=1)
         n.x = x0 + GAP if inward else x0 + width - Row.span(0.14, rng)
         n.mos(e, v, "vss", rn, 0.14, rng)
-        n.x = p.x = x0 + width
+        n.x = p.x = q.x = x0 + width
         sections.append((name, x0, x0 + width, source_drain, inward))
 
     sink_command_gate("snk1", "ehi1", "nk1", "nk1s", "snken", False)
@@ -337,17 +351,23 @@ def _lock_range_devices(block, tracks, detectors):
         pair((f"thb{k}", f"tune_hi{k}", "vss", 0.3, 0.13, 1), (f"thb{k}", f"tune_hi{k}", "vdd", 0.6, 0.13, 1))
     # X climbs to the band through a gap of its own
     x_link = align() + 0.5
-    n.x = p.x = x_link + 0.5
+    n.x = p.x = q.x = x_link + 0.5
     detector("hi1", True)
     detector("lo1", False)
     pair(("nr", "elo1", "nrn", 0.3, 0.13, 1, 0, SERIES), ("nr", "elo1", "vdd", 0.3, 0.13, 1))
-    source_command_gate("src1", "elo1", "elb1", "ns1", "ns1s", "srcen", ((4, 2), (4, 2)), ((6, 3), (10, 2)), True)
+    source_command_gate("src1", "elo1", "elb1", "ns1", "ns1s", "srcen", ((4, 2), (4, 2)), ((6, 3), (10, 3)), True)
     logic()
-    source_command_gate("src2", "elo2", "elb2", "ns2", "ns2s", "src2en", ((6, 3), (6, 2)), ((12, 6), (20, 4)), False)
+    source_command_gate("src2", "elo2", "elb2", "ns2", "ns2s", "src2en", ((6, 3), (6, 2)), ((12, 6), (20, 6)), False)
     detector("lo2", True)
     detector("hi2", False)
     sink_command_gate("snk2", "ehi2", "nk2", "nk2s", "snk2en", True)
-    x_end = max(n.x, p.x)
+    x_end = max(n.x, p.x, q.x)
+
+    # the gates' rail, tied to the main one at each end of a run
+    for left, right in gate_spans:
+        q.close(left - 0.25, right + 0.25)
+        for x in (left - 0.25, right - 0.05):
+            block.rect("m1", x, q.rail_y + 0.5, x + 0.3, p.rail_y + 0.5)
 
     # nbias passes the detector by: a labelled stub keeps the port
     block.pins.append(("nbias", x_end - 1.0, block.channel_y0, "m4", "m4", 0))

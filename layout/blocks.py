@@ -262,8 +262,8 @@ def _lock_range_devices(block, tracks, detectors):
 
     def logic():
         # The gates on ud stand together, because ud falls through the LTTC's small pull-down.
-        pair(("snken", "snken_b", "vss", 0.6, 0.13, 1), ("snken", "snken_b", "vdd", 1.2, 0.13, 1))
         pair(("srcen", "srcen_b", "vss", 0.6, 0.13, 1), ("srcen", "srcen_b", "vdd", 1.2, 0.13, 1))
+        pair(("snken", "snken_b", "vss", 0.6, 0.13, 1), ("snken", "snken_b", "vdd", 1.2, 0.13, 1))
         pair(("nse", "arm", "vss", 0.6, 0.13, 1), ("srcen_b", "arm", "vdd", 0.6, 0.13, 1))
         pair(("srcen_b", "ud", "nse", 0.6, 0.13, 1), ("srcen_b", "ud", "vdd", 0.6, 0.13, 1))
         pair(("udb", "ud", "vss", 0.3, 0.13, 1), ("udb", "ud", "vdd", 0.6, 0.13, 1))
@@ -285,8 +285,8 @@ def _lock_range_devices(block, tracks, detectors):
 
         pair(("ns2e1", "arm", "ns2e2", 0.9, 0.13, 1), ("src2en_b", "arm", "vdd", 0.6, 0.13, 1))
         pair(("ns2e2", "nhs", "vss", 0.9, 0.13, 1), ("src2en_b", "nhs", "vdd", 0.6, 0.13, 1))
-        pair(("snk2en", "snk2en_b", "vss", 0.6, 0.13, 1), ("snk2en", "snk2en_b", "vdd", 1.2, 0.13, 1))
         pair(("src2en", "src2en_b", "vss", 0.6, 0.13, 1), ("src2en", "src2en_b", "vdd", 1.2, 0.13, 1))
+        pair(("snk2en", "snk2en_b", "vss", 0.6, 0.13, 1), ("snk2en", "snk2en_b", "vdd", 1.2, 0.13, 1))
 
     # The output PMOS take fingers as wide as the gates' row allows, to keep the extracted device
     # count low; the NAND PMOS on ns keep two fingers, whose shared drain is the smaller.
@@ -307,9 +307,10 @@ def _lock_range_devices(block, tracks, detectors):
             pair(*item)
 
     # Each detector's first and second stages in a section, its sense device in the middle and
-    # its second stage at the end that faces its command gate. The order snk1 | hi1 lo1 | src1 src2
-    # | lo2 hi2 | snk2 keeps the four sense devices mirrored about the centre of the X track and
-    # every second-stage output within a few devices of its gates. The source gates, the second
+    # its second stage at the end that faces its command gate. The order src1 | lo1 hi1 | snk1
+    # enables snk2 | hi2 lo2 | src2 keeps the four sense devices mirrored about the centre of the
+    # X track, every second-stage output within a few devices of its gates, and the sink enables,
+    # one gate longer than the source enables, short. The source gates, the second
     # stage's gate and the sense output's link to its MIM go up to the band above the PMOS row.
     rs, rn, rng = SECOND
     sections = []
@@ -345,22 +346,22 @@ def _lock_range_devices(block, tracks, detectors):
         n.x = p.x = q.x = x0 + width
         sections.append((name, x0, x0 + width, source_drain, inward))
 
-    sink_command_gate("snk1", "ehi1", "nk1", "nk1s", "snken", False)
-    pair(("ehb1", "ehi1", "vss", 0.3, 0.13, 1, 0, SERIES), ("ehb1", "ehi1", "vdd", 0.3, 0.13, 1, 0, SERIES))
-    for k in range(3):
-        pair((f"thb{k}", f"tune_hi{k}", "vss", 0.3, 0.13, 1), (f"thb{k}", f"tune_hi{k}", "vdd", 0.6, 0.13, 1))
+    source_command_gate("src1", "elo1", "elb1", "ns1", "ns1s", "srcen", ((4, 2), (4, 2)), ((6, 3), (10, 3)), False)
+    pair(("nr", "elo1", "nrn", 0.3, 0.13, 1, 0, SERIES), ("nr", "elo1", "vdd", 0.3, 0.13, 1))
     # X climbs to the band through a gap of its own
     x_link = align() + 0.5
     n.x = p.x = q.x = x_link + 0.5
-    detector("hi1", True)
-    detector("lo1", False)
-    pair(("nr", "elo1", "nrn", 0.3, 0.13, 1, 0, SERIES), ("nr", "elo1", "vdd", 0.3, 0.13, 1))
-    source_command_gate("src1", "elo1", "elb1", "ns1", "ns1s", "srcen", ((4, 2), (4, 2)), ((6, 3), (10, 3)), True)
+    detector("lo1", True)
+    for k in range(3):
+        pair((f"thb{k}", f"tune_hi{k}", "vss", 0.3, 0.13, 1), (f"thb{k}", f"tune_hi{k}", "vdd", 0.6, 0.13, 1))
+    detector("hi1", False)
+    pair(("ehb1", "ehi1", "vss", 0.3, 0.13, 1, 0, SERIES), ("ehb1", "ehi1", "vdd", 0.3, 0.13, 1, 0, SERIES))
+    sink_command_gate("snk1", "ehi1", "nk1", "nk1s", "snken", True)
     logic()
-    source_command_gate("src2", "elo2", "elb2", "ns2", "ns2s", "src2en", ((6, 3), (6, 2)), ((12, 6), (20, 6)), False)
-    detector("lo2", True)
-    detector("hi2", False)
-    sink_command_gate("snk2", "ehi2", "nk2", "nk2s", "snk2en", True)
+    sink_command_gate("snk2", "ehi2", "nk2", "nk2s", "snk2en", False)
+    detector("hi2", True)
+    detector("lo2", False)
+    source_command_gate("src2", "elo2", "elb2", "ns2", "ns2s", "src2en", ((6, 3), (6, 2)), ((12, 6), (20, 6)), True)
     x_end = max(n.x, p.x, q.x)
 
     # the gates' rail, tied to the main one at each end of a run

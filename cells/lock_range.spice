@@ -84,18 +84,20 @@ XTH2N thb2 tune_hi2 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 XTH2P thb2 tune_hi2 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
 
 * direction enables, settled before X reaches an edge
-XUBN udb ud vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
-XUBP udb ud vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
+* The sink side has one inverter more than the source side, and on the drawn block (about 12 fF of
+* wiring a node) snken came 470 ps after ehi1 at slow, so its gates are twice the source side's.
+XUBN udb ud vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1
+XUBP udb ud vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1
 XSE1 srcen_b ud nse vss sg13_lv_nmos w=0.6u l=0.13u ng=1
 XSE2 nse arm vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1
 XSE3 srcen_b ud vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
 XSE4 srcen_b arm vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
-XKE1 snken_b udb nke vss sg13_lv_nmos w=0.6u l=0.13u ng=1
-XKE2 nke arm vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1
+XKE1 snken_b udb nke vss sg13_lv_nmos w=1.2u l=0.13u ng=1
+XKE2 nke arm vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1
 XKE3 snken_b udb vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
 XKE4 snken_b arm vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
-XKE5 snken snken_b vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1
-XKE6 snken snken_b vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1
+XKE5 snken snken_b vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1
+XKE6 snken snken_b vdd vdd sg13_lv_pmos w=2.4u l=0.13u ng=1
 
 * Second segments' own enables: for the first cycles of a recovery the controller holds off the
 * second segment opposite to the step. Static by the time X reaches the second edge, so NAND3s are
@@ -110,14 +112,14 @@ XS2E3 ns2e2 nhs vss vss sg13_lv_nmos w=0.9u l=0.13u ng=1
 XS2E4 src2en_b ud vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
 XS2E5 src2en_b arm vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
 XS2E6 src2en_b nhs vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
-XK2E1 snk2en_b udb nk2e1 vss sg13_lv_nmos w=0.9u l=0.13u ng=1
-XK2E2 nk2e1 arm nk2e2 vss sg13_lv_nmos w=0.9u l=0.13u ng=1
-XK2E3 nk2e2 nhk vss vss sg13_lv_nmos w=0.9u l=0.13u ng=1
+XK2E1 snk2en_b udb nk2e1 vss sg13_lv_nmos w=1.8u l=0.13u ng=1
+XK2E2 nk2e1 arm nk2e2 vss sg13_lv_nmos w=1.8u l=0.13u ng=1
+XK2E3 nk2e2 nhk vss vss sg13_lv_nmos w=1.8u l=0.13u ng=1
 XK2E4 snk2en_b udb vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
 XK2E5 snk2en_b arm vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
 XK2E6 snk2en_b nhk vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
-XK2E7 snk2en snk2en_b vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1
-XK2E8 snk2en snk2en_b vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1
+XK2E7 snk2en snk2en_b vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1
+XK2E8 snk2en snk2en_b vdd vdd sg13_lv_pmos w=2.4u l=0.13u ng=1
 
 * source commands, src = not elo and srcen
 * A small inverter takes elo off the second stage, so the stage sees about 3 um of gate, and a

@@ -263,16 +263,16 @@ def _lock_range_devices(block, tracks, detectors):
     def logic():
         # The gates on ud stand together, because ud falls through the LTTC's small pull-down.
         pair(("srcen", "srcen_b", "vss", 0.6, 0.13, 1), ("srcen", "srcen_b", "vdd", 1.2, 0.13, 1))
-        pair(("snken", "snken_b", "vss", 0.6, 0.13, 1), ("snken", "snken_b", "vdd", 1.2, 0.13, 1))
+        pair(("snken", "snken_b", "vss", 1.2, 0.13, 1), ("snken", "snken_b", "vdd", 2.4, 0.13, 1))
         pair(("nse", "arm", "vss", 0.6, 0.13, 1), ("srcen_b", "arm", "vdd", 0.6, 0.13, 1))
         pair(("srcen_b", "ud", "nse", 0.6, 0.13, 1), ("srcen_b", "ud", "vdd", 0.6, 0.13, 1))
-        pair(("udb", "ud", "vss", 0.3, 0.13, 1), ("udb", "ud", "vdd", 0.6, 0.13, 1))
+        pair(("udb", "ud", "vss", 0.6, 0.13, 1), ("udb", "ud", "vdd", 1.2, 0.13, 1))
         pair(("src2en_b", "ud", "ns2e1", 0.9, 0.13, 1), ("src2en_b", "ud", "vdd", 0.6, 0.13, 1))
-        pair(("snken_b", "udb", "nke", 0.6, 0.13, 1), ("snken_b", "udb", "vdd", 0.6, 0.13, 1))
-        pair(("snk2en_b", "udb", "nk2e1", 0.9, 0.13, 1), ("snk2en_b", "udb", "vdd", 0.6, 0.13, 1))
-        pair(("nke", "arm", "vss", 0.6, 0.13, 1), ("snken_b", "arm", "vdd", 0.6, 0.13, 1))
-        pair(("nk2e1", "arm", "nk2e2", 0.9, 0.13, 1), ("snk2en_b", "arm", "vdd", 0.6, 0.13, 1))
-        pair(("nk2e2", "nhk", "vss", 0.9, 0.13, 1), ("snk2en_b", "nhk", "vdd", 0.6, 0.13, 1))
+        pair(("snken_b", "udb", "nke", 1.2, 0.13, 1), ("snken_b", "udb", "vdd", 0.6, 0.13, 1))
+        pair(("snk2en_b", "udb", "nk2e1", 1.8, 0.13, 1), ("snk2en_b", "udb", "vdd", 0.6, 0.13, 1))
+        pair(("nke", "arm", "vss", 1.2, 0.13, 1), ("snken_b", "arm", "vdd", 0.6, 0.13, 1))
+        pair(("nk2e1", "arm", "nk2e2", 1.8, 0.13, 1), ("snk2en_b", "arm", "vdd", 0.6, 0.13, 1))
+        pair(("nk2e2", "nhk", "vss", 1.8, 0.13, 1), ("snk2en_b", "nhk", "vdd", 0.6, 0.13, 1))
 
         # hold inputs of the second segments' enables
         pair(("nhk", "hold_snk2", "vss", 0.3, 0.13, 1), ("nhk", "hold_snk2", "vdd", 0.6, 0.13, 1))
@@ -286,7 +286,7 @@ def _lock_range_devices(block, tracks, detectors):
         pair(("ns2e1", "arm", "ns2e2", 0.9, 0.13, 1), ("src2en_b", "arm", "vdd", 0.6, 0.13, 1))
         pair(("ns2e2", "nhs", "vss", 0.9, 0.13, 1), ("src2en_b", "nhs", "vdd", 0.6, 0.13, 1))
         pair(("src2en", "src2en_b", "vss", 0.6, 0.13, 1), ("src2en", "src2en_b", "vdd", 1.2, 0.13, 1))
-        pair(("snk2en", "snk2en_b", "vss", 0.6, 0.13, 1), ("snk2en", "snk2en_b", "vdd", 1.2, 0.13, 1))
+        pair(("snk2en", "snk2en_b", "vss", 1.2, 0.13, 1), ("snk2en", "snk2en_b", "vdd", 2.4, 0.13, 1))
 
     # The output PMOS take fingers as wide as the gates' row allows, to keep the extracted device
     # count low; the NAND PMOS on ns keep two fingers, whose shared drain is the smaller.

@@ -85,9 +85,10 @@ XTH2P thb2 tune_hi2 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
 
 * direction enables, settled before X reaches an edge
 * The sink side has one inverter more than the source side, and on the drawn block (about 12 fF of
-* wiring a node) snken came 470 ps after ehi1 at slow, so its gates are twice the source side's.
-XUBN udb ud vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1
-XUBP udb ud vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1
+* wiring a node) snken came 470 ps after ehi1 at slow, so its NANDs and inverter are twice the
+* source side's and udb four times its former size.
+XUBN udb ud vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1
+XUBP udb ud vdd vdd sg13_lv_pmos w=2.4u l=0.13u ng=1
 XSE1 srcen_b ud nse vss sg13_lv_nmos w=0.6u l=0.13u ng=1
 XSE2 nse arm vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1
 XSE3 srcen_b ud vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1

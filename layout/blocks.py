@@ -266,7 +266,7 @@ def _lock_range_devices(block, tracks, detectors):
         pair(("snken", "snken_b", "vss", 1.2, 0.13, 1), ("snken", "snken_b", "vdd", 2.4, 0.13, 1))
         pair(("nse", "arm", "vss", 0.6, 0.13, 1), ("srcen_b", "arm", "vdd", 0.6, 0.13, 1))
         pair(("srcen_b", "ud", "nse", 0.6, 0.13, 1), ("srcen_b", "ud", "vdd", 0.6, 0.13, 1))
-        pair(("udb", "ud", "vss", 0.6, 0.13, 1), ("udb", "ud", "vdd", 1.2, 0.13, 1))
+        pair(("udb", "ud", "vss", 1.2, 0.13, 1), ("udb", "ud", "vdd", 2.4, 0.13, 1))
         pair(("src2en_b", "ud", "ns2e1", 0.9, 0.13, 1), ("src2en_b", "ud", "vdd", 0.6, 0.13, 1))
         pair(("snken_b", "udb", "nke", 1.2, 0.13, 1), ("snken_b", "udb", "vdd", 0.6, 0.13, 1))
         pair(("snk2en_b", "udb", "nk2e1", 1.8, 0.13, 1), ("snk2en_b", "udb", "vdd", 0.6, 0.13, 1))

@@ -631,3 +631,21 @@ Model against the transistors off by 26 and 46% after the segment change
    model. Something at VREG moves between the operating point and the transient with the replica
    loops in the core, most likely their levels or dividers, and is not traced yet. Next: trim the
    held code from the end of a settled transient and check the operating point, then rerun. Open.
+
+Sink turn-on late on the drawn push-pull detector
+   The first drawing of the push-pull detector (commit b1627dc) took 1325 and 1334 ps from X to
+   90% of snk1's and snk2's current at typical, against 1007 and 1047 ps on the schematic with its
+   wire estimates, while S1 and S2 stayed within 40 ps (window bench on a copy of
+   ``signoff/coprail.toml`` with the detector's layout key). A copy of the deck with the internal
+   nodes saved showed ehi1 on time and snken 400 ps after it. The sink enables (ud, udb, snken_b,
+   snken), which the schematic takes as settled before X reaches an edge, carried 12 to 32 fF of
+   wiring a node on gates of 0.3 to 1.2 um, and src2en and snk2en ran side by side in opposite
+   directions with 16 fF between them. Moving the enables between the command gates, keeping
+   rising and falling enables on tracks apart, standing the gates' PMOS on a rail of their own
+   near the channel and placing the sink gates beside the enables brought snk1 to 1075 ps at
+   typical, but it still took 1532 ps at slow against 1206 ps (commits c06ee65 to e88730c), and at
+   slow snken came 465 ps after ehi1 (probe of commit 5dccfed). The sink NANDs and inverters now have twice their widths and udb
+   four times: 971 and 963 ps at typical and 1290 and 1208 ps at slow (schematic 1007, 1047,
+   1206 and 1250 ps). snk1 at slow is still 84 ps behind, mostly because ud falls through the
+   LTTC's 0.3 um pull-down into 13 fF of the detector's wiring, and S1 is 20 to 50 ps behind on
+   and off. Open, with the detector's delay.

@@ -380,13 +380,9 @@ def _lock_range_devices(block, tracks, detectors):
 def _lock_range_band(block, p, sections, x_link):
     """The coupling MIMs and the rhigh that hold the source gates, on a band of tracks above the
     PMOS row; returns the band's track heights and spans."""
-    band_nets = {"v", "g", "p"}
     names = [name for name, *_ in sections]
-    moving = {prefix + name for prefix in band_nets - {"v"} for name in names}
-    pins = []
-    for pin in block.pins:
-        if pin[0] in moving:
-            pins.append((pin[0], pin[1], pin[2], pin[3], "m3", 0))
+    moving = {prefix + name for prefix in "gp" for name in names}
+    pins = [(net, x, y, layer, "m3", 0) for net, x, y, layer, *_ in block.pins if net in moving]
     block.pins = [pin for pin in block.pins if pin[0] not in moving]
 
     y0 = p.rail_y + 1.0 + 0.6
@@ -409,14 +405,10 @@ def _lock_range_band(block, p, sections, x_link):
         else:
             places = ((x0 + 1.0, small, "p", "v"), (x1 - 1.0 - big - 2.84, big, "g", "x"))
         for mx, side, upper, lower in places:
-            yc = mim_y + side / 2
-            mim_tapped_pins = mim_tapped(block, mx, yc, side, side, upper + name, "x" if lower == "x" else lower + name)
-            del mim_tapped_pins
-        block.pins, moved = [pin for pin in block.pins if pin[3] != "m5" or pin[4] != "m5" or pin[5] != 0
-                             or pin[0] not in {f"{a}{name}" for a in "gpv"} | {"x"}], \
-            [pin for pin in block.pins if pin[3] == "m5" and pin[4] == "m5" and pin[5] == 0
-             and pin[0] in {f"{a}{name}" for a in "gpv"} | {"x"}]
-        pins.extend(moved)
+            first = len(block.pins)
+            mim_tapped(block, mx, mim_y + side / 2, side, side, upper + name, lower if lower == "x" else lower + name)
+            pins += block.pins[first:]
+            del block.pins[first:]
 
     # rhigh from pbias to each gate, packed on levels above the MIMs, each moved along until its
     # risers keep clear of the others

@@ -84,18 +84,21 @@ XTH2N thb2 tune_hi2 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 XTH2P thb2 tune_hi2 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
 
 * direction enables, settled before X reaches an edge
-XUBN udb ud vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
-XUBP udb ud vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
+* The sink side has one inverter more than the source side, and on the drawn block (about 12 fF of
+* wiring a node) snken came 470 ps after ehi1 at slow, so its NANDs and inverter are twice the
+* source side's and udb four times its former size.
+XUBN udb ud vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1
+XUBP udb ud vdd vdd sg13_lv_pmos w=2.4u l=0.13u ng=1
 XSE1 srcen_b ud nse vss sg13_lv_nmos w=0.6u l=0.13u ng=1
 XSE2 nse arm vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1
 XSE3 srcen_b ud vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
 XSE4 srcen_b arm vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
-XKE1 snken_b udb nke vss sg13_lv_nmos w=0.6u l=0.13u ng=1
-XKE2 nke arm vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1
+XKE1 snken_b udb nke vss sg13_lv_nmos w=1.2u l=0.13u ng=1
+XKE2 nke arm vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1
 XKE3 snken_b udb vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
 XKE4 snken_b arm vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
-XKE5 snken snken_b vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1
-XKE6 snken snken_b vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1
+XKE5 snken snken_b vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1
+XKE6 snken snken_b vdd vdd sg13_lv_pmos w=2.4u l=0.13u ng=1
 
 * Second segments' own enables: for the first cycles of a recovery the controller holds off the
 * second segment opposite to the step. Static by the time X reaches the second edge, so NAND3s are
@@ -110,14 +113,14 @@ XS2E3 ns2e2 nhs vss vss sg13_lv_nmos w=0.9u l=0.13u ng=1
 XS2E4 src2en_b ud vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
 XS2E5 src2en_b arm vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
 XS2E6 src2en_b nhs vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
-XK2E1 snk2en_b udb nk2e1 vss sg13_lv_nmos w=0.9u l=0.13u ng=1
-XK2E2 nk2e1 arm nk2e2 vss sg13_lv_nmos w=0.9u l=0.13u ng=1
-XK2E3 nk2e2 nhk vss vss sg13_lv_nmos w=0.9u l=0.13u ng=1
+XK2E1 snk2en_b udb nk2e1 vss sg13_lv_nmos w=1.8u l=0.13u ng=1
+XK2E2 nk2e1 arm nk2e2 vss sg13_lv_nmos w=1.8u l=0.13u ng=1
+XK2E3 nk2e2 nhk vss vss sg13_lv_nmos w=1.8u l=0.13u ng=1
 XK2E4 snk2en_b udb vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
 XK2E5 snk2en_b arm vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
 XK2E6 snk2en_b nhk vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
-XK2E7 snk2en snk2en_b vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1
-XK2E8 snk2en snk2en_b vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1
+XK2E7 snk2en snk2en_b vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1
+XK2E8 snk2en snk2en_b vdd vdd sg13_lv_pmos w=2.4u l=0.13u ng=1
 
 * source commands, src = not elo and srcen
 * A small inverter takes elo off the second stage, so the stage sees about 3 um of gate, and a
@@ -131,17 +134,17 @@ XS1A2 ns1s srcen vss vss sg13_lv_nmos w=4u l=0.13u ng=2
 XS1A3 ns1 elb1 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
 XS1A4 ns1 srcen vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 XS1ON src1 ns1 vss vss sg13_lv_nmos w=6u l=0.13u ng=3
-XS1OP src1 ns1 vdd vdd sg13_lv_pmos w=10u l=0.13u ng=5
+XS1OP src1 ns1 vdd vdd sg13_lv_pmos w=10u l=0.13u ng=3
 XS2IN elb2 elo2 vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 XS2IP elb2 elo2 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
 XS2A1 ns2 elb2 ns2s vss sg13_lv_nmos w=6u l=0.13u ng=3
 XS2A2 ns2s src2en vss vss sg13_lv_nmos w=6u l=0.13u ng=3
-XS2A3 ns2 elb2 vdd vdd sg13_lv_pmos w=6u l=0.13u ng=3
+XS2A3 ns2 elb2 vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2
 XS2A4 ns2 src2en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 XS2EI src2en src2en_b vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1
 XS2EJ src2en src2en_b vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1
 XS2ON src2 ns2 vss vss sg13_lv_nmos w=12u l=0.13u ng=6
-XS2OP src2 ns2 vdd vdd sg13_lv_pmos w=20u l=0.13u ng=10
+XS2OP src2 ns2 vdd vdd sg13_lv_pmos w=20u l=0.13u ng=6
 
 * sink commands, snk = ehi and snken
 XK1N1 nk1 ehi1 nk1s vss sg13_lv_nmos w=2u l=0.13u ng=2
@@ -166,18 +169,4 @@ XRP1 nr elo1 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
 XRP2 nr ehb1 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
 XRON in_range nr vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 XROP in_range nr vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
-* Wire loads of the internal nodes, estimated from the extraction of the redrawn detector, with
-* ns1 and ns2 taken as nk1 and nk2
-Cw_vlo1 vlo1 vss 14f
-Cw_vlo2 vlo2 vss 14f
-Cw_vhi1 vhi1 vss 14f
-Cw_vhi2 vhi2 vss 14f
-Cw_elo1 elo1 vss 11f
-Cw_elo2 elo2 vss 11f
-Cw_ehi1 ehi1 vss 11f
-Cw_ehi2 ehi2 vss 11f
-Cw_nk1 nk1 vss 10f
-Cw_nk2 nk2 vss 10f
-Cw_ns1 ns1 vss 10f
-Cw_ns2 ns2 vss 10f
 .ends lock_range

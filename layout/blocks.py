@@ -22,59 +22,59 @@ def coupling_cap(side=36.5):
 def lttc():
     block = Block("lttc")
     # X beside quiet tracks only, away from the high-gain c1 and the switch drive
-    nets = ["x", None, "vss", "pbias", "nbias", None, "c1", "close", "closeb", "c2", "vg", "rst", "arm",
-            "in_range", "irb", "setb", "set", "ns1", "q", "qb", "nl1", "pl1", "nd1", "ud", "nu1", "vdd"]
-    rows = two_rows(block, 4.0, 4.0, len(nets))
+    nets = ["x", None, "vss", "pbias", "nbias", None, "c1", "close", "closeb", "c2", "vg", "weak", "rst", "arm",
+            "armb", "nd1", "weakb", "nk1", "ud", "nu1", "in_range", "vdd"]
+    rows = two_rows(block, 6.0, 4.0, len(nets))
     n, p = rows["n"], rows["p"]
 
-    # bias and release logic, NMOS and PMOS of a gate above each other
-    logic = [
-        (("nbias", "nbias", "vss", 2, 0.5, 1), ("pbias", "pbias", "vdd", 4, 0.5, 1)),
-        (("pbias", "nbias", "vss", 4, 0.5, 1), None),
-        (("irb", "in_range", "vss", 0.3, 0.13, 1), ("irb", "in_range", "vdd", 0.6, 0.13, 1)),
-        (("setb", "arm", "ns1", 0.6, 0.13, 1), ("setb", "arm", "vdd", 0.6, 0.13, 1)),
-        (("ns1", "irb", "vss", 0.6, 0.13, 1), ("setb", "irb", "vdd", 0.6, 0.13, 1)),
-        (("set", "setb", "vss", 0.3, 0.13, 1), ("set", "setb", "vdd", 0.6, 0.13, 1)),
-        (("qb", "set", "nl1", 0.6, 0.13, 1), ("qb", "rst", "vdd", 0.6, 0.13, 1)),
-        (("qb", "q", "nl1", 0.6, 0.13, 1), ("pl1", "set", "vdd", 1.2, 0.13, 1)),
-        (("nl1", "rst", "vss", 0.6, 0.13, 1), ("qb", "q", "pl1", 1.2, 0.13, 1)),
-        (("q", "qb", "vss", 0.3, 0.13, 1), ("q", "qb", "vdd", 0.6, 0.13, 1)),
-        (("closeb", "rst", "nd1", 0.6, 0.13, 1), ("closeb", "rst", "vdd", 0.6, 0.13, 1)),
-        (("nd1", "qb", "vss", 0.6, 0.13, 1), ("closeb", "qb", "vdd", 0.6, 0.13, 1)),
-        (("close", "closeb", "vss", 0.3, 0.13, 1), ("close", "closeb", "vdd", 0.6, 0.13, 1)),
-        (("ud", "c2", "vss", 0.3, 0.13, 1), ("ud", "c2", "nu1", 1, 0.13, 1)),
-        (("ud", "close", "vss", 0.3, 0.13, 1), ("nu1", "close", "vdd", 1, 0.13, 1)),
-        (("c2", "close", "vss", 0.3, 0.13, 1), ("c2", "close", "vg", 1, 0.13, 1)),
-    ]
-    for nmos, pmos in logic:
+    def pair(nmos, pmos):
         x = max(n.x, p.x)
         n.x = p.x = x
-        n.mos(*nmos)
+        if nmos:
+            n.mos(*nmos)
         if pmos:
             p.mos(*pmos)
 
-    # reset switch, then the centre inverter on its own axis, then the gain stage
+    # bias, then the switch drive and ud, NMOS and PMOS of a gate above each other
+    pair(("nbias", "nbias", "vss", 2, 0.5, 1), ("pbias", "pbias", "vdd", 4, 0.5, 1))
+    pair(("pbias", "nbias", "vss", 6, 0.5, 1), None)
+    pair(("armb", "arm", "vss", 0.3, 0.13, 1), ("armb", "arm", "vdd", 0.6, 0.13, 1))
+    pair(("nk1", "arm", "vss", 0.3, 0.13, 1), ("weakb", "arm", "vdd", 0.3, 0.13, 1))
+    pair(("weakb", "rst", "nk1", 0.3, 0.13, 1), ("weakb", "rst", "vdd", 0.3, 0.13, 1))
+    pair(("weak", "weakb", "vss", 0.3, 0.13, 1), ("weak", "weakb", "vdd", 0.6, 0.13, 1))
+    pair(("nd1", "armb", "vss", 0.6, 0.13, 1), ("closeb", "armb", "vdd", 0.6, 0.13, 1))
+    pair(("closeb", "rst", "nd1", 0.6, 0.13, 1), ("closeb", "rst", "vdd", 0.6, 0.13, 1))
+    pair(("close", "closeb", "vss", 0.3, 0.13, 1), ("close", "closeb", "vdd", 0.6, 0.13, 1))
+    pair(("ud", "c2", "vss", 0.3, 0.13, 1), ("ud", "c2", "nu1", 1, 0.13, 1))
+    pair(("ud", "close", "vss", 0.3, 0.13, 1), ("nu1", "close", "vdd", 1, 0.13, 1))
+    pair(("c2", "close", "vss", 0.3, 0.13, 1), ("c2", "close", "vg", 1, 0.13, 1))
+
+    # gain stage, strong switch, centre inverter on its own axis, then the weak switch with X at
+    # its near end, so that X stays short and c1 takes the long track
     x = max(n.x, p.x)
-    n.x = p.x = x
-    n.mos("c1", "close", "x", 0.5, 0.13, 1)
-    p.mos("c1", "closeb", "x", 0.5, 0.13, 1)
+    n.x = x
+    left, right = n.mos("c2", "c1", "vss", 8, 0.14, 4, dummies=1)
+    p.x = (left + right) / 2 - 0.8
+    p.mos("vg", "pbias", "vdd", 4, 0.5, 1)
+    pair(("c1", "close", "x", 0.5, 0.13, 1, 0, 3.0), ("c1", "closeb", "x", 0.5, 0.13, 1, 0, 3.0))
     x = max(n.x, p.x)
     n.x = x
     left, right = n.mos("c1", "x", "vss", 8, 0.14, 4, dummies=1)
-    axis = (left + right) / 2
-    p.x = axis - 0.8
+    p.x = (left + right) / 2 - 0.8
     p.mos("c1", "pbias", "vdd", 4, 0.5, 1)
-    x = max(n.x, p.x)
-    n.x = p.x = x
-    n.mos("c2", "c1", "vss", 8, 0.14, 4, dummies=1)
-    p.mos("vg", "pbias", "vdd", 4, 0.5, 1)
-    x_end = max(n.x, p.x)
+    n.x = max(n.x, p.x)
+    left, right = n.mos("c1", "weak", "x", 0.15, 80, 1)
 
-    # bias resistor and reservoirs beside the channel
+    # bias resistor and reservoirs over the weak switch, clear of the PMOS row's risers and of
+    # the weak switch's gate riser in its middle
     yc = block.channel_y0 + 0.25 * len(nets)
-    x = mim_tapped(block, x_end + 2.0, yc, 8, 8, "pbias", "vdd")
+    x = mim_tapped(block, p.x + 2.0, yc, 8, 8, "pbias", "vdd")
     x = mim_tapped(block, x + 1.5, yc, 8, 8, "nbias", "vss")
-    rhigh_tapped(block, x + 2.0, yc, 0.5, 14, ("vdd", "nbias"))
+    x = rhigh_tapped(block, max(x + 2.0, (left + right) / 2 + 1.5), yc, 0.5, 14, ("vdd", "nbias"))
+    x_end = max(n.x, p.x, x + 1.0)
+
+    # in_range is no longer used inside: a labelled stub keeps the port
+    block.pins.append(("in_range", x_end - 1.0, block.channel_y0, "m4", "m4", 0))
 
     track_y, spans, left = close_rows(block, rows, x_end, nets)
     label_ports(block, ["x", "rst", "arm", "in_range", "ud", "pbias", "nbias", "vdd", "vss"],

@@ -24,6 +24,7 @@ CONT_SPACE = 0.18
 CONT_IN_ACTIV = 0.07
 CONT_TO_GATE = 0.11
 GATE_EXT = 0.18
+PAD_ACTIV = CONT + 2 * CONT_IN_ACTIV
 VIA = 0.19
 PITCH = 0.5        # columns and tracks: 0.26 lines at 0.24 spacing (Mn.e safe)
 LINE = 0.26
@@ -132,8 +133,13 @@ class Row:
         ng = ng + 2 * dummies
         x0 = self.x
         a0, a1 = ACTIV_START, ACTIV_START + wf
-        end = CONT_IN_ACTIV + CONT + CONT_TO_GATE
-        mid = 2 * CONT_TO_GATE + CONT
+        centre = (a0 + a1) / 2
+        # A finger too narrow for a contact gets the kit's dog-bone: a contact pad of Activ on
+        # each strip, and the gate moved off the pad by the poly to Activ space.
+        narrow = wf < PAD_ACTIV - 1e-9
+        to_gate = CONT_IN_ACTIV + 0.07 if narrow else CONT_TO_GATE
+        end = CONT_IN_ACTIV + CONT + to_gate
+        mid = 2 * to_gate + CONT
         length = 2 * end + ng * l + (ng - 1) * mid
         width = max(length, min_width)
         shift = (width - length) / 2
@@ -146,8 +152,12 @@ class Row:
         # source/drain strips
         strips = [ax0 + CONT_IN_ACTIV + CONT / 2 + k * (l + mid) for k in range(ng + 1)]
         self.strips = strips
-        conts = contacts_along(wf, a0)
-        centre = (a0 + a1) / 2
+        if narrow:
+            for sx in strips:
+                self.rect("activ", sx - PAD_ACTIV / 2, centre - PAD_ACTIV / 2, sx + PAD_ACTIV / 2, centre + PAD_ACTIV / 2)
+            conts = contacts_along(PAD_ACTIV, centre - PAD_ACTIV / 2)
+        else:
+            conts = contacts_along(wf, a0)
         s_lo = min(conts[0] - CONT / 2 - 0.05, centre - 0.17)
         s_hi = max(conts[-1] + CONT / 2 + 0.05, centre + 0.17)
         for k, sx in enumerate(strips):

@@ -41,26 +41,32 @@ XNreplica_middle replica_mid1 sink_level replica_mid0 vss sg13_lv_nmos w=0.3u l=
 XNreplica_bottom replica_mid0 sink_level vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 
 * level decoupling, split so that the level starts near 0.8 V when the supply ramps
-XClevel_top sink_level vdd cap_cmim w=88u l=88u
+* the upper one in two halves, as the kit allows at most 5625 um2 a MIM
+XClevel_top0 sink_level vdd cap_cmim w=44u l=88u
+XClevel_top1 sink_level vdd cap_cmim w=44u l=88u
 XClevel_bottom sink_level vss cap_cmim w=50u l=50u
 
 * power devices in saturation at VREG 1.0 V, driven up to the sink level and not to VDD,
-* so the pair carries about 21 mA at slow and about 25 mA at fast
+* so the pair carries about 22 mA at slow and about 26 mA at fast
 * snk1 keeps its sixth of the set so that its turn-off travel stays inside the window
 * at the detector's delay of about 0.9 ns
-XN1 vreg g1 vss vss sg13_lv_nmos w=21u l=0.13u ng=21
-XN2 vreg g2 vss vss sg13_lv_nmos w=126u l=0.13u ng=126
+* The segments and their buffers are drawn in fingers of 5 to 8.3 um, because every finger is
+* a device in the extracted netlist. A finger of 7 um or more carries about 28% more per um than the
+* 1 um fingers of the first sizing, so the segments were cut from 21 and 126 um to hold the
+* slow current.
+XN1 vreg g1 vss vss sg13_lv_nmos w=16.4u l=0.13u ng=2
+XN2 vreg g2 vss vss sg13_lv_nmos w=98.4u l=0.13u ng=12
 
-* snk1 buffer into about 25 fF of gate; the second stage pulls up from the level, with
+* snk1 buffer into about 20 fF of gate; the second stage pulls up from the level, with
 * 0.2 to 0.6 V less drive than from VDD, so it is four times as wide as the pull-down
-XB1an b1 snk1 vss vss sg13_lv_nmos w=6u l=0.13u ng=6
-XB1ap b1 snk1 vdd vdd sg13_lv_pmos w=10u l=0.13u ng=10
-XB1bn g1 b1 vss vss sg13_lv_nmos w=12u l=0.13u ng=12
-XB1bp g1 b1 sink_level vdd sg13_lv_pmos w=48u l=0.13u ng=48
+XB1an b1 snk1 vss vss sg13_lv_nmos w=6u l=0.13u ng=1
+XB1ap b1 snk1 vdd vdd sg13_lv_pmos w=10u l=0.13u ng=2
+XB1bn g1 b1 vss vss sg13_lv_nmos w=12u l=0.13u ng=2
+XB1bp g1 b1 sink_level vdd sg13_lv_pmos w=48u l=0.13u ng=6
 
-* snk2 buffer into about 0.15 pF of gate, sized as the snk1 buffer
-XB2an b2 snk2 vss vss sg13_lv_nmos w=10u l=0.13u ng=10
-XB2ap b2 snk2 vdd vdd sg13_lv_pmos w=16u l=0.13u ng=16
-XB2bn g2 b2 vss vss sg13_lv_nmos w=30u l=0.13u ng=30
-XB2bp g2 b2 sink_level vdd sg13_lv_pmos w=100u l=0.13u ng=100
+* snk2 buffer into about 0.12 pF of gate, sized as the snk1 buffer
+XB2an b2 snk2 vss vss sg13_lv_nmos w=10u l=0.13u ng=2
+XB2ap b2 snk2 vdd vdd sg13_lv_pmos w=16u l=0.13u ng=2
+XB2bn g2 b2 vss vss sg13_lv_nmos w=30u l=0.13u ng=4
+XB2bp g2 b2 sink_level vdd sg13_lv_pmos w=100u l=0.13u ng=12
 .ends sink_array

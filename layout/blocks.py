@@ -3,8 +3,8 @@
 import os
 import sys
 
-from devices import (GAP, SHARE_GAP, Block, Row, close_rows, label_ports, mim, mim_tapped, pack, pin_spans, rhigh_tapped,
-                     two_rows)
+from devices import (ACTIV_START, GAP, SHARE_GAP, Block, Row, close_rows, label_ports, mim, mim_tapped, pack, pin_spans,
+                     resistor_field, rhigh_tapped, two_rows)
 
 OUT = os.path.join(os.path.dirname(__file__), "..", "build", "gds")
 
@@ -142,35 +142,102 @@ def strongarm():
     return block
 
 
-def sink_array(first=(11, 11), second=(66, 66), buffer1=((1.5, 2), (3, 3), (6, 6), (12, 12)),
-               buffer2=((2, 2), (4, 4), (8, 8), (16, 16))):
-    """Segment sizes as (w, ng) in um; each buffer as its first NMOS, PMOS, then second NMOS, PMOS."""
-    block = Block("sink_array")
-    nets = ["vreg", "g1", "b1", "snk1", "g2", "b2", "snk2", "vdd", "vss"]
-    widest_n = max(w / ng for w, ng in (first, second) + buffer1[0::2] + buffer2[0::2])
-    widest_p = max(w / ng for w, ng in buffer1[1::2] + buffer2[1::2])
-    rows = two_rows(block, widest_n, widest_p, len(nets))
-    n, p = rows["n"], rows["p"]
+# Sink stage sizes as (w, fingers) in um: each segment's buffer as its first NMOS, PMOS, then
+# second NMOS, PMOS, then the segment itself.
+SINK_SEGMENTS = {
+    "1": ((6, 1), (10, 2), (12, 2), (48, 6), (16.4, 2)),
+    "2": ((10, 2), (16, 2), (30, 4), (100, 12), (98.4, 12)),
+}
 
-    # each segment: its tapered buffer, then the power device on the same vss rail
-    for command, middle, gate, power, buffer in (("snk1", "b1", "g1", first, buffer1),
-                                                 ("snk2", "b2", "g2", second, buffer2)):
-        (an, ang), (ap, apg), (bn, bng), (bp, bpg) = buffer
-        x = max(n.x, p.x)
-        n.x = p.x = x
-        n.mos(middle, command, "vss", an, 0.13, ang)
-        p.mos(middle, command, "vdd", ap, 0.13, apg)
-        x = max(n.x, p.x)
-        n.x = p.x = x
-        n.mos(gate, middle, "vss", bn, 0.13, bng)
-        p.mos(gate, middle, "vdd", bp, 0.13, bpg)
-        n.x = max(n.x, p.x)
-        n.mos("vreg", gate, "vss", power[0], 0.13, power[1])
-    x_end = max(n.x, p.x)
+
+def sink_array(segments=SINK_SEGMENTS):
+    # The tracks are packed from the pins of a first drawing, then the block is drawn again on them.
+    probe = Block("sink_array")
+    _sink_devices(probe, 200, segments)
+    order = ["vss", "vreg", "g1", "g2", "snk1", "snk2", "b1", "b2", "reference_mirror", "reference_0",
+             "reference_level", "vreg_tap", "reference_amplifier_tail", "reference_tap", "reference_drain",
+             "sink_level"]
+    spans = pin_spans(probe)
+    nets = [order[0]] + pack(spans, [net for net in order[1:] if net in spans]) + ["vdd"]
+    block = Block("sink_array")
+    rows, x_end = _sink_devices(block, len(nets), segments)
 
     track_y, spans, left = close_rows(block, rows, x_end, nets)
     label_ports(block, ["snk1", "snk2", "vreg", "vdd", "vss"], track_y, spans, rows, left, x_end)
     return block
+
+
+def _sink_devices(block, tracks, segments):
+    widest_n = max(w / ng for sizes in segments.values() for w, ng in sizes[0::2])
+    widest_p = max(w / ng for sizes in segments.values() for w, ng in sizes[1::2])
+    rows = two_rows(block, widest_n, widest_p, tracks)
+    n, p = rows["n"], rows["p"]
+
+    def pair(nmos, pmos):
+        x = max(n.x, p.x)
+        n.x = p.x = x
+        if nmos:
+            n.mos(*nmos)
+        if pmos:
+            p.mos(*pmos)
+
+    # each segment beside its buffer, so that the gate lines stay short; VREG leaves every drain
+    # strip clear of the gate and drain columns, for the segment's current
+    for name, (an, ap, bn, bp, power) in segments.items():
+        command, middle, gate = "snk" + name, "b" + name, "g" + name
+        pair((middle, command, "vss", *an[:1], 0.13, an[1]), (middle, command, "vdd", ap[0], 0.13, ap[1]))
+        pair((gate, middle, "vss", bn[0], 0.13, bn[1]), (gate, middle, "sink_level", bp[0], 0.13, bp[1]))
+        n.x = max(n.x, p.x)
+        x0, x1 = n.mos("vreg", gate, "vss", power[0], 0.13, power[1])
+        columns = (x0 + 0.3, (x0 + x1) / 2, x1 - 0.3)
+        for sx in n.strips[1::2]:
+            if all(abs(sx - column) > 0.5 - 1e-6 for column in columns):
+                n.pin("vreg", sx, ACTIV_START + power[0] / power[1] / 2, "m2")
+
+    # sink replica, a stack of three fingers joined on Metal1; the upper two are drawn wide to keep
+    # their own source bars clear of the joins
+    x = max(n.x, p.x) + 1.0
+    n.x = x
+    n.mos("replica_mid0", "sink_level", "vss", 0.3, 0.13, 1)
+    drain = n.strips[-1]
+    n.mos("replica_mid1", "sink_level", "replica_mid0", 0.3, 0.13, 1, 0, 2.4)
+    n.join("replica_mid0", drain, n.strips[0])
+    drain = n.strips[-1]
+    n.mos("sink_level", "sink_level", "replica_mid1", 0.3, 0.13, 1, 0, 2.4)
+    n.join("replica_mid1", drain, n.strips[0])
+
+    # reference amplifier: the long mirror under the pair, copies and reference beside them
+    p.x = x
+    for _ in range(3):
+        p.mos("sink_level", "reference_level", "vdd", 2, 1, 2)
+    p.mos("reference_drain", "reference_level", "vdd", 2, 1, 2)
+    p.mos("reference_amplifier_tail", "vss", "vdd", 0.5, 4, 1)
+    p.mos("reference_mirror", "reference_tap", "reference_amplifier_tail", 4, 8, 2)
+    p.mos("reference_level", "vreg_tap", "reference_amplifier_tail", 4, 8, 2)
+    n.x = max(n.x + 1.0, x + 8.0)
+    n.mos("reference_mirror", "reference_mirror", "vss", 4, 16, 2)
+    n.mos("reference_level", "reference_mirror", "vss", 4, 16, 2)
+    x_end = max(n.x, p.x)
+
+    # Resistors under the level's large MIM, whose bottom plate is vdd; the dividers in 72 um
+    # pieces, the reference's rsil in 62.5 um pieces.
+    yc = block.channel_y0 + 0.25 * tracks
+    big = 88
+    x0 = x_end + 3.0
+    y0 = yc - 36
+    x = resistor_field(block, "rppd", x0 + 6.0, y0, 0.5, [
+        ["reference_drain", 67, "reference_tap", 67, 42, "reference_0"],
+        ["vreg", 72, 72, 72, 72, 72, 72, "vreg_tap", 72, 72, 72, 72, "vss"]])
+    resistor_field(block, "rsil", x + 4.0, yc - 31.25, 0.5, [["reference_0"] + [62.5] * 16 + ["vss"]])
+
+    # reservoirs of the level and the reference level in a line; the kit allows at most 5625 um2
+    # a MIM, so the level's upper one is two halves
+    x = mim_tapped(block, x0, yc, big / 2, big, "sink_level", "vdd")
+    x = mim_tapped(block, x + 3.0, yc, big / 2, big, "sink_level", "vdd")
+    x = mim_tapped(block, x + 3.0, yc, 50, 50, "sink_level", "vss")
+    x = mim_tapped(block, x + 3.0, yc, 42, 42, "reference_level", "vdd")
+    mim_tapped(block, x + 3.0, yc, 42, 42, "reference_level", "vss")
+    return rows, x_end
 
 
 # Detector sizes: sense units of 8/0.14 in four fingers, source and tuning legs (um, l = 0.5), and the

@@ -428,3 +428,63 @@ def rhigh_tapped(block, x0, yc, w, l, ends):
     for net, (hx, hy) in zip(ends, heads):
         block.pins.append((net, hx, hy, "m1", "m3", 0))
     return x0 + l + 0.61
+
+
+LAYER["res"] = (24, 0)
+RESISTOR_PITCH = 1.5
+
+
+def poly_resistor(block, kind, x0, y0, w, l):
+    """A straight rppd or rsil along y from y0, as the kit's PCell draws it; returns the centres of
+    its bottom and top heads."""
+    block.rect("polyres", x0, y0, x0 + w, y0 + l)
+    block.rect("heatres", x0, y0, x0 + w, y0 + l)
+    if kind == "rppd":
+        head, cont, metal = 0.43, (0.2, 0.36), (0.13, 0.43)
+        block.rect("psd", x0 - 0.18, y0 - 0.61, x0 + w + 0.18, y0 + l + 0.61)
+        block.rect("salblock", x0 - 0.2, y0, x0 + w + 0.2, y0 + l)
+        block.rect("extblock", x0 - 0.2, y0 - 0.61, x0 + w + 0.2, y0 + l + 0.61)
+    else:
+        head, cont, metal = 0.35, (0.12, 0.28), (0.07, 0.33)
+        block.rect("res", x0, y0, x0 + w, y0 + l)
+        block.rect("extblock", x0 - 0.18, y0 - 0.53, x0 + w + 0.18, y0 + l + 0.53)
+    ends = []
+    for edge, sign in ((y0, -1), (y0 + l, 1)):
+        block.rect("poly", x0, edge, x0 + w, edge + sign * head)
+        block.rect("cont", x0 + 0.07, edge + sign * cont[0], x0 + w - 0.07, edge + sign * cont[1])
+        block.rect("m1", x0 + 0.02, edge + sign * metal[0], x0 + w - 0.02, edge + sign * metal[1])
+        ends.append((x0 + w / 2, edge + sign * (metal[0] + metal[1]) / 2))
+    return ends
+
+
+def resistor_field(block, kind, x0, y0, w, chains):
+    """Chains of straight resistors side by side from x0, bottoms on y0, each chain a list of
+    lengths and nets: [net, l, l, net, l, ...]. Neighbours in a chain are joined on Metal1 at
+    alternate ends, and every net named is brought to its track. Returns the right edge.
+
+    A net between two pieces takes its riser from the second piece's head, so that no column
+    carries two risers."""
+    x = x0
+    for chain in chains:
+        head, waiting = None, []
+        for item in chain:
+            if isinstance(item, str):
+                waiting.append(item)
+                continue
+            bottom, top = poly_resistor(block, kind, x, y0, w, item)
+            if head is None:
+                near, far = bottom, top
+            else:
+                near, far = (bottom, top) if head[1] < y0 else (top, bottom)
+                # up the lower head's own column, then across at the higher head
+                low, high = sorted((head, near), key=lambda point: point[1])
+                block.rect("m1", low[0] - w / 2 + 0.02, low[1] - 0.15, low[0] + w / 2 - 0.02, high[1] + 0.15)
+                block.rect("m1", head[0] - w / 2 + 0.02, high[1] - 0.15, near[0] + w / 2 - 0.02, high[1] + 0.15)
+            for net in waiting:
+                block.pins.append((net, *near, "m1", "m3", 0))
+            waiting = []
+            head = far
+            x += RESISTOR_PITCH
+        for net in waiting:
+            block.pins.append((net, *head, "m1", "m3", 0))
+    return x - RESISTOR_PITCH + w

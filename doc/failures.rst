@@ -631,3 +631,37 @@ Model against the transistors off by 26 and 46% after the segment change
    model. Something at VREG moves between the operating point and the transient with the replica
    loops in the core, most likely their levels or dividers, and is not traced yet. Next: trim the
    held code from the end of a settled transient and check the operating point, then rerun. Open.
+
+LTTC and sink stage redrawn
+---------------------------
+
+Weak switch finger too narrow for a contact
+   The row generator put a 0.16 um contact on each strip of a 0.15 um finger, so the 0.15/80 um
+   weak switch could not be drawn. Fingers under 0.3 um now get the kit's dog-bone (a 0.3 um pad of
+   Activ under each contact, the gate 0.14 um from it), and the redrawn LTTC passes DRC and LVS
+   (``signoff run signoff/lttc.toml``).
+
+Weak switch gate shorted to the bias resistor
+   The first redraw put the rhigh over the middle of the weak switch, where its head's riser met
+   the gate's riser, and LVS found weak joined to nbias. The resistor now starts past the gate
+   column.
+
+Sink segments in 1 um fingers
+   Drawn as in the schematic, the sink stage would extract as 399 transistors, one a finger. In
+   fingers of 7 um the segments carried 27.7 mA at slow against 21.6 mA (``signoff sim
+   signoff/sink_array.toml sink --schematic``), because the 1 um fingers have a higher threshold.
+   The segments are now 16.4 and 98.4 um in 8.2 um fingers, the buffers in 5 to 8.3 um fingers,
+   65 transistors in all. prop_units on the schematic gives 22.06, 24.71 and 26.16 mA at slow,
+   typical and fast against 21.49, 24.76 and 27.28 mA before, and turns the segments on and off
+   within 3 ps of the earlier times or faster.
+
+Level MIM over the kit's largest
+   The 88 x 88 um MIM on the sink level failed MIM.g (at most 5625 um2 a MIM). It is now two
+   44 x 88 um halves in parallel, in the schematic too.
+
+Spacing and shorts in the sink redraw
+   The Metal1 join between the replica's stacked fingers came 0.155 um from the next finger's own
+   source bar (M1.b), so the upper two are drawn 2.4 um wide. In the resistor field, a net between
+   two pieces took its riser from the first piece's far head, in the column whose near head
+   already climbed to another track, and reference_drain, reference_tap and vreg_tap were one net
+   in LVS; each such net now climbs from the second piece's head.

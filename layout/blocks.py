@@ -45,12 +45,15 @@ def lttc():
     pair(("nd1", "armb", "vss", 0.6, 0.13, 1), ("closeb", "armb", "vdd", 0.6, 0.13, 1))
     pair(("closeb", "rst", "nd1", 0.6, 0.13, 1), ("closeb", "rst", "vdd", 0.6, 0.13, 1))
     pair(("close", "closeb", "vss", 0.3, 0.13, 1), ("close", "closeb", "vdd", 0.6, 0.13, 1))
-    pair(("ud", "c2", "vss", 0.3, 0.13, 1), ("ud", "c2", "nu1", 1, 0.13, 1))
+    # the gates on c2 and the devices that drive it are drawn wide, to space c2's risers from its
+    # neighbours' and keep the slow gain stage's load small
+    pair(("ud", "c2", "vss", 0.3, 0.13, 1, 0, 3.0), ("ud", "c2", "nu1", 1, 0.13, 1, 0, 3.0))
     pair(("ud", "close", "vss", 0.3, 0.13, 1), ("nu1", "close", "vdd", 1, 0.13, 1))
-    pair(("c2", "close", "vss", 0.3, 0.13, 1), ("c2", "close", "vg", 1, 0.13, 1))
+    pair(("c2", "close", "vss", 0.3, 0.13, 1, 0, 3.0), ("c2", "close", "vg", 1, 0.13, 1, 0, 3.0))
 
-    # gain stage, strong switch, centre inverter on its own axis, then the weak switch with X at
-    # its near end, so that X stays short and c1 takes the long track
+    # Gain stage, strong switch, centre inverter on its own axis, then the weak switch with c1 at
+    # its near end. X takes the long track, because it hangs on 2 pF, where every fF on the starved
+    # c1 slows ud.
     x = max(n.x, p.x)
     n.x = x
     left, right = n.mos("c2", "c1", "vss", 8, 0.14, 4, dummies=1)
@@ -63,7 +66,7 @@ def lttc():
     p.x = (left + right) / 2 - 0.8
     p.mos("c1", "pbias", "vdd", 4, 0.5, 1)
     n.x = max(n.x, p.x)
-    left, right = n.mos("c1", "weak", "x", 0.15, 80, 1)
+    left, right = n.mos("x", "weak", "c1", 0.15, 80, 1)
 
     # bias resistor and reservoirs over the weak switch, clear of the PMOS row's risers and of
     # the weak switch's gate riser in its middle

@@ -665,3 +665,16 @@ Spacing and shorts in the sink redraw
    two pieces took its riser from the first piece's far head, in the column whose near head
    already climbed to another track, and reference_drain, reference_tap and vreg_tap were one net
    in LVS; each such net now climbs from the second piece's head.
+
+StrongARM hysteresis traced to the coupling of the latch nodes
+   On the drawn block at slow, probes of the extracted netlist with some wiring capacitors removed
+   (plain ngspice on the resolve deck of ``signoff run signoff/strongarm.toml``) gave: all as
+   drawn 10.1 mV of hysteresis, outreg and outref without wiring 0.4 mV, their wiring halved
+   1.1 mV and quartered 0.4 mV, their capacitance to vss and vdd removed 10.1 mV, their coupling to
+   the drain node of the same side removed 4.9 mV, to the other side's 7.1 mV, to the output
+   inverter of the same side 4.1 mV, both drain couplings and the inverter couplings removed 0.4
+   mV. Three drawings were tried and dropped: the drain, output and latch nodes on neighbouring
+   tracks (no trip point within 24 mV at typical), devices 2.4 and 4.4 um wide in place of 3.2
+   (13.9 and 11.6 mV), and vss on the blank tracks between the latch nodes (17.6 mV, 33 fF on each
+   output node). Next: a compact latch beside the pair, with the output nodes' wiring under half
+   of today's 20 fF. Open.

@@ -20,25 +20,11 @@ def coupling_cap(side=36.5):
 
 
 def lttc():
-    # X and the bias nets beside quiet tracks only. The other nets share tracks where their spans
-    # allow, packed from a first drawing, so that the risers of the slow c1 and c2 stay short.
-    probe = Block("lttc")
-    _lttc_devices(probe, 40)
-    spans = pin_spans(probe)
-    order = ["c2", "c1", "ud", "close", "closeb", "vg", "weak", "rst", "arm", "armb", "nd1", "weakb", "nk1", "nu1",
-             "in_range"]
-    nets = ["x", None, "vss", "pbias", "nbias", None] + pack(spans, order) + ["vdd"]
     block = Block("lttc")
-    rows, x_end = _lttc_devices(block, len(nets))
-
-    track_y, spans, left = close_rows(block, rows, x_end, nets)
-    label_ports(block, ["x", "rst", "arm", "in_range", "ud", "pbias", "nbias", "vdd", "vss"],
-                track_y, spans, rows, left, x_end)
-    return block
-
-
-def _lttc_devices(block, tracks):
-    rows = two_rows(block, 6.0, 4.0, tracks)
+    # X beside quiet tracks only, away from the high-gain c1 and the switch drive
+    nets = ["x", None, "vss", "pbias", "nbias", None, "c1", "close", "closeb", "c2", "vg", "weak", "rst", "arm",
+            "armb", "nd1", "weakb", "nk1", "ud", "nu1", "in_range", "vdd"]
+    rows = two_rows(block, 6.0, 4.0, len(nets))
     n, p = rows["n"], rows["p"]
 
     def pair(nmos, pmos):
@@ -84,7 +70,7 @@ def _lttc_devices(block, tracks):
 
     # bias resistor and reservoirs over the weak switch, clear of the PMOS row's risers and of
     # the weak switch's gate riser in its middle
-    yc = block.channel_y0 + 0.25 * tracks
+    yc = block.channel_y0 + 0.25 * len(nets)
     x = mim_tapped(block, p.x + 2.0, yc, 8, 8, "pbias", "vdd")
     x = mim_tapped(block, x + 1.5, yc, 8, 8, "nbias", "vss")
     x = rhigh_tapped(block, max(x + 2.0, (left + right) / 2 + 1.5), yc, 0.5, 14, ("vdd", "nbias"))
@@ -92,7 +78,11 @@ def _lttc_devices(block, tracks):
 
     # in_range is no longer used inside: a labelled stub keeps the port
     block.pins.append(("in_range", x_end - 1.0, block.channel_y0, "m4", "m4", 0))
-    return rows, x_end
+
+    track_y, spans, left = close_rows(block, rows, x_end, nets)
+    label_ports(block, ["x", "rst", "arm", "in_range", "ud", "pbias", "nbias", "vdd", "vss"],
+                track_y, spans, rows, left, x_end)
+    return block
 
 
 def strongarm():

@@ -678,3 +678,15 @@ StrongARM hysteresis traced to the coupling of the latch nodes
    (13.9 and 11.6 mV), and vss on the blank tracks between the latch nodes (17.6 mV, 33 fF on each
    output node). Next: a compact latch beside the pair, with the output nodes' wiring under half
    of today's 20 fF. Open.
+
+Sink segments slower at slow with the extracted LTTC
+   With the extracted LTTC and sink stage in a copy of ``signoff/coprail.toml`` (window bench), snk1
+   took 1532 ps at slow from X to 90% of its current against 1202 ps on the schematic, while the
+   extracted sink stage alone turns on as the schematic does (prop_units). The first redraw had put
+   c1 on the weak switch's 80 um track, 21 fF in all; the starved gain stage then lifted c2 late,
+   and ud fell late. With X on the long track instead and the gates on c2 drawn wide, c1 and c2
+   carry 12.5 and 12.8 fF and snk1 takes 1314 ps at slow, 1011 ps at typical and 843 ps at fast
+   (schematic 1202, 1006 and 844 ps). Halving c2's wiring in a probe gave 1237 ps, and the c1 to
+   c2 coupling alone costs about 45 ps. Tracks packed from a first drawing cut c2 to 10.8 fF but
+   put it beside ud and c1, and gave 1327 to 1343 ps, so the explicit order stays. Open, with the
+   detector's delay.

@@ -686,7 +686,7 @@ Sink segments slower at slow with the extracted LTTC
    c1 on the weak switch's 80 um track, 21 fF in all; the starved gain stage then lifted c2 late,
    and ud fell late. With X on the long track instead and the gates on c2 drawn wide, c1 and c2
    carry 12.5 and 12.8 fF and snk1 takes 1314 ps at slow, 1011 ps at typical and 843 ps at fast
-   (schematic 1202, 1006 and 844 ps). Halving c2's wiring in a probe gave 1237 ps, and the c1 to
-   c2 coupling alone costs about 45 ps. Tracks packed from a first drawing cut c2 to 10.8 fF but
-   put it beside ud and c1, and gave 1327 to 1343 ps, so the explicit order stays. Open, with the
-   detector's delay.
+   (schematic 1202, 1006 and 844 ps). Halving c2's wiring in a probe gave 1237 ps. Tracks packed
+   from a first drawing cut c2 to 10.8 fF but put it beside ud and c1, and gave 1327 to 1343 ps
+   (removing the 1.1 fF between c1 and c2 in a probe of that drawing gained 47 ps), so the explicit
+   order stays. Open, with the detector's delay.

@@ -664,3 +664,62 @@ Sink turn-on late on the drawn push-pull detector
    1206 and 1250 ps). snk1 at slow is still 84 ps behind, mostly because ud falls through the
    LTTC's 0.3 um pull-down into 13 fF of the detector's wiring, and S1 is 20 to 50 ps behind on
    and off. Open, with the detector's delay.
+
+LTTC and sink stage redrawn
+---------------------------
+
+Weak switch finger too narrow for a contact
+   The row generator put a 0.16 um contact on each strip of a 0.15 um finger, so the 0.15/80 um
+   weak switch could not be drawn. Fingers under 0.3 um now get the kit's dog-bone (a 0.3 um pad of
+   Activ under each contact, the gate 0.14 um from it), and the redrawn LTTC passes DRC and LVS
+   (``signoff run signoff/lttc.toml``).
+
+Weak switch gate shorted to the bias resistor
+   The first redraw put the rhigh over the middle of the weak switch, where its head's riser met
+   the gate's riser, and LVS found weak joined to nbias. The resistor now starts past the gate
+   column.
+
+Sink segments in 1 um fingers
+   Drawn as in the schematic, the sink stage would extract as 399 transistors, one a finger. In
+   fingers of 7 um the segments carried 27.7 mA at slow against 21.6 mA (``signoff sim
+   signoff/sink_array.toml sink --schematic``), because the 1 um fingers have a higher threshold.
+   The segments are now 16.4 and 98.4 um in 8.2 um fingers, the buffers in 5 to 8.3 um fingers,
+   65 transistors in all. prop_units on the schematic gives 22.06, 24.71 and 26.16 mA at slow,
+   typical and fast against 21.49, 24.76 and 27.28 mA before, and turns the segments on and off
+   within 3 ps of the earlier times or faster.
+
+Level MIM over the kit's largest
+   The 88 x 88 um MIM on the sink level failed MIM.g (at most 5625 um2 a MIM). It is now two
+   44 x 88 um halves in parallel, in the schematic too.
+
+Spacing and shorts in the sink redraw
+   The Metal1 join between the replica's stacked fingers came 0.155 um from the next finger's own
+   source bar (M1.b), so the upper two are drawn 2.4 um wide. In the resistor field, a net between
+   two pieces took its riser from the first piece's far head, in the column whose near head
+   already climbed to another track, and reference_drain, reference_tap and vreg_tap were one net
+   in LVS; each such net now climbs from the second piece's head.
+
+StrongARM hysteresis traced to the coupling of the latch nodes
+   On the drawn block at slow, probes of the extracted netlist with some wiring capacitors removed
+   (plain ngspice on the resolve deck of ``signoff run signoff/strongarm.toml``) gave: all as
+   drawn 10.1 mV of hysteresis, outreg and outref without wiring 0.4 mV, their wiring halved
+   1.1 mV and quartered 0.4 mV, their capacitance to vss and vdd removed 10.1 mV, their coupling to
+   the drain node of the same side removed 4.9 mV, to the other side's 7.1 mV, to the output
+   inverter of the same side 4.1 mV, both drain couplings and the inverter couplings removed 0.4
+   mV. Three drawings were tried and dropped: the drain, output and latch nodes on neighbouring
+   tracks (no trip point within 24 mV at typical), devices 2.4 and 4.4 um wide in place of 3.2
+   (13.9 and 11.6 mV), and vss on the blank tracks between the latch nodes (17.6 mV, 33 fF on each
+   output node). Next: a compact latch beside the pair, with the output nodes' wiring under half
+   of today's 20 fF. Open.
+
+Sink segments slower at slow with the extracted LTTC
+   With the extracted LTTC and sink stage in a copy of ``signoff/coprail.toml`` (window bench), snk1
+   took 1532 ps at slow from X to 90% of its current against 1202 ps on the schematic, while the
+   extracted sink stage alone turns on as the schematic does (prop_units). The first redraw had put
+   c1 on the weak switch's 80 um track, 21 fF in all; the starved gain stage then lifted c2 late,
+   and ud fell late. With X on the long track instead and the gates on c2 drawn wide, c1 and c2
+   carry 12.5 and 12.8 fF and snk1 takes 1314 ps at slow, 1011 ps at typical and 843 ps at fast
+   (schematic 1202, 1006 and 844 ps). Halving c2's wiring in a probe gave 1237 ps. Tracks packed
+   from a first drawing cut c2 to 10.8 fF but put it beside ud and c1, and gave 1327 to 1343 ps
+   (removing the 1.1 fF between c1 and c2 in a probe of that drawing gained 47 ps), so the explicit
+   order stays. Open, with the detector's delay.

@@ -24,6 +24,7 @@ CONT_SPACE = 0.18
 CONT_IN_ACTIV = 0.07
 CONT_TO_GATE = 0.11
 GATE_EXT = 0.18
+PAD_ACTIV = CONT + 2 * CONT_IN_ACTIV
 VIA = 0.19
 PITCH = 0.5        # columns and tracks: 0.26 lines at 0.24 spacing (Mn.e safe)
 LINE = 0.26
@@ -132,8 +133,13 @@ class Row:
         ng = ng + 2 * dummies
         x0 = self.x
         a0, a1 = ACTIV_START, ACTIV_START + wf
-        end = CONT_IN_ACTIV + CONT + CONT_TO_GATE
-        mid = 2 * CONT_TO_GATE + CONT
+        centre = (a0 + a1) / 2
+        # A finger too narrow for a contact gets the kit's dog-bone: a contact pad of Activ on
+        # each strip, and the gate moved off the pad by the poly to Activ space.
+        narrow = wf < PAD_ACTIV - 1e-9
+        to_gate = CONT_IN_ACTIV + 0.07 if narrow else CONT_TO_GATE
+        end = CONT_IN_ACTIV + CONT + to_gate
+        mid = 2 * to_gate + CONT
         length = 2 * end + ng * l + (ng - 1) * mid
         width = max(length, min_width)
         shift = (width - length) / 2
@@ -146,8 +152,12 @@ class Row:
         # source/drain strips
         strips = [ax0 + CONT_IN_ACTIV + CONT / 2 + k * (l + mid) for k in range(ng + 1)]
         self.strips = strips
-        conts = contacts_along(wf, a0)
-        centre = (a0 + a1) / 2
+        if narrow:
+            for sx in strips:
+                self.rect("activ", sx - PAD_ACTIV / 2, centre - PAD_ACTIV / 2, sx + PAD_ACTIV / 2, centre + PAD_ACTIV / 2)
+            conts = contacts_along(PAD_ACTIV, centre - PAD_ACTIV / 2)
+        else:
+            conts = contacts_along(wf, a0)
         s_lo = min(conts[0] - CONT / 2 - 0.05, centre - 0.17)
         s_hi = max(conts[-1] + CONT / 2 + 0.05, centre + 0.17)
         for k, sx in enumerate(strips):
@@ -418,3 +428,63 @@ def rhigh_tapped(block, x0, yc, w, l, ends):
     for net, (hx, hy) in zip(ends, heads):
         block.pins.append((net, hx, hy, "m1", "m3", 0))
     return x0 + l + 0.61
+
+
+LAYER["res"] = (24, 0)
+RESISTOR_PITCH = 1.5
+
+
+def poly_resistor(block, kind, x0, y0, w, l):
+    """A straight rppd or rsil along y from y0, as the kit's PCell draws it; returns the centres of
+    its bottom and top heads."""
+    block.rect("polyres", x0, y0, x0 + w, y0 + l)
+    block.rect("heatres", x0, y0, x0 + w, y0 + l)
+    if kind == "rppd":
+        head, cont, metal = 0.43, (0.2, 0.36), (0.13, 0.43)
+        block.rect("psd", x0 - 0.18, y0 - 0.61, x0 + w + 0.18, y0 + l + 0.61)
+        block.rect("salblock", x0 - 0.2, y0, x0 + w + 0.2, y0 + l)
+        block.rect("extblock", x0 - 0.2, y0 - 0.61, x0 + w + 0.2, y0 + l + 0.61)
+    else:
+        head, cont, metal = 0.35, (0.12, 0.28), (0.07, 0.33)
+        block.rect("res", x0, y0, x0 + w, y0 + l)
+        block.rect("extblock", x0 - 0.18, y0 - 0.53, x0 + w + 0.18, y0 + l + 0.53)
+    ends = []
+    for edge, sign in ((y0, -1), (y0 + l, 1)):
+        block.rect("poly", x0, edge, x0 + w, edge + sign * head)
+        block.rect("cont", x0 + 0.07, edge + sign * cont[0], x0 + w - 0.07, edge + sign * cont[1])
+        block.rect("m1", x0 + 0.02, edge + sign * metal[0], x0 + w - 0.02, edge + sign * metal[1])
+        ends.append((x0 + w / 2, edge + sign * (metal[0] + metal[1]) / 2))
+    return ends
+
+
+def resistor_field(block, kind, x0, y0, w, chains):
+    """Chains of straight resistors side by side from x0, bottoms on y0, each chain a list of
+    lengths and nets: [net, l, l, net, l, ...]. Neighbours in a chain are joined on Metal1 at
+    alternate ends, and every net named is brought to its track. Returns the right edge.
+
+    A net between two pieces takes its riser from the second piece's head, so that no column
+    carries two risers."""
+    x = x0
+    for chain in chains:
+        head, waiting = None, []
+        for item in chain:
+            if isinstance(item, str):
+                waiting.append(item)
+                continue
+            bottom, top = poly_resistor(block, kind, x, y0, w, item)
+            if head is None:
+                near, far = bottom, top
+            else:
+                near, far = (bottom, top) if head[1] < y0 else (top, bottom)
+                # up the lower head's own column, then across at the higher head
+                low, high = sorted((head, near), key=lambda point: point[1])
+                block.rect("m1", low[0] - w / 2 + 0.02, low[1] - 0.15, low[0] + w / 2 - 0.02, high[1] + 0.15)
+                block.rect("m1", head[0] - w / 2 + 0.02, high[1] - 0.15, near[0] + w / 2 - 0.02, high[1] + 0.15)
+            for net in waiting:
+                block.pins.append((net, *near, "m1", "m3", 0))
+            waiting = []
+            head = far
+            x += RESISTOR_PITCH
+        for net in waiting:
+            block.pins.append((net, *head, "m1", "m3", 0))
+    return x - RESISTOR_PITCH + w

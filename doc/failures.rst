@@ -723,3 +723,27 @@ Sink segments slower at slow with the extracted LTTC
    from a first drawing cut c2 to 10.8 fF but put it beside ud and c1, and gave 1327 to 1343 ps
    (removing the 1.1 fF between c1 and c2 in a probe of that drawing gained 47 ps), so the explicit
    order stays. Open, with the detector's delay.
+
+Whole-circuit runs stopping under the trapezoidal rule
+   The merged sequences deck a stopped at 2.92057 us at typical with "timestep too small, trouble
+   with node vdd", and sequences_b with the LTTC's weak-switch dummy at 1.98047 us (``signoff sim
+   signoff/coprail.toml sequences_X --corner typical``), as decks a and e had stopped at 2.03 us at
+   slow. vdd sits behind the bench's 0.1 ohm on the level and trim reservoirs, a pole of a few ps
+   against steps of 0.1 to 0.2 ns, where the undamped rule lets a disturbance ring from step to step.
+   With ``xmu=0.45`` the same deck a ran through to its end (3.07 us). On the regulator bench's
+   decks of the CI run of 00f0c3c, rerun with xmu 0.45 alone, every figure moved by less than a
+   tenth of its row's margin but the recovery: at typical undershoot 92.7 against 93.0 mV,
+   overshoot 86.8 against 87.1 mV, ripple 5.02 against 5.02 mV, settle error 1.01 against 1.01 mV,
+   recovery 113.5 against 81.4 ns (the recovery turns on where an excursion past 20 mV ends, as the
+   reltol pair showed); at slow 102.0 against 102.2 mV, 80.9 against 81.2 mV, 2.03 against 2.03 mV
+   and recovery 30.7 against 31.0 ns. The iteration counts did not change (263 and 255 thousand
+   against 261 and 253). The whole-circuit decks now take xmu 0.45.
+
+Charge tolerance tried for run time
+   ``chgtol=1e-13`` halved the iterations of the first 0.3 us of the regulator deck but stopped the
+   run with "timestep too small" at 0.96 us; ``3e-14`` cut them by 23% at typical with every figure
+   within a tenth of its margin, but moved the recovery at fast from 174.8 to 41.1 ns and the ripple
+   from 11.3 to 8.8 mV, and stopped the slow run at 1.70 us, with xmu 0.45 too at 1.43 us. Not kept.
+   A clock with smooth edges in place of the pulse source took 15% fewer time points but 7% more
+   iterations. Not kept.
+

@@ -4,7 +4,7 @@ import os
 import sys
 
 from devices import (ACTIV_START, GAP, LINE, SHARE_GAP, Block, Row, channel, close_rows, label_ports, mim, mim_tapped,
-                     pack, pin_spans, reach, resistor_field, rhigh, rhigh_tapped, two_rows)
+                     narrow_finger, pack, pin_spans, reach, resistor_field, rhigh, rhigh_tapped, two_rows)
 
 OUT = os.path.join(os.path.dirname(__file__), "..", "build", "gds")
 
@@ -63,10 +63,16 @@ def lttc():
     x = max(n.x, p.x)
     n.x = x
     left, right = n.mos("c1", "x", "vss", 8, 0.14, 4, dummies=1)
-    p.x = (left + right) / 2 - 0.8
+    x_column = (left + right) / 2
+    p.x = x_column - 0.8
     p.mos("c1", "pbias", "vdd", 4, 0.5, 1)
     n.x = max(n.x, p.x)
     left, right = n.mos("x", "weak", "c1", 0.15, 80, 1)
+
+    # The weak switch's dummy lies over it, in the row's free height under X's track, from the X
+    # column to short of the weak gate's riser, so X's track gets no longer. Its gate leaves from
+    # the end nearest the switch drive, clear of the c1 risers.
+    narrow_finger(block, x_column - 0.15, n.limit - 1.2, 0.15, 40, "x", "weakb", left + 1.0)
 
     # bias resistor and reservoirs over the weak switch, clear of the PMOS row's risers and of
     # the weak switch's gate riser in its middle

@@ -488,3 +488,33 @@ def resistor_field(block, kind, x0, y0, w, chains):
         for net in waiting:
             block.pins.append((net, *head, "m1", "m3", 0))
     return x - RESISTOR_PITCH + w
+
+
+def narrow_finger(block, x0, y0, w, l, ends, gate, gate_at):
+    """One NMOS finger under 0.3 um along x from x0, its activ's lower edge at y0, drawn as mos()
+    draws such a finger but with a single poly head at `gate_at` along the gate. Both ends are on
+    net `ends`, each brought to a pin on its own strip. Returns the strips' x."""
+    assert w < PAD_ACTIV
+    to_gate = CONT_IN_ACTIV + 0.07
+    end = CONT_IN_ACTIV + CONT + to_gate
+    a1 = y0 + w
+    centre = y0 + w / 2
+    block.rect("activ", x0, y0, x0 + 2 * end + l, a1)
+
+    strips = [x0 + CONT_IN_ACTIV + CONT / 2, x0 + end + l + to_gate + CONT / 2]
+    for sx in strips:
+        block.rect("activ", sx - PAD_ACTIV / 2, centre - PAD_ACTIV / 2, sx + PAD_ACTIV / 2, centre + PAD_ACTIV / 2)
+        block.square("cont", sx, centre, CONT)
+        block.rect("m1", sx - 0.145, centre - 0.17, sx + 0.145, centre + 0.17)
+        block.pins.append((ends, sx, centre, "m1", "m3", 1))
+
+    # gate, and one head up to its contact
+    gx = x0 + end
+    block.rect("poly", gx, y0 - GATE_EXT, gx + l, a1 + GATE_EXT)
+    assert gx + 0.15 <= gate_at <= gx + l - 0.15
+    strap0, strap1 = a1 + STRAP_GAP, a1 + STRAP_GAP + STRAP
+    block.rect("poly", gate_at - 0.15, a1, gate_at + 0.15, strap1)
+    block.rect("cont", gate_at - CONT / 2, strap0 + 0.07, gate_at + CONT / 2, strap0 + 0.07 + CONT)
+    block.rect("m1", gate_at - 0.31, strap0 + 0.005, gate_at + 0.31, strap1 - 0.005)
+    block.pins.append((gate, gate_at, strap0 + STRAP / 2, "m1", "m3", 1))
+    return strips

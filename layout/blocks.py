@@ -72,7 +72,7 @@ def lttc():
     # The weak switch's dummy lies over it, in the row's free height under X's track, from the X
     # column to short of the weak gate's riser, so X's track gets no longer. Its gate leaves from
     # the end nearest the switch drive, clear of the c1 risers.
-    narrow_finger(block, x_column - 0.15, n.limit - 1.2, 0.15, 40, "x", "weakb", left + 1.0)
+    narrow_finger(block, x_column - 0.15, n.limit - 0.6, 0.15, 40, "x", "weakb", left + 1.0)
 
     # bias resistor and reservoirs over the weak switch, clear of the PMOS row's risers and of
     # the weak switch's gate riser in its middle

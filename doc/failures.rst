@@ -747,3 +747,23 @@ Charge tolerance tried for run time
    A clock with smooth edges in place of the pulse source took 15% fewer time points but 7% more
    iterations. Not kept.
 
+Steps inside a refresh against the weak switch's kick
+   With the weak switch undamped by a dummy, X sat 10 to 14 mV above its centre for the whole
+   refresh cycle (a probe of the model bench's step deck with a 4 ns refresh), so a load rise inside
+   a refresh met its source edge that much further out. sequences_b at typical gave 126.7 mV of
+   undershoot for the 1 to 20 mA step inside a refresh, with S1 and S2 relaying for 290 ns, and the
+   1 to 3 mA step inside a later refresh fired both second segments (78 mV down, 81 mV up). With
+   the dummy of half the gate on X the kick falls to -12 mV for the first half nanosecond and under
+   1 mV after 2 ns, and the same deck (with xmu 0.45) gave 84.1 mV for the 1 to 20 mA step, 81.5 mV
+   of overshoot for the 20 to 1 mA step before a refresh and 25.3 and 38.0 mV for the small rise
+   (``signoff sim signoff/coprail.toml sequences_b --corner typical``). The 20 to 1 mA step inside
+   a refresh still overshot 105.8 mV at typical in deck a. Open for that step.
+
+Sequences decks merged
+   The five sequences decks each started up, which was most of their time. They are now three that
+   share their start-ups: deck a starts into 50 ohm and takes the 20 to 18 mA step, a 2 mA rise
+   150 ns into the next lock and the 20 to 1 mA step inside refreshes; deck b the 1 to 20 mA step
+   inside a refresh, the 20 to 1 mA step one cycle before one and the 1 to 3 mA step inside one;
+   deck c is unchanged. At typical deck a took 820 s of CPU and deck b 900 s, against 1411 and 1475
+   s for the decks they replace in the CI run of 00f0c3c (the cores shared in both).
+

@@ -764,6 +764,6 @@ Sequences decks merged
    share their start-ups: deck a starts into 50 ohm and takes the 20 to 18 mA step, a 2 mA rise
    150 ns into the next lock and the 20 to 1 mA step inside refreshes; deck b the 1 to 20 mA step
    inside a refresh, the 20 to 1 mA step one cycle before one and the 1 to 3 mA step inside one;
-   deck c is unchanged. At typical deck a took 820 s of CPU and deck b 900 s, against 1411 and 1475
+   deck c is unchanged. At typical deck a took 820 s of CPU and deck b 900 s, against 1355 and 1324
    s for the decks they replace in the CI run of 00f0c3c (the cores shared in both).
 

@@ -488,3 +488,17 @@ def resistor_field(block, kind, x0, y0, w, chains):
         for net in waiting:
             block.pins.append((net, *head, "m1", "m3", 0))
     return x - RESISTOR_PITCH + w
+
+
+def mirrored(block, row, x0, draw):
+    """A half drawn by draw() from x0 rightwards, then flipped about x = 0, so that a half drawn
+    the same way from the same x0 has its exact mirror image. Returns the right edge."""
+    shapes, pins = len(block.cell.polygons), len(block.pins)
+    first = row.first
+    row.x = x0
+    draw()
+    for shape in block.cell.polygons[shapes:]:
+        shape.mirror((0, 0), (0, 1))
+    block.pins[pins:] = [(net, -x, *rest) for net, x, *rest in block.pins[pins:]]
+    row.first = first
+    return -x0

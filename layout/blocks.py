@@ -122,18 +122,18 @@ def strongarm():
     n.mos("tail", "clkb", "vss", 2, 0.5, 1)
     draw(n, 3.2 + 2 * GAP,
          [dummy, ("dreg", "vreg", "tail", 16, 0.25, 8, 0, 3.2, False),
-          ("outreg", "outref", "dreg", 8, 0.26, 4, 0, latch, True), ("sreg", "outreg", "vss", 0.5, 0.13, 1, 0, 3.2, False)],
+          ("outreg", "outref", "dreg", 8, 0.26, 4, 0, latch, False), ("sreg", "outreg", "vss", 0.5, 0.13, 1, 0, 3.2, False)],
          [dummy, ("dref", "vref", "tail", 16, 0.25, 8, 0, 3.2, False),
-          ("outref", "outreg", "dref", 8, 0.26, 4, 0, latch, True), ("sref", "outref", "vss", 0.5, 0.13, 1, 0, 3.2, False)],
+          ("outref", "outreg", "dref", 8, 0.26, 4, 0, latch, False), ("sref", "outref", "vss", 0.5, 0.13, 1, 0, 3.2, False)],
          plain(("cmp", "qb", "vss", 0.6, 0.13, 1), ("cmp", "sreg", "vss", 0.6, 0.13, 1),
                ("q", "qb", "vss", 0.5, 0.13, 1), ("q", "sreg", "vss", 1.5, 0.13, 1)),
          plain(("qb", "sref", "vss", 1.5, 0.13, 1), ("qb", "q", "vss", 0.5, 0.13, 1),
                ("vss", "sref", "vss", 0.6, 0.13, 1), ("clkb", "clk", "vss", 1.5, 0.13, 1)))
     draw(p, GAP,
          plain(("dreg", "clkb", "vdd", 0.5, 0.13, 1), ("outreg", "clkb", "vdd", 0.5, 0.13, 1))
-         + [("outreg", "outref", "vdd", 3, 0.2, 2, 0, latch, True), ("sreg", "outreg", "vdd", 1.5, 0.13, 1, 0, 3.2, False)],
+         + [("outreg", "outref", "vdd", 3, 0.2, 2, 0, latch, False), ("sreg", "outreg", "vdd", 1.5, 0.13, 1, 0, 3.2, False)],
          plain(("dref", "clkb", "vdd", 0.5, 0.13, 1), ("outref", "clkb", "vdd", 0.5, 0.13, 1))
-         + [("outref", "outreg", "vdd", 3, 0.2, 2, 0, latch, True), ("sref", "outref", "vdd", 1.5, 0.13, 1, 0, 3.2, False)],
+         + [("outref", "outreg", "vdd", 3, 0.2, 2, 0, latch, False), ("sref", "outref", "vdd", 1.5, 0.13, 1, 0, 3.2, False)],
          plain(("cmp", "qb", "n3", 2, 0.13, 1), ("n3", "sreg", "vdd", 2, 0.13, 1),
                ("q", "qb", "n1", 1, 0.13, 1), ("n1", "sreg", "vdd", 1, 0.13, 1)),
          plain(("n2", "sref", "vdd", 1, 0.13, 1), ("qb", "q", "n2", 1, 0.13, 1),

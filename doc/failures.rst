@@ -723,3 +723,22 @@ Sink segments slower at slow with the extracted LTTC
    from a first drawing cut c2 to 10.8 fF but put it beside ud and c1, and gave 1327 to 1343 ps
    (removing the 1.1 fF between c1 and c2 in a probe of that drawing gained 47 ps), so the explicit
    order stays. Open, with the detector's delay.
+
+StrongARM trip point moved by a track beside one output
+   The compact drawing of the StrongARM (latch, inverters and precharge beside the pair, the ref
+   side the mirror of the reg side) cut the outputs' wiring from 20 to 12 to 13 fF, but the first
+   track orders put a switching net beside one output only. sref beside outref gave -7.9 mV of
+   offset at typical, q beside outref -7.9 mV, clkb beside outref -20.6 mV (StrongARM bench on the
+   extracted block, ``signoff sim signoff/strongarm.toml resolve``; probes with those couplings
+   removed gave -1.1 mV). The outputs now lie between the vss and vdd tracks, with sreg and sref
+   sharing the track between them, and the offset is -1.1 mV at every corner. Fixed.
+
+StrongARM hysteresis on the compact drawing
+   With the outputs at 12.6 fF of wiring, 2.3 fF of it between outreg and outref, the compact drawing
+   still showed 1.1 mV of hysteresis at slow, though it resolved 1 mV (1171 ps). Probes on the
+   extracted netlist at slow gave 0.4 mV with the outputs' capacitance to vss and vdd removed, or
+   with all their wiring halved, but 1.1 mV with their coupling to each other at 0.4 times, to the
+   drains or to the inverters removed, so the residue is the precharge of the outputs' load. The
+   output precharge devices are now 1 um wide instead of 0.5 um, and ``signoff run -j 2
+   signoff/strongarm.toml`` gives 0.4 mV of hysteresis and 785, 1029 and 685 ps at typical, slow
+   and fast (schematic 598 and 802 ps at typical and slow). Fixed.

@@ -87,22 +87,26 @@ def lttc():
 
 def strongarm():
     block = Block("strongarm")
-    nets = ["vref", "vreg", "tail", ("dreg", "dref"), None, "vss", None, "outreg", None, ("sreg", "sref"), None, "outref",
-            None, "vdd", None, "clkb", "clk", None, "q", "n1", "n3", None, "qb", "n2", "cmp"]
+    # The outputs lie between the vss and vdd tracks, with the two inverter outputs sharing the track
+    # between them, so that each sees the same neighbours. A switching track beside one output alone
+    # (clkb, q) moved the trip point by 8 to 20 mV. The inputs stay next to the NMOS row.
+    nets = ["vref", "vreg", "tail", ("dreg", "dref"), None, "vss", None, None, "outreg", None, ("sreg", "sref"), None,
+            "outref", None, None, "vdd", None, "clkb", "clk", None, "q", "n1", "n3", None, "qb", "n2", "cmp"]
     block.matched = [("outreg", "outref"), ("q", "qb")]
     rows = two_rows(block, 2.0, 3.0, len(nets))
     n, p = rows["n"], rows["p"]
     n.min_width = p.min_width = 3.2
 
-    def put(row, devices):
-        for *item, aside in devices:
-            row.gate_aside = aside
-            row.mos(*item)
-        row.gate_aside = False
-
     def width(row, devices):
-        return sum(Row.span(item[4], item[5], 0, item[7] if len(item) > 8 else row.min_width) for item in devices)
+        return sum(Row.span(item[4], item[5], 0, item[7] if len(item) > 7 else row.min_width) for item in devices)
 
+    def put(row, devices):
+        for item in devices:
+            row.mos(*item)
+
+    # The core of each side (pair, latch, inverter) is beside the tail, the ref side the exact mirror of
+    # the reg side, and the set-reset latch and output gate outside it. The outputs then span about
+    # 17 um instead of 42.
     def draw(row, centre, core_reg, core_ref, logic_reg, logic_ref):
         x0 = -centre / 2 - width(row, core_reg)
         row.x = x0
@@ -113,36 +117,36 @@ def strongarm():
         row.x = right + GAP
         put(row, logic_ref)
 
-    def plain(*devices):
-        return [item + (False,) for item in devices]
-
+    # latch devices wide, to space their gate and drain risers
     latch = 4.4
-    dummy = ("vss", "vss", "vss", 2, 0.25, 1, 0, 3.2, False)
+    dummy = ("vss", "vss", "vss", 2, 0.25, 1)
     n.x = -1.6
     n.mos("tail", "clkb", "vss", 2, 0.5, 1)
     draw(n, 3.2 + 2 * GAP,
-         [dummy, ("dreg", "vreg", "tail", 16, 0.25, 8, 0, 3.2, False),
-          ("outreg", "outref", "dreg", 8, 0.26, 4, 0, latch, False), ("sreg", "outreg", "vss", 0.5, 0.13, 1, 0, 3.2, False)],
-         [dummy, ("dref", "vref", "tail", 16, 0.25, 8, 0, 3.2, False),
-          ("outref", "outreg", "dref", 8, 0.26, 4, 0, latch, False), ("sref", "outref", "vss", 0.5, 0.13, 1, 0, 3.2, False)],
-         plain(("cmp", "qb", "vss", 0.6, 0.13, 1), ("cmp", "sreg", "vss", 0.6, 0.13, 1),
-               ("q", "qb", "vss", 0.5, 0.13, 1), ("q", "sreg", "vss", 1.5, 0.13, 1)),
-         plain(("qb", "sref", "vss", 1.5, 0.13, 1), ("qb", "q", "vss", 0.5, 0.13, 1),
-               ("vss", "sref", "vss", 0.6, 0.13, 1), ("clkb", "clk", "vss", 1.5, 0.13, 1)))
+         [dummy, ("dreg", "vreg", "tail", 16, 0.25, 8), ("outreg", "outref", "dreg", 8, 0.26, 4, 0, latch),
+          ("sreg", "outreg", "vss", 0.5, 0.13, 1)],
+         [dummy, ("dref", "vref", "tail", 16, 0.25, 8), ("outref", "outreg", "dref", 8, 0.26, 4, 0, latch),
+          ("sref", "outref", "vss", 0.5, 0.13, 1)],
+         [("cmp", "qb", "vss", 0.6, 0.13, 1), ("cmp", "sreg", "vss", 0.6, 0.13, 1),
+          ("q", "qb", "vss", 0.5, 0.13, 1), ("q", "sreg", "vss", 1.5, 0.13, 1)],
+         [("qb", "sref", "vss", 1.5, 0.13, 1), ("qb", "q", "vss", 0.5, 0.13, 1),
+          ("vss", "sref", "vss", 0.6, 0.13, 1), ("clkb", "clk", "vss", 1.5, 0.13, 1)])
     draw(p, GAP,
-         plain(("dreg", "clkb", "vdd", 0.5, 0.13, 1), ("outreg", "clkb", "vdd", 0.5, 0.13, 1))
-         + [("outreg", "outref", "vdd", 3, 0.2, 2, 0, latch, False), ("sreg", "outreg", "vdd", 1.5, 0.13, 1, 0, 3.2, False)],
-         plain(("dref", "clkb", "vdd", 0.5, 0.13, 1), ("outref", "clkb", "vdd", 0.5, 0.13, 1))
-         + [("outref", "outreg", "vdd", 3, 0.2, 2, 0, latch, False), ("sref", "outref", "vdd", 1.5, 0.13, 1, 0, 3.2, False)],
-         plain(("cmp", "qb", "n3", 2, 0.13, 1), ("n3", "sreg", "vdd", 2, 0.13, 1),
-               ("q", "qb", "n1", 1, 0.13, 1), ("n1", "sreg", "vdd", 1, 0.13, 1)),
-         plain(("n2", "sref", "vdd", 1, 0.13, 1), ("qb", "q", "n2", 1, 0.13, 1),
-               ("vdd", "sref", "vdd", 2, 0.13, 1), ("clkb", "clk", "vdd", 3, 0.13, 1)))
+         [("dreg", "clkb", "vdd", 0.5, 0.13, 1), ("outreg", "clkb", "vdd", 1, 0.13, 1),
+          ("outreg", "outref", "vdd", 3, 0.2, 2, 0, latch), ("sreg", "outreg", "vdd", 1.5, 0.13, 1)],
+         [("dref", "clkb", "vdd", 0.5, 0.13, 1), ("outref", "clkb", "vdd", 1, 0.13, 1),
+          ("outref", "outreg", "vdd", 3, 0.2, 2, 0, latch), ("sref", "outref", "vdd", 1.5, 0.13, 1)],
+         [("cmp", "qb", "n3", 2, 0.13, 1), ("n3", "sreg", "vdd", 2, 0.13, 1),
+          ("q", "qb", "n1", 1, 0.13, 1), ("n1", "sreg", "vdd", 1, 0.13, 1)],
+         [("n2", "sref", "vdd", 1, 0.13, 1), ("qb", "q", "n2", 1, 0.13, 1),
+          ("vdd", "sref", "vdd", 2, 0.13, 1), ("clkb", "clk", "vdd", 3, 0.13, 1)])
     x_end = max(n.x, p.x)
 
-    # vdd's track runs on over the outputs, as vss's does below them
-    block.pins.append(("vdd", 12.0, block.channel_y0, "m4", "m4", 0))
+    # vdd's track runs on over both outputs
+    block.pins.append(("vdd", max(pin_spans(block)["outref"][1], pin_spans(block)["outreg"][1]) + 1.0,
+                       block.channel_y0, "m4", "m4", 0))
 
+    # vref reservoir beside the channel
     yc = block.channel_y0 + 0.25 * len(nets)
     mim_tapped(block, x_end + 2.0, yc, 40, 40, "vref", "vss")
 

@@ -1,6 +1,6 @@
 Coprail sequences C: 1 to 20 mA one cycle before a refresh, 20 to 1 mA in the settle after it
 
-.param start_ma=1 resistive=0 steps=2 end_least=0.25 end_most=0.25
+.param start_ma=1 resistive=0 steps=2 end_least=0.25 end_most=0.45
 .param refresh1=0 before1=1 settle1=0 after1=0 delta1=19
 .param refresh2=0 before2=0 settle2=1 after2=0 delta2=-19
 .param refresh3=0 before3=0 settle3=0 after3=0 delta3=0

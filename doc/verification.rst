@@ -13,11 +13,8 @@ the lock-range detector, the NMOS sink stage and the StrongARM, each with its ow
 kind analog (``signoff/BLOCK.toml``) that runs DRC, LVS and one row on its extracted netlist
 (capacitance only). ``doc/layout.rst`` describes the drawing.
 
-The LTTC, the detector and the sink stage were revised on the schematic after they were drawn
-(weak switch, push-pull stages, replica-held segment levels), so their drawings are the previous
-circuits and LVS fails against the new schematics. Those checks stand in ``signoff/pending`` until
-the redraw. The coupling capacitor and the StrongARM are unchanged. The figures below are from the
-CI run on a clean clone of f8be9f9, before the revision.
+All five drawings match their present schematics. The figures below are from ``signoff run -j 2
+signoff/BLOCK.toml`` on commit 466a6da, each on the block's extracted netlist.
 
 .. list-table::
    :header-rows: 1
@@ -31,39 +28,44 @@ CI run on a clean clone of f8be9f9, before the revision.
    * - coupling_cap
      - X to VREG coupling ratio
      - 0.95 min
-     - 0.858
-     - 0.852
-     - 0.866
+     - 0.736
+     - 0.742
+     - 0.735
    * - lttc
      - lttc_reset (ns)
      - 100 max
-     - 38.4
-     - 93.7
-     - 19.7
+     - 36.0
+     - 86.7
+     - 20.2
    * - lock_range
      - window edges from 19 mV (mV)
      - 5 max
-     - 1.48
-     - 4.11
-     - 3.62
+     - 0.79
+     - 2.71
+     - 4.64
    * - sink_array
      - snk1 plus snk2 (mA)
      - 21 min
-     - 29.9
-     - 21.0
-     - 37.7
+     - 24.9
+     - 22.2
+     - 26.3
    * - strongarm
      - decision at 1 mV (ps)
      - 2000 max
-     - 1003
-     - no decision
-     - 811
+     - 785
+     - 1029
+     - 685
 
-The whole-circuit rows run on the schematic with the first drawing's extracted loads as estimates:
-on the detector's internal nodes (``cells/lock_range.spice``) and on the ports
-(``cells/coprail_core.spice``). With the previous drawing's extracted netlists the regulator at
-typical gave 168.7 mV of undershoot, which is why the layout keys stay out of
-``signoff/coprail.toml`` until the redraw.
+The coupling ratio stays open (``signoff/pending``): the detector's coupled source gates and the
+inverters' Miller charge load X beside the capacitor.
+
+Every bench of ``signoff/coprail.toml`` simulates the five blocks' extracted netlists (capacitance
+only) and the schematics of the two arrays, which are not drawn. The extracted sink stage has 65
+transistor fingers against the schematic's 22 devices and the detector 172 against 106, because
+Magic lists each finger apart. The segments were given wide fingers, and the whole regulator
+still runs in about the schematic's time: the regulator bench at typical with the detector, sink
+stage, StrongARM and capacitor extracted (before the StrongARM's last drawing) took 239 thousand
+iterations, against 261 thousand on the schematic in the CI run of 00f0c3c.
 
 Block figures
 -------------

@@ -5,10 +5,8 @@
 * reltol 1e-3 is half the work of the blocks' 1e-4. The trapezoidal rule replaces the header's gear:
 * about a fifth fewer timepoints on the clock edges. xmu 0.45 damps the rule a little, because
 * undamped it rings on stiff nodes (vdd behind its 0.1 ohm) and stopped runs with "timestep too
-* small". rshunt puts 1 Gohm from every node to ground: with the drawn blocks extracted the
-* operating point at slow found no solution without it (X then leaks 0.5 nA, 0.2 mV a microsecond).
-* The pairs of runs that show what each moves are kept in the failure notes.
-.options reltol=1e-3 method=trap xmu=0.45 rshunt=1e9
+* small". The pairs of runs that show what each moves are kept in the failure notes.
+.options reltol=1e-3 method=trap xmu=0.45
 
 .include $ROOT/cells/coprail_core.spice
 .include $ROOT/benches/macro.inc

@@ -30,10 +30,8 @@ XM5 outreg outref vdd vdd sg13_lv_pmos w=3u l=0.2u ng=2
 XM6 outref outreg vdd vdd sg13_lv_pmos w=3u l=0.2u ng=2
 
 * precharge, outputs and inner nodes
-* The outputs are 1 um wide, because the drawn latch puts about 13 fF of wiring on each, and at slow
-* 0.5 um left them short of vdd at the end of the precharge, with over 1 mV of hysteresis.
-XMP1 outreg clkb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
-XMP2 outref clkb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+XMP1 outreg clkb vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
+XMP2 outref clkb vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
 XMP3 dreg clkb vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
 XMP4 dref clkb vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
 

@@ -767,21 +767,3 @@ Sequences decks merged
    deck c is unchanged. At typical deck a took 820 s of CPU and deck b 900 s, against 1355 and 1324
    s for the decks they replace in the CI run of 00f0c3c (the cores shared in both).
 
-StrongARM trip point moved by a track beside one output
-   The compact drawing of the StrongARM (latch, inverters and precharge beside the pair, the ref
-   side the mirror of the reg side) cut the outputs' wiring from 20 to 12 to 13 fF, but the first
-   track orders put a switching net beside one output only. sref beside outref gave -7.9 mV of
-   offset at typical, q beside outref -7.9 mV, clkb beside outref -20.6 mV (StrongARM bench on the
-   extracted block, ``signoff sim signoff/strongarm.toml resolve``; probes with those couplings
-   removed gave -1.1 mV). The outputs now lie between the vss and vdd tracks, with sreg and sref
-   sharing the track between them, and the offset is -1.1 mV at every corner. Fixed.
-
-StrongARM hysteresis on the compact drawing
-   With the outputs at 12.6 fF of wiring, 2.3 fF of it between outreg and outref, the compact drawing
-   still showed 1.1 mV of hysteresis at slow, though it resolved 1 mV (1171 ps). Probes on the
-   extracted netlist at slow gave 0.4 mV with the outputs' capacitance to vss and vdd removed, or
-   with all their wiring halved, but 1.1 mV with their coupling to each other at 0.4 times, to the
-   drains or to the inverters removed, so the residue is the precharge of the outputs' load. The
-   output precharge devices are now 1 um wide instead of 0.5 um, and ``signoff run -j 2
-   signoff/strongarm.toml`` gives 0.4 mV of hysteresis and 785, 1029 and 685 ps at typical, slow
-   and fast (schematic 598 and 802 ps at typical and slow). Fixed.

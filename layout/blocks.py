@@ -4,8 +4,7 @@ import os
 import sys
 
 from devices import (ACTIV_START, GAP, LINE, SHARE_GAP, Block, Row, channel, close_rows, label_ports, mim, mim_tapped,
-                     mirrored, narrow_finger, pack, pin_spans, reach, resistor_field, rhigh, rhigh_tapped,
-                     two_rows)
+                     narrow_finger, pack, pin_spans, reach, resistor_field, rhigh, rhigh_tapped, two_rows)
 
 OUT = os.path.join(os.path.dirname(__file__), "..", "build", "gds")
 
@@ -94,64 +93,54 @@ def lttc():
 
 def strongarm():
     block = Block("strongarm")
-    # The outputs lie between the vss and vdd tracks, with the two inverter outputs sharing the track
-    # between them, so that each sees the same neighbours. A switching track beside one output alone
-    # (clkb, q) moved the trip point by 8 to 20 mV. The inputs stay next to the NMOS row.
-    nets = ["vref", "vreg", "tail", ("dreg", "dref"), None, "vss", None, None, "outreg", None, ("sreg", "sref"), None,
-            "outref", None, None, "vdd", None, "clkb", "clk", None, "q", "n1", "n3", None, "qb", "n2", "cmp"]
-    block.matched = [("outreg", "outref"), ("q", "qb")]
+    # The inputs take the two tracks next to the NMOS row, so that their risers are short and no
+    # switching node runs beside vref: vref hangs on 2.4 pF only, and a drain track beside it kicked
+    # it by several mV as the drains fell. The rest are in mirror order about the tail.
+    # The inputs take the two tracks next to the NMOS row, so that their risers are short and no
+    # switching node runs beside vref: vref hangs on 2.4 pF only, and a drain track beside it kicked
+    # it by several mV as the drains fell. The rest are in mirror order about the tail, with blank
+    # tracks between the latch, drain and output nodes to keep their wiring small.
+    nets = ["vref", "vreg", "vss", "cmp", "n3", "n1", None, "q", None, "sreg", None, "outreg", None, "dreg",
+            None, "tail", None, "dref", None, "outref", None, "sref", None, "qb", None, "n2", "vdd", "clkb", "clk"]
+    block.matched = [("dreg", "dref"), ("outreg", "outref"), ("sreg", "sref"), ("q", "qb"), ("n1", "n2")]
     rows = two_rows(block, 2.0, 3.0, len(nets))
     n, p = rows["n"], rows["p"]
-    n.min_width = p.min_width = 3.2
 
-    def width(row, devices):
-        return sum(Row.span(item[4], item[5], 0, item[7] if len(item) > 7 else row.min_width) for item in devices)
-
-    def put(row, devices):
-        for item in devices:
-            row.mos(*item)
-
-    # The core of each side (pair, latch, inverter) is beside the tail, the ref side the exact mirror of
-    # the reg side, and the set-reset latch and output gate outside it. The outputs then span about
-    # 17 um instead of 42.
-    def draw(row, centre, core_reg, core_ref, logic_reg, logic_ref):
-        x0 = -centre / 2 - width(row, core_reg)
-        row.x = x0
-        put(row, core_reg)
-        right = mirrored(block, row, x0, lambda: put(row, core_ref))
-        row.x = x0 - width(row, logic_reg)
-        put(row, logic_reg)
-        row.x = right + GAP
-        put(row, logic_ref)
-
-    # latch devices wide, to space their gate and drain risers
-    latch = 4.4
+    # Input pair A B, tail, B A between dummies, and the latch pair split A B | B A around it,
+    # so each pair shares its centroid on the axis. Every other device has its mirror image across the
+    # axis, but the output gate (left end) and the clock buffer (right end).
+    reg = ("dreg", "vreg", "tail", 8, 0.25, 4)
+    ref = ("dref", "vref", "tail", 8, 0.25, 4)
     dummy = ("vss", "vss", "vss", 2, 0.25, 1)
-    n.x = -1.6
-    n.mos("tail", "clkb", "vss", 2, 0.5, 1)
-    draw(n, 3.2 + 2 * GAP,
-         [dummy, ("dreg", "vreg", "tail", 16, 0.25, 8), ("outreg", "outref", "dreg", 8, 0.26, 4, 0, latch),
-          ("sreg", "outreg", "vss", 0.5, 0.13, 1)],
-         [dummy, ("dref", "vref", "tail", 16, 0.25, 8), ("outref", "outreg", "dref", 8, 0.26, 4, 0, latch),
-          ("sref", "outref", "vss", 0.5, 0.13, 1)],
-         [("cmp", "qb", "vss", 0.6, 0.13, 1), ("cmp", "sreg", "vss", 0.6, 0.13, 1),
-          ("q", "qb", "vss", 0.5, 0.13, 1), ("q", "sreg", "vss", 1.5, 0.13, 1)],
-         [("qb", "sref", "vss", 1.5, 0.13, 1), ("qb", "q", "vss", 0.5, 0.13, 1),
-          ("vss", "sref", "vss", 0.6, 0.13, 1), ("clkb", "clk", "vss", 1.5, 0.13, 1)])
-    draw(p, GAP,
-         [("dreg", "clkb", "vdd", 0.5, 0.13, 1), ("outreg", "clkb", "vdd", 1, 0.13, 1),
-          ("outreg", "outref", "vdd", 3, 0.2, 2, 0, latch), ("sreg", "outreg", "vdd", 1.5, 0.13, 1)],
-         [("dref", "clkb", "vdd", 0.5, 0.13, 1), ("outref", "clkb", "vdd", 1, 0.13, 1),
-          ("outref", "outreg", "vdd", 3, 0.2, 2, 0, latch), ("sref", "outref", "vdd", 1.5, 0.13, 1)],
-         [("cmp", "qb", "n3", 2, 0.13, 1), ("n3", "sreg", "vdd", 2, 0.13, 1),
-          ("q", "qb", "n1", 1, 0.13, 1), ("n1", "sreg", "vdd", 1, 0.13, 1)],
-         [("n2", "sref", "vdd", 1, 0.13, 1), ("qb", "q", "n2", 1, 0.13, 1),
-          ("vdd", "sref", "vdd", 2, 0.13, 1), ("clkb", "clk", "vdd", 3, 0.13, 1)])
+    # Every device is drawn wide, to space the risers of its terminals: 8.8 fF between those of the
+    # two latch nodes gave 7 mV of hysteresis, and the output gate's risers beside sreg's alone gave
+    # a few mV of offset.
+    n.min_width = p.min_width = 3.2
+    latch_reg = ("outreg", "outref", "dreg", 4, 0.26, 2)
+    latch_ref = ("outref", "outreg", "dref", 4, 0.26, 2)
+    n.line(0.0, [
+        ("cmp", "qb", "vss", 0.6, 0.13, 1), ("cmp", "sreg", "vss", 0.6, 0.13, 1),
+        ("q", "qb", "vss", 0.5, 0.13, 1), ("q", "sreg", "vss", 1.5, 0.13, 1),
+        ("sreg", "outreg", "vss", 0.5, 0.13, 1),
+        latch_reg, latch_ref, dummy, reg, ref,
+        ("tail", "clkb", "vss", 2, 0.5, 1),
+        ref, reg, dummy, latch_ref, latch_reg,
+        ("sref", "outref", "vss", 0.5, 0.13, 1),
+        ("qb", "sref", "vss", 1.5, 0.13, 1), ("qb", "q", "vss", 0.5, 0.13, 1),
+        ("vss", "sref", "vss", 0.6, 0.13, 1), ("clkb", "clk", "vss", 1.5, 0.13, 1),
+    ])
+    p.line(0.0, [
+        ("cmp", "qb", "n3", 2, 0.13, 1), ("n3", "sreg", "vdd", 2, 0.13, 1),
+        ("q", "qb", "n1", 1, 0.13, 1), ("n1", "sreg", "vdd", 1, 0.13, 1),
+        ("sreg", "outreg", "vdd", 1.5, 0.13, 1),
+        ("outreg", "clkb", "vdd", 0.5, 0.13, 1), ("dreg", "clkb", "vdd", 0.5, 0.13, 1),
+        ("outreg", "outref", "vdd", 3, 0.2, 2), ("outref", "outreg", "vdd", 3, 0.2, 2),
+        ("dref", "clkb", "vdd", 0.5, 0.13, 1), ("outref", "clkb", "vdd", 0.5, 0.13, 1),
+        ("sref", "outref", "vdd", 1.5, 0.13, 1),
+        ("n2", "sref", "vdd", 1, 0.13, 1), ("qb", "q", "n2", 1, 0.13, 1),
+        ("vdd", "sref", "vdd", 2, 0.13, 1), ("clkb", "clk", "vdd", 3, 0.13, 1),
+    ])
     x_end = max(n.x, p.x)
-
-    # vdd's track runs on over both outputs
-    block.pins.append(("vdd", max(pin_spans(block)["outref"][1], pin_spans(block)["outreg"][1]) + 1.0,
-                       block.channel_y0, "m4", "m4", 0))
 
     # vref reservoir beside the channel
     yc = block.channel_y0 + 0.25 * len(nets)

@@ -518,17 +518,3 @@ def narrow_finger(block, x0, y0, w, l, ends, gate, gate_at):
     block.rect("m1", gate_at - 0.31, strap0 + 0.005, gate_at + 0.31, strap1 - 0.005)
     block.pins.append((gate, gate_at, strap0 + STRAP / 2, "m1", "m3", 1))
     return strips
-
-
-def mirrored(block, row, x0, draw):
-    """A half drawn by draw() from x0 rightwards, then flipped about x = 0, so that a half drawn
-    the same way from the same x0 has its exact mirror image. Returns the right edge."""
-    shapes, pins = len(block.cell.polygons), len(block.pins)
-    first = row.first
-    row.x = x0
-    draw()
-    for shape in block.cell.polygons[shapes:]:
-        shape.mirror((0, 0), (0, 1))
-    block.pins[pins:] = [(net, -x, *rest) for net, x, *rest in block.pins[pins:]]
-    row.first = first
-    return -x0

@@ -767,3 +767,32 @@ Sequences decks merged
    deck c is unchanged. At typical deck a took 820 s of CPU and deck b 900 s, against 1355 and 1324
    s for the decks they replace in the CI run of 00f0c3c (the cores shared in both).
 
+StrongARM's compact drawing and the whole circuit's operating point at slow
+   A compact drawing of the StrongARM (latch, inverters and precharge beside the pair, mirrored
+   halves) with 1 um output precharge devices met strongarm_resolve at every corner on its own
+   configuration (785, 1029 and 685 ps, 0.4 mV of hysteresis, ``signoff run -j 2
+   signoff/strongarm.toml`` on branch ``sarm``). With it, and with the StrongARM's schematic of
+   either precharge width, the whole regulator's operating point at slow found no solution on the
+   extracted blocks (gmin and source stepping and the transient operating point all failed), nor
+   with node sets taken from a converged run. A 1 Gohm shunt on every node let the operating point
+   converge but stopped the transients at about 1.08 us at slow and fast. The previous drawing
+   converges, so it stays, and the compact drawing waits on its branch until the operating point
+   is understood. Open.
+
+Runs stopping at the StrongARM's decision
+   The stops under the trapezoidal rule that remain come 0.37 to 0.75 ns after the falling clock
+   edge (1.92458 us at fast, 1.08857 and 1.42844 us at slow, 2.92057 and 1.98047 us at typical in
+   the runs above), which is where the StrongARM regenerates. A run of a controller variant that
+   saved every node near its stop showed both latch outputs falling together, with VREF pulled
+   5 mV down by kickback and VREG within 0.5 mV of it, so the latch was near its balance point.
+   Open, with the StrongARM.
+
+Controller with a faster settle, not merged
+   A controller with toggling command catchers and a settle that steps back at each reversal
+   (branch ``ctrl2``, commit d08a13e) locked 559, 659 and 459 ns after enable at typical, slow and
+   fast against 815, 843 and 691 ns, met startup_peak at every corner (1.015, 1.007 and 1.025 V)
+   and cut the logic bench's failed checks from 23 to 11, but its regulator runs gave 25.2 and 48.9
+   mV of ripple at typical and fast and 107 to 114 ns of recovery: the first ordinary refresh fired
+   snk1 for about 1 ns and recover overshot the code after the up step (``signoff sim
+   signoff/coprail.toml regulator --corner C``). Not merged. Open.
+

@@ -13,8 +13,9 @@ the lock-range detector, the NMOS sink stage and the StrongARM, each with its ow
 kind analog (``signoff/BLOCK.toml``) that runs DRC, LVS and one row on its extracted netlist
 (capacitance only). ``doc/layout.rst`` describes the drawing.
 
-All five drawings match their present schematics. The figures below are from ``signoff run -j 2
-signoff/BLOCK.toml`` on commit 466a6da, each on the block's extracted netlist.
+All five drawings match their present schematics. The figures below are each on the block's
+extracted netlist, from ``signoff run -j 2 signoff/BLOCK.toml`` on commit 466a6da, and for the
+StrongARM, whose drawing that commit changed and a later one restored, from the CI run of 00f0c3c.
 
 .. list-table::
    :header-rows: 1
@@ -52,19 +53,20 @@ signoff/BLOCK.toml`` on commit 466a6da, each on the block's extracted netlist.
    * - strongarm
      - decision at 1 mV (ps)
      - 2000 max
-     - 785
-     - 1029
-     - 685
+     - 1003
+     - no decision
+     - 811
 
-The coupling ratio stays open (``signoff/pending``): the detector's coupled source gates and the
-inverters' Miller charge load X beside the capacitor.
+The coupling ratio and the StrongARM's decision at slow stay open (``signoff/pending``): the
+detector's coupled source gates and the inverters' Miller charge load X beside the capacitor, and
+the drawn StrongARM keeps 10.1 mV of hysteresis at slow (failure notes).
 
 Every bench of ``signoff/coprail.toml`` simulates the five blocks' extracted netlists (capacitance
 only) and the schematics of the two arrays, which are not drawn. The extracted sink stage has 65
 transistor fingers against the schematic's 22 devices and the detector 172 against 106, because
 Magic lists each finger apart. The segments were given wide fingers, and the whole regulator
 still runs in about the schematic's time: the regulator bench at typical with the detector, sink
-stage, StrongARM and capacitor extracted (before the StrongARM's last drawing) took 239 thousand
+stage, StrongARM and capacitor extracted took 239 thousand
 iterations, against 261 thousand on the schematic in the CI run of 00f0c3c.
 
 Block figures

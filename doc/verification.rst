@@ -61,13 +61,15 @@ The coupling ratio and the StrongARM's decision at slow stay open (``signoff/pen
 detector's coupled source gates and the inverters' Miller charge load X beside the capacitor, and
 the drawn StrongARM keeps 10.1 mV of hysteresis at slow (failure notes).
 
-Every bench of ``signoff/coprail.toml`` simulates the five blocks' extracted netlists (capacitance
-only) and the schematics of the two arrays, which are not drawn. The extracted sink stage has 65
-transistor fingers against the schematic's 22 devices and the detector 172 against 106, because
-Magic lists each finger apart. The segments were given wide fingers, and the whole regulator
-still runs in about the schematic's time: the regulator bench at typical with the detector, sink
-stage, StrongARM and capacitor extracted took 239 thousand
-iterations, against 261 thousand on the schematic in the CI run of 00f0c3c.
+The benches of ``signoff/coprail.toml`` simulate the schematics, which no longer carry wire
+estimates. With the five blocks' layout keys in that configuration, the regulator bench ran at
+typical and slow (91.4 and 101.4 mV of undershoot, 97.2 and 103.2 mV of overshoot, 9.7 and
+19.8 mV of ripple, the slow figures hurt by the drawn StrongARM's hysteresis), but it stopped at
+1.92 us at fast under the trapezoidal rule, and the sequences decks found no operating point at
+slow (CI script on a clean clone of f7245b7, stopped before its end). The extracted sink stage
+has 65 transistor fingers against the schematic's 22 devices and the detector 172 against 106,
+because Magic lists each finger apart, yet the regulator at typical took 239 thousand iterations
+there against 261 thousand on the schematic.
 
 Block figures
 -------------

@@ -45,8 +45,8 @@ split in two:
 The blocks are hand-written SPICE on the kit's sg13_lv devices under `cells/`, one block a file. The
 controller is `rtl/coprail_ctrl.sv`; whole-regulator runs load it through ngspice's d_cosim with
 Verilator (`make cosim`). Five blocks are drawn with gdstk (`layout/`, `make layout`), each with
-its own configuration (`signoff/BLOCK.toml`), and every whole-circuit bench simulates their
-extracted netlists beside the schematics of the two arrays (`doc/verification.rst`). The review of
+its own configuration (`signoff/BLOCK.toml`); the whole-circuit benches still simulate the
+schematics (`doc/verification.rst`). The review of
 the plan and the faults found since are in `doc/design_review.rst`, and every design failure met
 so far is in `doc/failures.rst`.
 

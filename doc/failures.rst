@@ -796,3 +796,14 @@ Controller with a faster settle, not merged
    snk1 for about 1 ns and recover overshot the code after the up step (``signoff sim
    signoff/coprail.toml regulator --corner C``). Not merged. Open.
 
+Whole circuit on the extracted blocks
+   With the layout keys of the five drawn blocks in ``signoff/coprail.toml`` the CI script on a
+   clean clone of f7245b7 (stopped before its end) gave the regulator bench at typical and slow,
+   but it stopped at 1.92458 us at fast, 0.48 ns after a falling clock edge, and sequences_b at
+   1.53254 us at typical, while all three sequences decks failed their operating point at slow
+   (gmin and source stepping and the transient operating point). Taking out the detector's or the
+   StrongARM's layout key let sequences_b converge at slow, but the regulator and sequences_a then
+   failed there instead, and node sets from a converged run did not help. The whole-circuit
+   benches are back on the schematics, whose operating points at slow converged in the regulator
+   and both sequences decks that were tried. Open, with the operating point.
+

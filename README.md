@@ -68,36 +68,32 @@ so far is in `doc/failures.rst`.
 ## Results
 
 Every row of the specification at each corner, from the CI script (`.ci/run`) run on a clean clone
-of commit 00f0c3c with an empty HOME on 8 cores, read from its `values.csv` and verdicts. The
-whole-circuit rows run on the schematic with the first drawing's extracted loads as estimates (the
-drawn LTTC, detector and sink stage are the previous circuits until their redraw). That run ended
-SIGNOFF FAIL, because three rows had no pending line (model_undershoot, and two sequences figures
-not printed at typical); those lines were added after it and the run was not repeated. "Pending"
-rows stand in `signoff/pending` with their reasons.
+of commit 3067647 with an empty HOME on 8 cores (05:27 end, 51 minutes), read from its
+`values.csv` and run logs. The whole-circuit rows run on the schematics, which no longer carry wire
+estimates; on the extracted blocks most decks found no operating point at slow (`signoff/pending`,
+`doc/failures.rst`). That run ended SIGNOFF FAIL, because ten rows had no figure at fast and no
+pending line (lock falls inside the regulator bench's locked window at fast, and two sequences
+decks stopped with "timestep too small") and the model bench timed out at typical; those lines
+were added after it and the run was not repeated. "Pending" rows stand in `signoff/pending`.
 
 | Row | Limit | Typical | Slow | Fast | Status |
 | --- | --- | --- | --- | --- | --- |
-| function (settled error, mV) | 20 max | 1.0 | 0.9 | 2.2 | met |
-| undershoot, 1 to 20 mA in 1 ns (mV) | 120 max | 93.0 | 102.2 | 78.0 | met |
-| overshoot, 20 to 1 mA (mV) | 100 max | 87.1 | 81.2 | 94.0 | met |
-| recovery, worse step (ns) | 60 max | 81.4 | 31.0 | 174.8 | pending |
-| regulation, 8 samples a corner | 20 mV max | | | | pending (no figure in that run) |
-| ripple, locked at 1 mA (mV) | 12 max | 5.0 | 2.0 | 11.3 | met |
-| stability (ns of proportional path in lock) | 0 | 0 | 0 | 0 | met |
-| startup_time (ns) | 1500 max | 847 | 679 | 822 | met |
+| function (settled error, mV) | 20 max | 1.0 | 0.9 | no figure | pending |
+| undershoot, 1 to 20 mA in 1 ns (mV) | 120 max | 84.1 | 91.9 | no figure | pending |
+| overshoot, 20 to 1 mA (mV) | 100 max | 75.7 | 71.0 | 79.6 | met |
+| recovery, worse step (ns) | 60 max | 45.5 | 36.7 | 326.3 | pending |
+| ripple, locked at 1 mA (mV) | 12 max | 5.1 | 2.0 | no figure | pending |
 | startup_peak (V) | 1.08 max | 1.066 | 1.022 | 1.091 | pending |
-| quiescent, 1 mA (uA) | 800 max | 759 | | | met |
-| prop_source / prop_sink (mA) | 19 min | | 21.6 / 21.5 | | met |
-| lttc_reset (ns) | 100 max | 34.7 | 84.3 | 19.3 | met |
-| model_undershoot (%) | 15 max | 25.5 | 5.6 | 45.8 | pending |
-| logic_bench (failed checks) | 0 max | 23 | | | pending |
-| logic_reset (unknown outputs) | 0 max | 0 | | | met |
-| flow_route / flow_hold | 0 / 0 ns min | 0 / 0.116 | | | met |
-| flow_setup (ns) | 0 min | -4.227 | | | pending |
-| efficiency at 20 mA, stretch (%) | 98 min | 96.3 | | | missed (stretch) |
-| highest VREG after the up step, own row (mV above VREF) | 100 max | 39.7 | 21.1 | 57.0 | met |
-| lowest VREG after the down step, own row (mV below VREF) | 120 max | 21.5 | 41.3 | 15.6 | met |
-| undershoot of a step inside a refresh, own row (mV) | 120 max | 126.7 | 112.1 | 235.8 | pending |
+| model_undershoot (%) | 15 max | timed out | 6.7 | 5.5 | pending |
+| highest VREG after the up step, own row (mV above VREF) | 100 max | 30.0 | 21.3 | 42.1 | met |
+| lowest VREG after the down step, own row (mV below VREF) | 120 max | 20.3 | 35.9 | 21.2 | met |
+| undershoot of a step inside a refresh, own row (mV) | 120 max | 84.1 | 84.5 | no figure | pending |
+| overshoot of a step inside a refresh, own row (mV) | 100 max | 105.8 | 89.8 | 112.6 | pending |
+
+The other rows and their figures are in that run's `build/signoff/coprail/spec/values.csv` and in
+`signoff/pending`. The whole-circuit runs took 291 CPU minutes by their own figures (regulation
+134, regulator 52, sequences 106), so CI would not finish within 120 minutes on 2 cores
+(`simulation_budget` in `signoff/pending`).
 
 ![VREG and the load at typical](doc/regulator_typical.png)
 
@@ -119,7 +115,7 @@ On a fresh machine, two commands do all the set-up:
 
 CI runs `.ci/run`, which installs what the project uses and calls `make check`: the tests, the
 layout (`make layout`), then `signoff run` on each configuration in `signoff/` (the five drawn
-blocks, then `signoff/coprail.toml`), after printing `signoff/pending`. That run took 52 minutes of wall time (22:46 to 23:38 on 8 cores), against the plan's aim of 30; its CPU time was not summed.
+blocks, then `signoff/coprail.toml`), after printing `signoff/pending`.
 
 The runs outside CI, the drawn blocks, the block figures and the controller's own verification are
 described in `doc/verification.rst`.

@@ -280,7 +280,7 @@ below is in the design as this table says; the status names the run.
      - The schematic carries the first drawing's extracted loads as estimates on the detector's
        internal nodes and ports; the layout keys go back once the redrawn blocks meet their budgets.
      - whole-circuit rows on the extracted netlists
-     - open: the whole-circuit rows run on the schematic with the estimates; the drawn LTTC, detector and sink stage are the previous circuits and fail LVS against the new schematics, so the redraw comes first
+     - open: the LTTC, detector, sink stage and StrongARM are redrawn and pass DRC and LVS (the StrongARM's compact drawing, which meets its row at slow, waits on its branch); on their extracted netlists most whole-circuit decks found no operating point at slow, so the whole-circuit rows run on the schematics, without wire estimates (CI run on a clean clone of f7245b7, stopped before its end; failure notes)
    * - M5
      - With the up step 1 ns later against the clock a hold kept S2 off for 25 ns (544 mV); with
        the step 3 ns later a forced refresh centred X 90 mV above VREF.
@@ -324,7 +324,7 @@ below is in the design as this table says; the status names the run.
      - A refresh with arm high gates nothing and closes only a weak switch (about 0.4 us on X at
        typical); the strong switch only with arm low; the release latch is gone.
      - undershoot_inside_refresh and overshoot_inside_refresh (sequences benches, every corner)
-     - open: undershoot of a step inside a refresh 112.1 to 235.8 mV over the corners, 235.8 mV at fast (sequences_b in the CI run on a clean clone of 00f0c3c)
+     - open: with a dummy that takes back the weak switch's gate charge the undershoot of a step inside a refresh is 84.1 and 84.5 mV at typical and slow (126.7 mV before at typical), with no figure at fast where the run stopped; the overshoot inside a refresh is 105.8, 89.8 and 112.6 mV (sequences decks in the CI run on a clean clone of 3067647)
    * - T5
      - A 12 to 30 mV tuning range breaks the relay rule at one end and the undershoot at the other.
      - medium

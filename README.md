@@ -73,8 +73,9 @@ of commit 3067647 with an empty HOME on 8 cores (05:27 end, 51 minutes), read fr
 estimates; on the extracted blocks most decks found no operating point at slow (`signoff/pending`,
 `doc/failures.rst`). That run ended SIGNOFF FAIL, because ten rows had no figure at fast and no
 pending line (lock falls inside the regulator bench's locked window at fast, and two sequences
-decks stopped with "timestep too small") and the model bench timed out at typical; those lines
-were added after it and the run was not repeated. "Pending" rows stand in `signoff/pending`.
+decks stopped with "timestep too small") and the model bench did not finish within its 10
+minutes at typical with every core busy (its time-out is now 20 minutes). The pending lines were
+added after it and the run was not repeated. "Pending" rows stand in `signoff/pending`.
 
 | Row | Limit | Typical | Slow | Fast | Status |
 | --- | --- | --- | --- | --- | --- |
@@ -84,7 +85,7 @@ were added after it and the run was not repeated. "Pending" rows stand in `signo
 | recovery, worse step (ns) | 60 max | 45.5 | 36.7 | 326.3 | pending |
 | ripple, locked at 1 mA (mV) | 12 max | 5.1 | 2.0 | no figure | pending |
 | startup_peak (V) | 1.08 max | 1.066 | 1.022 | 1.091 | pending |
-| model_undershoot (%) | 15 max | timed out | 6.7 | 5.5 | pending |
+| model_undershoot (%) | 15 max | timed out | 6.7 | 5.5 | met at slow and fast; 4.1 at typical alone (commit 269f27e) |
 | highest VREG after the up step, own row (mV above VREF) | 100 max | 30.0 | 21.3 | 42.1 | met |
 | lowest VREG after the down step, own row (mV below VREF) | 120 max | 20.3 | 35.9 | 21.2 | met |
 | undershoot of a step inside a refresh, own row (mV) | 120 max | 84.1 | 84.5 | no figure | pending |

@@ -102,8 +102,8 @@ Btrigger3 trigger3 0 V = v(gate3) * ({refresh3} * min(max((v(locked3) - 0.1) / 1
 + + {before3} * v(fire) + {settle3} * v(settling) + {after3} * min(max((v(locked3) - 0.15) / 1m, 0), 1))
 
 * End of the run, or 1.5 us without a step once the load has been handed over: a step inside a
-* refresh can take 0.5 us to lock again, and the next one then waits 0.51 us for its refresh. A comparison inside
-* a B-source's braces reads 0, so the last step is picked in .param lines.
+* refresh can take 0.5 us to lock again, and the next one then waits 0.51 us for its refresh.
+* A comparison inside a B-source's braces reads 0, so the last step is picked in .param lines.
 .param last1={steps == 1} last2={steps == 2} last3={steps == 3}
 Blast last 0 V = v(gate2) * {last1} + v(gate3) * {last2} + v(gate4) * {last3}
 Blast_after 0 last_after I = 1u * v(last)

@@ -166,18 +166,20 @@ cosim-trace: $(RTL)
 		-Wno-fatal -DCOPRAIL_TRACE --top-module coprail_cosim coprail_ctrl.sv coprail_cosim.sv > vlnggen.log 2>&1
 	mv build/cosim_trace/.so build/cosim_trace/coprail_cosim.so
 
-# The drawn detector's edges at tuning codes 1 to 7 and the three corners, outside CI, for the
-# datasheet. A run that fails leaves its point out and the target fails.
+# The drawn detector's edges at tuning codes 1 to 7 and the three corners, outside CI. A run that
+# fails leaves its point out and the target fails.
 window-codes: deps layout
 	mkdir -p build/window_codes
 	set -o pipefail; signoff sim signoff/lock_range.toml edges --corner typical,slow,fast \
 		--at code=1,2,3,4,5,6,7 -j 2 --out build/window_codes | tee build/window_codes.log
 
-# The datasheet's generated table and plots, from the run folders that `make check` leaves and the
-# window-codes record. RUN names the run in the generated text.
+# The datasheet's generated table and plots, from the run folders that `make check` leaves. RUN
+# names the run in the generated text. WINDOW_CODES=build/window_codes.log adds the window-codes
+# record of the same cells as a table and a plot.
 RUN ?= the last local sign-off run
+WINDOW_CODES ?=
 datasheet: deps
-	$(PYTHON) tools/datasheet.py build/signoff "$(RUN)" build/window_codes.log
+	$(PYTHON) tools/datasheet.py build/signoff "$(RUN)" $(WINDOW_CODES)
 
 # The controller's testbench (Verilator) and reset test (Icarus), as the logic bench runs them.
 .PHONY: logic

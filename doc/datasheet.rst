@@ -68,7 +68,7 @@ Pins
      - asynchronous reset of the controller, active low
    * - tune_lo[2:0], tune_hi[2:0]
      - input
-     - static window tuning, 100 on both by default, 011 the lowest usable code
+     - static window tuning; 100 on both is the default and the code the regulator was run at
    * - lock
      - output
      - high while the integral loop is locked
@@ -126,11 +126,11 @@ The corners are typical (tt, 1.20 V, 27 C), slow (ss, 1.14 V, -20 C, passives wc
 Electrical characteristics
 --------------------------
 
-The table below is generated from the run folders of the last CI run. The whole-regulator rows run
-on the schematic with estimated wire loads between and inside the blocks, because on the drawn
-blocks' extracted netlists the detector is too slow (see Known limits). Each drawn block's own
-rows run on its extracted netlist. The model's row comes from the model bench, which feeds block
-simulations at the same corner into the Python model.
+The table below is generated from the run folders of the CI run that it names. The
+whole-regulator rows run on the schematics, without wire estimates, because on the drawn blocks'
+extracted netlists most whole-circuit decks found no operating point at slow (see Known limits).
+Each drawn block's own rows run on its extracted netlist. The model's row comes from the model
+bench, which feeds block simulations at the same corner into the Python model.
 
 .. include:: datasheet_figures.rst
 
@@ -161,14 +161,12 @@ Window and tuning
 
 .. image:: datasheet_window.png
 
-Left, the window edges at VREG at the default code against the corner's temperature (the corners
-also differ in process and supply). Right, the drawn detector's edges against the tuning code at
-the three corners, from ``make window-codes`` run on the cells and layout of f46d380, which are
-those of the CI run. The tuning legs add current to the lower detectors while their bit is low and
-to the upper ones while it is high, so a higher code widens both sides. Codes below 011 are not
-usable: at 000 the first edges fall under 6 mV at every corner and src1 is already high at the
-reset level at fast, and the regulator at 000 never releases X (doc/crossings.rst). Code 111
-puts the first edges at 31 to 49 mV, beyond the 30 mV that the crossings record holds them to.
+The window edges at VREG at the default code against the corner's temperature (the corners also
+differ in process and supply). The tuning legs add current to the lower detectors while their bit
+is low and to the upper ones while it is high, so a higher code widens both sides, and they move
+the first edges alone. At the three corners code 000 puts the first edges at 12.6 to 18.6 mV and
+code 111 at 18.6 to 26.9 mV, about 1 mV a step of the code (window bench, ``signoff sim
+signoff/coprail.toml window --at tune_lo=0 --at tune_hi=0``, and 7 for code 111).
 
 Integral and proportional units
 -------------------------------
@@ -241,16 +239,22 @@ Known limits
 Every open item stands in the pending list, which the table above repeats with its reasons. The
 ones that matter to an integrator:
 
-- The detector takes about 0.9 ns from X to segment current at typical against the plan's
-  0.35 ns. Its consequences are the recovery (67 to 95 ns against 60 ns), the swing above VREF
-  after the up step, the undershoot of a step that falls inside a refresh of X, and the ripple at
-  fast (12.2 mV against 12 mV).
-- On the drawn blocks' extracted netlists the whole regulator gave 168.7 mV of undershoot at
-  typical against 120 mV, so the whole-circuit figures above hold for the schematic only.
-- The StrongARM's random offset sigma is about 5.9 mV against the plan's 3 mV, and two of the 24
-  regulation samples at fast settle 30 and 60 mV from VREF. Trim of the window or the comparator
-  is not provided.
-- The window edges' mismatch sigma is about 6 mV against 3 mV (100 samples, doc/window_mismatch.rst).
-- Codes 011 and 100 give nearly the same window (19.3 and 19.8 mV for the lower edge at typical),
-  because the tuning leg of bit 2 is held back by its switch. Every other step of the code moves
-  the edges by 4 to 8 mV.
+- The whole-circuit figures hold for the schematics only. With the five drawn blocks on their
+  extracted netlists (CI script on a clean clone of f7245b7, stopped before its end) the regulator
+  bench gave 91.4 and 101.4 mV of undershoot, 97.2 and 103.2 mV of overshoot, 9.7 and 19.8 mV of
+  ripple and 276.7 and 91.6 ns of recovery at typical and slow, and stopped with "timestep too
+  small" at fast, and the sequences decks found no operating point at slow.
+- Recovery is 326.3 ns at fast against 60 ns (regulator bench in the CI run on a clean clone of
+  3067647). The 45.5 ns at typical and 36.7 ns at slow of that run hold for the bench's up step,
+  195 cycles after the first lock, only. At typical the row fails for an up step 150 cycles after
+  the first lock, after both steps.
+- Ripple and stability fail at fast, where the loop does not settle into a quiet lock at 1 mA.
+  Lock falls inside the bench's locked window there, so the run gives no figure.
+- Regulation is 59.9 and 29.7 mV in two of the 24 mismatch samples at fast against 20 mV, and the
+  other 22 samples settle within 0.6 to 19.1 mV (regulation bench on the schematic). The
+  StrongARM's random offset sigma is about 5.9 mV over 8 samples against the plan's 3 mV. Trim of
+  the window or the comparator is not provided.
+- The first window edges' mismatch sigma is 6.24 mV (lower) and 7.35 mV (upper) against 3 mV over
+  the 16 of 20 fixed-seed samples at typical that gave figures (``signoff sim
+  benches/window_mismatch.toml window --corner typical --samples 20 -j 2``). In the other 4 the
+  upper second edge came before the first.

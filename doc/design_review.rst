@@ -56,10 +56,11 @@ not built or has not passed yet, and the item stands in ``signoff/pending``.
      - Sink split in two segments like the source; tuning from 12 to 30 mV; lowest usable code
        from the fast and cold crossing.
      - stability row at every corner; crossing runs at the end codes
-     - open: ``make tuning-edges`` (cells of ba721f2) gives first edges of 0.55 to 5.04 mV at code
-       000 and 31.1 to 49.4 mV at code 111, outside 12 to 30 mV; the lowest usable code is 011,
-       decided at ff, 1.26 V, -20 C; at code 000 the regulator never releases X after the first
-       lock (doc/crossings.rst)
+     - open: on the present detector the window bench at the three corners gives first edges of
+       12.6 to 18.6 mV at code 000 and 18.6 to 26.9 mV at code 111 (``signoff sim
+       signoff/coprail.toml window --at tune_lo=0 --at tune_hi=0``, and 7); the five crossings
+       have not been rerun at these codes (``crossings_tune_code_000`` and ``_111`` in
+       ``signoff/pending``)
    * - B1
      - Residual coarse error left to the slow locked loop takes about 130 ns to clear at fast.
      - high

@@ -229,7 +229,9 @@ def codes_table(codes_log):
 
 
 def window_plot(runs, codes_log):
-    figure, axes = pyplot.subplots(1, 2, figsize=(9, 3.6), dpi=100)
+    panels = 2 if codes_log else 1
+    figure, axes = pyplot.subplots(1, panels, figsize=(4.5 * panels, 3.6), dpi=100, squeeze=False)
+    axes = axes[0]
     temps = {"slow": -20, "typical": 27, "fast": 100}
     lower, upper = [], []
     for corner in CORNERS:

@@ -82,14 +82,21 @@ added after it and the run was not repeated. "Pending" rows stand in `signoff/pe
 | function (settled error, mV) | 20 max | 1.0 | 0.9 | no figure | pending |
 | undershoot, 1 to 20 mA in 1 ns (mV) | 120 max | 84.1 | 91.9 | no figure | pending |
 | overshoot, 20 to 1 mA (mV) | 100 max | 75.7 | 71.0 | 79.6 | met |
-| recovery, worse step (ns) | 60 max | 45.5 | 36.7 | 326.3 | pending |
-| ripple, locked at 1 mA (mV) | 12 max | 5.1 | 2.0 | no figure | pending |
+| recovery, worse step (ns) | 60 max | 45.5 (a) | 36.7 (a) | 326.3 | pending |
+| ripple, locked at 1 mA (mV) | 12 max | 5.1 | 2.0 | fails (b) | pending |
 | startup_peak (V) | 1.08 max | 1.066 | 1.022 | 1.091 | pending |
 | model_undershoot (%) | 15 max | timed out | 6.7 | 5.5 | met at slow and fast; 4.1 at typical alone (commit 269f27e) |
 | highest VREG after the up step, own row (mV above VREF) | 100 max | 30.0 | 21.3 | 42.1 | met |
 | lowest VREG after the down step, own row (mV below VREF) | 120 max | 20.3 | 35.9 | 21.2 | met |
 | undershoot of a step inside a refresh, own row (mV) | 120 max | 84.1 | 84.5 | no figure | pending |
 | overshoot of a step inside a refresh, own row (mV) | 100 max | 105.8 | 89.8 | 112.6 | pending |
+
+(a) For the bench's up step, 195 cycles after the first lock, only. At typical the row fails for
+an up step 150 cycles after the first lock (the same bench with lock_up 0.60), after the 1 to
+20 mA step and after the step back.
+
+(b) The loop does not settle into a quiet lock at 1 mA at fast. Lock falls inside the bench's
+locked window there, so the run gives no figure.
 
 The other rows and their figures are in that run's `build/signoff/coprail/spec/values.csv` and in
 `signoff/pending`. The whole-circuit runs took 291 CPU minutes by their own figures (regulation

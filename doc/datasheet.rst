@@ -250,10 +250,11 @@ ones that matter to an integrator:
   the first lock, after both steps.
 - Ripple and stability fail at fast, where the loop does not settle into a quiet lock at 1 mA.
   Lock falls inside the bench's locked window there, so the run gives no figure.
-- Regulation is 59.9 and 29.7 mV in two of the 24 mismatch samples at fast against 20 mV, and the
-  other 22 samples settle within 0.6 to 19.1 mV (regulation bench on the schematic). The
-  StrongARM's random offset sigma is about 5.9 mV over 8 samples against the plan's 3 mV. Trim of
-  the window or the comparator is not provided.
+- Regulation is 21.8 mV in one typical mismatch sample and 21.0 mV in one fast sample against
+  20 mV, and three of the eight slow samples found no operating point, so they have no figure. The
+  other 19 samples settle within 1.6 to 19.0 mV (regulation bench on the schematic in the CI run on
+  a clean clone of d269cf5). The StrongARM's random offset sigma is about 5.9 mV over 8 samples
+  against the plan's 3 mV. Trim of the window or the comparator is not provided.
 - The first window edges' mismatch sigma is 6.24 mV (lower) and 7.35 mV (upper) against 3 mV over
   the 16 of 20 fixed-seed samples at typical that gave figures (``signoff sim
   benches/window_mismatch.toml window --corner typical --samples 20 -j 2``). In the other 4 the

@@ -807,3 +807,14 @@ Whole circuit on the extracted blocks
    benches are back on the schematics, whose operating points at slow converged in the regulator
    and both sequences decks that were tried. Open, with the operating point.
 
+
+Regulation samples at slow without an operating point
+   In the CI run on a clean clone of d269cf5 the regulation bench's slow samples 2, 4 and 8 stopped
+   in their transient operating point with "timestep too small", so the row has no figure there,
+   and typical sample 2 and fast sample 5 settled 21.8 and 21.0 mV from VREF. Not traced. Open.
+
+Model bench at typical past its time-out
+   In the same run the model bench's unit-current deck took 17 minutes at typical, with repeated
+   gmin and source stepping in the operating points that follow its first three (11 s at slow), so
+   the bench was stopped at its 20 minutes and model_undershoot has no figure at typical. Not
+   traced. Open.

@@ -816,5 +816,7 @@ Regulation samples at slow without an operating point
 Model bench at typical past its time-out
    In the same run the model bench's unit-current deck took 17 minutes at typical, with repeated
    gmin and source stepping in the operating points that follow its first three (11 s at slow), so
-   the bench was stopped at its 20 minutes and model_undershoot has no figure at typical. Not
-   traced. Open.
+   the bench was stopped at its 20 minutes and model_undershoot had no figure at typical. In the
+   CI run on a clean clone of dd27a53 the same deck took 12 minutes and the bench 848 s of CPU, and
+   the row was met at 6.0 %. The time-out is now 40 minutes. The deck's slow operating points are
+   not traced.

@@ -129,8 +129,10 @@ Electrical characteristics
 The table below is generated from the run folders of the CI run that it names. The
 whole-regulator rows run on the schematics, without wire estimates, because on the drawn blocks'
 extracted netlists most whole-circuit decks found no operating point at slow (see Known limits).
-Each drawn block's own rows run on its extracted netlist. The model's row comes from the model
-bench, which feeds block simulations at the same corner into the Python model.
+Each drawn block's own rows run on its extracted netlist. Where some runs of a row gave no figure,
+the other runs' figures are read from their logs and the status names the runs without one. The
+model's row comes from the model bench, which feeds block simulations at the same corner into the
+Python model.
 
 .. include:: datasheet_figures.rst
 
@@ -140,11 +142,15 @@ Load steps and start-up
 .. image:: datasheet_step.png
 
 VREG around the 1 to 20 mA step and the step back, both with 1 ns edges, at the three corners
-(regulator bench). The undershoot row takes the lowest VREG after the up step and the overshoot
-row the highest after the down step. Note that after the up step the source and sink segments
-take turns for about 30 ns, so VREG also swings above VREF there (in the CI run on a clean clone
-of 1397606 up to 1.089, 1.063 and 1.111 V at typical, slow and fast). No row of the specification
-bounds that swing, and it comes with the detector's delay.
+(regulator bench, in the run of the table above). The undershoot row takes the lowest VREG after
+the up step and the overshoot row the highest after the down step. After the up step the source
+segments switch on and off for 30 to 50 ns, so VREG also rises up to 30.0, 21.3 and 42.1 mV above
+VREF at typical, slow and fast. After the down step the sink segments do the same for 20 to 30 ns
+and VREG falls 20.3, 35.9 and 21.2 mV below VREF. The project's own rows hold these swings to 100
+and 120 mV. The integral loop locks again only 319, 303 and 291 ns after the down step, and until
+then S1 fires now and again and VREG wanders by up to 19.1 mV at typical and 24.3 mV at fast
+between 100 and 200 ns after the step. No row bounds the time to lock again, and the recovery
+row sees the wander only where it leaves the 20 mV band (at fast).
 
 .. image:: datasheet_startup.png
 
@@ -244,17 +250,17 @@ ones that matter to an integrator:
   bench gave 91.4 and 101.4 mV of undershoot, 97.2 and 103.2 mV of overshoot, 9.7 and 19.8 mV of
   ripple and 276.7 and 91.6 ns of recovery at typical and slow, and stopped with "timestep too
   small" at fast, and the sequences decks found no operating point at slow.
-- Recovery is 326.3 ns at fast against 60 ns (regulator bench in the CI run on a clean clone of
-  3067647). The 45.5 ns at typical and 36.7 ns at slow of that run hold for the bench's up step,
-  195 cycles after the first lock, only. At typical the row fails for an up step 150 cycles after
-  the first lock, after both steps.
+- Recovery is 326.3 ns at fast against 60 ns (regulator bench in the run of the table above).
+  The 45.5 ns at typical and 36.7 ns at slow of that run hold for the bench's up step, 195 cycles
+  after the first lock, only. At typical the row fails for an up step 150 cycles after the first
+  lock, after both steps.
 - Ripple and stability fail at fast, where the loop does not settle into a quiet lock at 1 mA.
   Lock falls inside the bench's locked window there, so the run gives no figure.
 - Regulation is 21.8 mV in one typical mismatch sample and 21.0 mV in one fast sample against
   20 mV, and three of the eight slow samples found no operating point, so they have no figure. The
-  other 19 samples settle within 1.6 to 19.0 mV (regulation bench on the schematic in the CI run on
-  a clean clone of d269cf5). The StrongARM's random offset sigma is about 5.9 mV over 8 samples
-  against the plan's 3 mV. Trim of the window or the comparator is not provided.
+  other 19 samples settle within 1.6 to 19.0 mV (regulation bench on the schematic in the run of
+  the table above). The StrongARM's random offset sigma is about 5.9 mV over 8 samples against
+  the plan's 3 mV. Trim of the window or the comparator is not provided.
 - The first window edges' mismatch sigma is 6.24 mV (lower) and 7.35 mV (upper) against 3 mV over
   the 16 of 20 fixed-seed samples at typical that gave figures (``signoff sim
   benches/window_mismatch.toml window --corner typical --samples 20 -j 2``). In the other 4 the

@@ -9,6 +9,7 @@ import math
 import re
 import sys
 import tomllib
+from collections import Counter
 from pathlib import Path
 
 import matplotlib
@@ -62,6 +63,36 @@ def figures_of(runs, config):
     return figures
 
 
+LOGS = ("run.log", "post.log", "command.log")
+
+
+def logged_figures(runs, config, spec):
+    """Each run's figure of a row that values.csv leaves out, from the run's own logs.
+
+    signoff writes no row to values.csv when one of its runs gave no value, so the runs that did
+    are read here: a list of (where, value) and a list of the runs that printed none."""
+    bench, _, name = spec.get("figure", "").partition(".")
+    folder = runs / config / "spec" / bench
+    if not name or not folder.is_dir():
+        raise DatasheetError(f"{config}: row {spec['name']} has no figure in values.csv and no run folder {folder}")
+    corners = spec.get("corners", CORNERS)
+    found, missing = [], []
+    for run in sorted(folder.iterdir()):
+        corner, _, sample = run.name.partition("_sample_")
+        if not run.is_dir() or corner not in corners or bool(sample) != bool(spec.get("samples")):
+            continue
+        where = f"{corner} sample {sample}" if sample else corner
+        values = [last_printed(log.read_text(), name, log) for log in (run / n for n in LOGS) if log.exists()]
+        values = [value for value in values if value is not None]
+        if values:
+            found.append((where, values[-1]))
+        else:
+            missing.append(where)
+    if not found and not missing:
+        raise DatasheetError(f"{config}: row {spec['name']}: no run of {bench} at {', '.join(corners)}")
+    return found, missing
+
+
 def pending_rows():
     rows = {}
     for line in need(ROOT / "signoff" / "pending").read_text().splitlines():
@@ -101,6 +132,14 @@ def status(spec, values, pending, key):
     return "pending" if key in pending else "missed"
 
 
+def partial_status(any_found, missing, pending, key):
+    """Verdict of a row that signoff failed because some of its runs gave no value."""
+    verdict = "pending" if key in pending else "missed"
+    if missing:
+        verdict += f", no figure at {', '.join(missing)}" if any_found else ", no figure"
+    return verdict
+
+
 def electrical_table(runs, run_name, codes_log):
     pending = pending_rows()
     lines = [
@@ -117,21 +156,34 @@ def electrical_table(runs, run_name, codes_log):
         lines += [title, "~" * len(title), "", ".. list-table::", "   :header-rows: 1", "",
                   "   * - Row", "     - Limit", "     - Min", "     - Typ", "     - Max", "     - Netlist",
                   "     - Status"]
+        netlist_of_bench = {specs[row]["figure"].partition(".")[0]: netlist
+                            for row, records in figures.items() if row in specs
+                            for _, _, _, netlist in records if "figure" in specs[row]}
+        netlists_seen = [netlist for records in figures.values() for _, _, _, netlist in records]
+        usual_netlist = Counter(netlists_seen).most_common(1)[0][0] if netlists_seen else ""
         for name, spec in specs.items():
-            records = figures.get(name, [])
+            key = f"{config}:spec:{name}"
+            if name in figures:
+                records = figures[name]
+                verdict = None
+            else:
+                found, missing = logged_figures(runs, config, spec)
+                netlist = netlist_of_bench.get(spec["figure"].partition(".")[0], usual_netlist)
+                records = [(where, value, spec.get("unit", ""), netlist) for where, value in found]
+                verdict = partial_status(bool(found), missing, pending, key)
             values = [value for _, value, _, _ in records]
             typical = [value for where, value, _, _ in records if where.split()[0] == "typical"]
-            netlists = sorted({NETLIST.get(netlist, netlist) for _, _, _, netlist in records})
-            key = f"{config}:spec:{name}"
-            lines += [f"   * - {spec.get('about', name)} ({name})", f"     - {limit_text(spec)}",
+            netlists = sorted({NETLIST.get(netlist, netlist) for _, _, _, netlist in records if netlist})
+            about = spec.get("about", name).replace("|", "\\|")
+            lines += [f"   * - {about} ({name})", f"     - {limit_text(spec)}",
                       f"     - {number(min(values)) if values else ''}",
                       f"     - {number(max(typical, key=abs)) if typical else ''}",
                       f"     - {number(max(values)) if values else ''}",
-                      f"     - {', '.join(netlists)}", f"     - {status(spec, values, pending, key)}"]
+                      f"     - {', '.join(netlists)}", f"     - {verdict or status(spec, values, pending, key)}"]
         lines.append("")
     if codes_log:
         lines += codes_table(codes_log)
-    lines += ["Open items", "~~~~~~~~~~", "", "Every row of the pending list at the time of the run, with its reason.", ""]
+    lines += ["Open items", "~~~~~~~~~~", "", "Every row of the pending list, with its reason.", ""]
     for key, reason in pending.items():
         lines += [f"``{key}``", f"   {reason}", ""]
     (DOC / "datasheet_figures.rst").write_text("\n".join(lines))
@@ -190,15 +242,28 @@ def startup_plot(runs):
     return missing
 
 
+def last_printed(text, name, source):
+    """The last value printed as 'name = value' in a log, or None where the name is not printed."""
+    found = re.findall(rf"^{name}\s*=\s*(\S+)\s*$", text, re.M)
+    if not found:
+        return None
+    try:
+        value = float(found[-1])
+    except ValueError:
+        value = math.nan
+    if not math.isfinite(value):
+        raise DatasheetError(f"{source}: {name} = {found[-1]}: not a number")
+    return value
+
+
 def printed(path, names):
     """Figures printed as 'name = value' in a run log."""
     text = need(path).read_text()
     values = {}
     for name in names:
-        found = re.findall(rf"^{name}\s*=\s*([-+0-9.eE]+)\s*$", text, re.M)
-        if not found or not math.isfinite(float(found[-1])):
+        values[name] = last_printed(text, name, path)
+        if values[name] is None:
             raise DatasheetError(f"{path}: {name} not printed")
-        values[name] = float(found[-1])
     return values
 
 

@@ -68,14 +68,12 @@ so far is in `doc/failures.rst`.
 ## Results
 
 Every row of the specification at each corner, from the CI script (`.ci/run`) run on a clean clone
-of commit 3067647 with an empty HOME on 8 cores (05:27 end, 51 minutes), read from its
-`values.csv` and run logs. The whole-circuit rows run on the schematics, which no longer carry wire
-estimates; on the extracted blocks most decks found no operating point at slow (`signoff/pending`,
-`doc/failures.rst`). That run ended SIGNOFF FAIL, because ten rows had no figure at fast and no
-pending line (lock falls inside the regulator bench's locked window at fast, and two sequences
-decks stopped with "timestep too small") and the model bench did not finish within its 10
-minutes at typical with every core busy (its time-out is now 20 minutes). The pending lines were
-added after it and the run was not repeated. "Pending" rows stand in `signoff/pending`.
+of commit 0a86c36 with an empty HOME on 8 cores (`make check` 3504 s), read from its `values.csv`
+and run logs. The whole-circuit rows run on the schematics, which no longer carry wire estimates;
+on the extracted blocks most decks found no operating point at slow (`signoff/pending`,
+`doc/failures.rst`). That run ended SIGNOFF OPEN: every row that failed or gave no figure stands in
+`signoff/pending`. At fast lock falls inside the regulator bench's locked window, and two
+sequences decks stopped with "timestep too small", so several rows have no figure there.
 
 | Row | Limit | Typical | Slow | Fast | Status |
 | --- | --- | --- | --- | --- | --- |
@@ -85,7 +83,7 @@ added after it and the run was not repeated. "Pending" rows stand in `signoff/pe
 | recovery, worse step (ns) | 60 max | 45.5 (a) | 36.7 (a) | 326.3 | pending |
 | ripple, locked at 1 mA (mV) | 12 max | 5.1 | 2.0 | fails (b) | pending |
 | startup_peak (V) | 1.08 max | 1.066 | 1.022 | 1.091 | pending |
-| model_undershoot (%) | 15 max | timed out | 6.7 | 5.5 | met at slow and fast; 4.1 at typical alone (commit 269f27e) |
+| model_undershoot (%) | 15 max | 6.0 | 6.7 | 5.5 | met |
 | highest VREG after the up step, own row (mV above VREF) | 100 max | 30.0 | 21.3 | 42.1 | met |
 | lowest VREG after the down step, own row (mV below VREF) | 120 max | 20.3 | 35.9 | 21.2 | met |
 | undershoot of a step inside a refresh, own row (mV) | 120 max | 84.1 | 84.5 | no figure | pending |
@@ -99,8 +97,8 @@ an up step 150 cycles after the first lock (the same bench with lock_up 0.60), a
 locked window there, so the run gives no figure.
 
 The other rows and their figures are in that run's `build/signoff/coprail/spec/values.csv` and in
-`signoff/pending`. The whole-circuit runs took 291 CPU minutes by their own figures (regulation
-134, regulator 52, sequences 106), so CI would not finish within 120 minutes on 2 cores
+`signoff/pending`. The whole-circuit runs took 347 CPU minutes by their own figures (regulation
+159, regulator 55, sequences 132), so CI would not finish within 120 minutes on 2 cores
 (`simulation_budget` in `signoff/pending`).
 
 ![VREG and the load at typical](doc/regulator_typical.png)
